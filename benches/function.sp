@@ -1,0 +1,17 @@
+THEDA whole circuit at gain 50 from enable, 10 Hz input with 50 Hz common mode
+.include $ROOT/cells/theda.spice
+.include $ROOT/benches/fixture.spice
+.param en0=0 t_en=1m g50_0=1 g50_1=1 cm_amp=0.3
+Vdm vdm 0 dc 0 sin(0 10m 10)
+XDUT vdd vss vddd ibias inp inn ref out en g50 theda
+
+.control
+save inps inns out ref
+tran 50u 0.3 0 100u
+let vin = v(inps)-v(inns)
+let vout = v(out)-v(ref)
+set wr_singlescale
+set wr_vecnames
+wrdata tran.txt vin vout
+.endc
+.end

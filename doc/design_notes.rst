@@ -1,0 +1,78 @@
+Design notes
+============
+
+Failures met while designing THEDA, each with its cause and fix. Figures name the bench and
+corner that showed them; all are schematic runs of ``signoff sim`` unless said.
+
+Turn-round cascode shorted by a node name
+-----------------------------------------
+
+The first cut of ``theda_gm`` named the turn-round diode's gate ``TR`` and the source of its
+cascode ``tr``. ngspice folds case, so both were one node and the cascode was shorted. The
+operating point still looked plausible. We renamed the inner node ``trs`` and now keep inner
+names distinct in more than case.
+
+Input noise near the limit from the X and Y mirrors
+---------------------------------------------------
+
+With X and Y mirrors of 10/10 um, the ``noise`` bench gave 9.28 uVrms at tt against the 10 uVrms
+limit. A listing of the contributions at 10 Hz put about 80% of the output noise power on the
+hv NMOS mirror devices, all of it flicker. Referred to the input, a mirror's flicker falls as
+1/L^2 in strong inversion and does not depend on W, and 10 um is the longest the model takes.
+Each X and Y mirror device is now three 20/10 um segments in series (L = 30 um), and the
+turn-round PMOS and the GP source are two 10 um segments. The same bench gave 6.65 uVrms with
+the NMOS change alone.
+
+Cascode-gate noise after lengthening the mirrors
+------------------------------------------------
+
+After that change the largest contributor at 10 Hz was the VBNC diode in ``theda_bias`` (30%),
+followed by the PMOS feeding it and the VBNO diode. The longer mirror devices need more Vds to
+saturate, so with the old cascode gates the bottom segments sat in triode, and noise on VBNC
+against VBNO changed the Y mirror's ratio. VBNC and VBNO are now made by two-segment diodes
+(about 0.1 V higher) and VBPO by a two-segment PMOS diode. The ``headroom`` bench prints Vds
+minus Vdsat of every such device, and the noise fell to 4.96 uVrms at tt (4.71 at ss_cold,
+5.42 at ff_hot).
+
+Loop gain plateau at low frequency
+----------------------------------
+
+The ``loop`` bench's return ratio at the FB gate flattens at about 33 dB below 1 kHz, where a
+single-pole loop would keep rising. This is not a fault of the loop. The load and the divider
+return to the REF pin through its 100 Ohm, and REF is also the gate of M2B, so the output feeds
+back positively through the REF pin with a ratio of about 1/440. Breaking the loop at FB leaves
+that path closed, and it divides the low-frequency return ratio by about 80. At the 40 kHz
+crossover the path is about 2% of the main loop, so the phase margin stands. The closed-loop
+gain, which includes both paths, is the figure that shows their sum (``gain`` rows).
+
+Operating point of mismatch samples at ss_cold
+----------------------------------------------
+
+Two of the 20 ``cmrr`` samples at ss_cold stopped with "Transient op failed, timestep too
+small". The nodes of the bench's reference mirror went to NaN, while the other samples
+converged. ``rshunt=1e12`` in the configuration's ngspice options fixed both. It places
+1 TOhm from every node to ground, a thousand times the impedance of the highest node in the
+amplifier, and it adds a few pA a node to the supply figures (the level-shifter idle current
+at tt reads 0.09 nA with it and 0.003 nA without).
+
+Bench faults found on the way
+-----------------------------
+
+- ``rdiv`` first connected the VDD port of its reference copy of the divider to VSS. The PMOS
+  switch bodies then conducted and the lower section read 20 kOhm instead of 37.5 kOhm, so
+  the printed gain change was 1.77% for a section meant to be 1% low. With the port on VDD
+  it reads 0.94%, which is the expected 0.9% plus the switch's share.
+- Vectors made by ``let`` belong to the plot of the analysis that made them and are gone after
+  ``reset``. The AC decks now keep values across runs in ``set`` variables.
+- ``signoff sim --at vdd=3.6,vddd=1.08`` is read as a list of values for ``vdd``; two ``--at``
+  options are needed.
+
+Level shifter at power-up without VDDD
+--------------------------------------
+
+A latch of two PMOS and two pull-downs powered up with both latch nodes high on a VDD ramp with
+VDDD at 0 V, because no device pulled either node down. Y and YB then sat between 0 and 0.5 V.
+Two small cross-coupled NMOS hold devices now make it a full latch, and it always settles to
+one state. The state is tilted to Y low by a 38 fF cap_cmim on each latch node (fast ramps)
+and 2:1 widths in the latch devices (slow ramps). With latch PMOS of L = 3 um the shifter
+flipped at ss, 0 C, VDD 3.6 V down to VDDD 0.8 V; L = 6 um brings that to 0.75 V.

@@ -1,0 +1,127 @@
+Design review
+=============
+
+The plan was reviewed before any design work by reviewers who had no part in it and
+got only the requirements and the plan. They worked concrete cases by hand and reported
+only faults they could show. Each finding is listed with its failing case, its severity,
+the fix in the plan or the circuit, and the test or run that now covers it. Rows that
+name a later step are covered by nothing yet, and stand on ``signoff/pending``.
+
+First review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - Quad in one well at VDD: the body effect gives each port its own slope factor, so
+       g10 reads about 10.28 at CM 0.8 V, and at ss_cold, CM 1.6 V the tail loses the
+       0.6 V it needs.
+     - high
+     - Each pair sits in n-wells tied to its own tail node (``S1``, ``S2`` in
+       ``theda_gm``).
+     - ``gain`` row at CM 0.8, 1.2 and 1.6 V at every corner. The planted fault
+       ``pair_wells_to_vdd`` ties the wells to VDD and must fail that row. LVS of the
+       well nets waits for the drawn Gm stage.
+   * - 2
+     - Output-branch current sources out of saturation at ff_hot on the output peaks,
+       so the GP/GN resistance collapses and the gain-50 error grows.
+     - high
+     - Own low-voltage cascode gates VBPO and VBNO from ``theda_bias``, and an output
+       pair sized for a large abs(Vgs) (L = 2 um).
+     - ``headroom`` bench at every corner, gain 50, input -10 and +10 mV (OUT at 1.0
+       and 2.0 V): ``branch_saturation`` row on Vds - Vdsat of the four branch devices.
+       ``function`` row at every corner.
+   * - 3
+     - The load and divider return to REF through 100 Ohm, so v(OUT)/vin reads about
+       0.2% high with nothing wrong.
+     - medium
+     - Gain, function and scenario take v(OUT) minus v(REF pin) over the differential
+       source.
+     - ``gain`` prints both ratios (``g10`` and ``g10_out_only``); they differ by 0.23%
+       at tt.
+   * - 4
+     - Phase-margin budget counted only the output pole: at a GBW of 1 MHz the mirror
+       poles, divider lag and Miller zero leave 44 to 51 degrees.
+     - medium
+     - Crossover at gain 10 near 40 kHz, mirror poles well above it, divider units of
+       7.5 kOhm with a T10 lag of about 3 degrees, Miller nulling resistors.
+     - ``phase_margin`` row at every corner; ``divider_lag`` row (T10 phase at 50 kHz
+       with the FB gate load).
+   * - 5
+     - Altering one divider unit by 1% moves the ratio far less than 1%, and a signed
+       figure could pass at -6 dB.
+     - medium
+     - The ``rdiv`` deck wires the blocks and shunts the lower section with 99 times
+       its own value, read from a bench copy of the divider at the same corner. It prints
+       the absolute CMRR change and the gain change.
+     - ``cmrr_divider_mismatch`` row, 5 samples at every corner. The printed
+       ``dgain_pct`` reads 0.94 to 0.95%, as expected for a 1% low section.
+   * - 6
+     - A drawn Gm stage in a configuration of kind models gets no DRC or LVS.
+     - high
+     - ``signoff/theda_gm.toml`` of kind analog when the Gm stage is drawn.
+     - Next step (``gm_layout`` on the pending list).
+   * - 7
+     - The controller never takes part in the whole-circuit runs, and the core supply is
+       1.08 V at ss_cold.
+     - high
+     - Pin sources at the {vddd} level now; the controller RTL by d_cosim later.
+     - Level shifters at {vddd} in every whole-circuit deck; the controller waits for
+       its step (``controller_rtl`` on the pending list).
+   * - 8
+     - Power-down draws the reference current through the bias pull-up, and a latch
+       without static current cannot promise Y low with VDDD absent.
+     - medium
+     - A series PMOS switch in IBIAS opens with EN low. The level shifter is tilted to
+       power up with Y low on a VDD ramp with VDDD at 0 V, and the datasheet will ask
+       for EN low before VDDD goes.
+     - ``powerdown_current`` (at most 0.1 uA with the sink on) and
+       ``powerdown_enable_held`` rows at every corner; ``level_shift_powerup_y`` and
+       ``level_shift_powerup_yb`` rows (10 us and 10 ms ramps).
+   * - 9
+     - Flow figures named differently from the locked rows, and no fast, hot,
+       low-supply crossing.
+     - high
+     - Figure names as locked; crossing ff at 70 C and 3.0 V added to the plan.
+     - Flow rows wait for the controller; crossings are listed on the pending list.
+   * - 10
+     - A seeded random ripple stepping every 10 us in a 2 s scenario makes about 250,000
+       breakpoints.
+     - medium
+     - Ripple only as AC sources in AC benches; the transients carry plain sines.
+     - ``scenario`` runs 2.2 s with a 50 Hz common-mode sine and no random source.
+
+Second review
+-------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - The corners move VDD and VDDD together, so the level shifter never meets slow
+       devices at 0 C with VDD 3.6 V and VDDD 1.08 V, where the pull-down is weakest
+       against the latch.
+     - high
+     - Pull-downs 10/0.45 um against latch PMOS of 0.6/6 and 0.3/6 um, sized at that
+       crossing. It still flips with VDDD at 0.75 V there.
+     - ``level_shift_weak_crossing`` row (ss_cold with VDD 3.6 V and VDDD 1.08 V).
+   * - 2
+     - The crossings never set passives against slow or fast transistors, so a Cc 10%
+       low at ss, 0 C raises the crossover and can cost about 6 degrees unseen.
+     - medium
+     - Crossings of ss at 0 C and 3.0 V with bcs passives and ff at 70 C and 3.6 V with
+       wcs passives, running at least loop, gain and noise.
+     - Not run yet (``crossings`` on the pending list).

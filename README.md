@@ -1,0 +1,118 @@
+# THEDA
+
+THEDA is a differential-difference instrumentation amplifier for the ECG channel of a wearable
+patch SoC on IHP SG13G2. Two weak-inversion PMOS pairs are cross-coupled so that their currents
+sum at one node, so the common-mode rejection rests on the input devices and their tails and not
+on matched resistors. It runs from 3.0 to 3.6 V over 0 to 70 C, draws about 10 uA, has a gain of
+10 or 50 chosen by a pin, and a power-down pin.
+
+## Block diagram
+
+```
+                 VDDD (1.2 V)                    VDD (3.0 to 3.6 V), VSS
+                      |
+ EN  (1.2 V) --[theda_ls]-- EN_H, EN_HB ---------> bias, output stage
+ G50 (1.2 V) --[theda_ls]-- G50_H, G50_HB -------> feedback switches
+
+ IBIAS (SoC sinks 0.5 uA) --[theda_bias]-- VBP VBPC VBN VBNC VBPO VBNO --> Gm stage, output stage
+
+ INP, INN (port 1) --+
+                     +--[theda_gm]-- GP (source), GN (sink) --[theda_out]--+-- OUT
+ FB,  REF (port 2) --+   X, Y and mirrors                      class AB    |   10 pF || 50 kOhm to REF
+   ^                                                                       |
+   +-- switch (G50_H) -- T10 / T50 --[theda_fb: 45 + 4 + 1 rppd units, OUT to REF]
+```
+
+The loop holds v(FB) - v(REF) at (gm1/gm2)(v(INP) - v(INN)), so the gain is the divider's ratio
+times the ratio of the two ports' transconductances. Each pair sits in n-wells tied to its own
+tail node, so gm1/gm2 does not move with the common mode.
+
+| Block | File | Contents |
+|---|---|---|
+| theda_bias | cells/theda_bias.spice | PMOS cascode master on the SoC's 0.5 uA sink, NMOS master, cascode-gate generators, power-down switch and pulls |
+| theda_gm | cells/theda_gm.spice | two 1 uA cascode tails, the quad (200/5 um each), low-voltage cascode NMOS mirrors at X and Y, turn-round, 2 uA GP source and GN sink |
+| theda_out | cells/theda_out.spice | common-source push-pull, floating class-AB pair with translinear stacks (Iq 2 uA), Miller capacitors with nulling resistors |
+| theda_fb | cells/theda_fb.spice | 50 rppd units of 7.5 kOhm, taps T10 and T50, hv transmission gates |
+| theda_ls | cells/theda_ls.spice | 1.2 V to VDD latch level shifter, no static current, powers up with Y low |
+| theda | cells/theda.spice | top level |
+
+## Pins
+
+| Pin | Function |
+|---|---|
+| VDD, VSS | 3.0 to 3.6 V supply |
+| VDDD | 1.08 to 1.32 V core supply of the control pins |
+| IBIAS | reference current, 0.5 uA sunk by the SoC |
+| INP, INN | AC-coupled electrode inputs, common mode 0.8 to 1.6 V |
+| REF | 1.5 V reference; the load and the divider return here |
+| OUT | output, 1.0 to 2.0 V into 10 pF parallel 50 kOhm to REF |
+| EN | high enables; low powers down (OUT parked at REF) |
+| G50 | high selects gain 50, low gain 10 |
+
+Drive EN low before VDDD is removed: the control latches hold their state without VDDD.
+
+## Results at tt
+
+Schematic figures at the typical corner (3.3 V, 27 C) from `signoff run signoff/theda.toml`
+of 2026-12-24, verdict SIGNOFF OPEN. The table is printed by `scripts/results_table.py` from that
+run's `spec/values.csv`. Rows with several values list their range (corners, common modes,
+settings and mismatch samples are in `build/signoff/theda/spec/table.md` after a run).
+
+| Row | tt | Unit | Values | Netlist |
+|---|---|---|---|---|
+| gain | 9.998 to 10 | V/V | 3 | schematic |
+| cmrr | 129.5 to 170.4 | dB | 105 | schematic |
+| psrr | 82.05 to 82.46 | dB | 4 | schematic |
+| noise | 4.964 | uVrms | 1 | schematic |
+| phase_margin | 73.51 | deg | 1 | schematic |
+| supply_current | 10.08 | uA | 1 | schematic |
+| psrr_10k | 41.91 to 43.73 | dB | 4 | schematic |
+| cmrr_divider_mismatch | 1.019e-05 to 0.0004547 | dB | 15 | schematic |
+| startup_iq | 0.0001682 | % | 1 | schematic |
+| function_typical | 0.007677 to 0.01778 | % | 2 | schematic |
+| function | 0.02023 | % | 1 | schematic |
+| powerdown_current | 0.0007791 | uA | 1 | schematic |
+| powerdown_park | 0.005 | mV | 1 | schematic |
+| powerdown_enable_held | 0.002714 | V | 1 | schematic |
+| level_shift_delay | 3.05 to 17.6 | ns | 2 | schematic |
+| level_shift_static | 0.09003 to 0.09118 | nA | 2 | schematic |
+| level_shift_powerup_y | 1.714e-09 to 9.644e-07 | V | 2 | schematic |
+| level_shift_powerup_yb | 3.3 to 3.3 | V | 2 | schematic |
+| divider_ratio10 | 10 | V/V | 1 | schematic |
+| divider_ratio50 | 50 | V/V | 1 | schematic |
+| divider_lag | 2.862 | deg | 1 | schematic |
+| branch_saturation | 0.05779 to 0.572 | V | 8 | schematic |
+| core_saturation | 0.0428 to 1.501 | V | 12 | schematic |
+
+What is not built yet (the real-number model, the controller RTL and its flow, the Gm-stage
+layout, the crossings and the datasheet) is listed in `signoff/pending`, which the sign-off
+prints.
+
+## Tools
+
+The project needs `signoff`, the sign-off command installed on this machine kind, together with
+ngspice 45 and the IHP SG13G2 PDK under `$PDK_ROOT`. Only a last line of SIGNOFF PASS is signed
+off. SIGNOFF OPEN means that everything that failed is on the pending list. Python 3 with numpy
+and pytest runs the gain measurement and its tests.
+
+## Commands
+
+```
+make        # regenerate the test input, then run the typical main function (scenario at tt)
+make test   # what CI runs: unit tests, then signoff run on each configuration in signoff/
+```
+
+`make crossings` runs the shortest bench of each block, and loop, gain and noise, at the crossings
+of the proof range that the signed-off corners do not reach, and writes
+`crossings/results.md`.
+
+## Layout of the tree
+
+| Folder | Contents |
+|---|---|
+| cells | one SPICE subcircuit a block, and the top level |
+| benches | ngspice decks, the shared fixture and the gain measurement |
+| signoff | configuration, the locked limits and the pending list |
+| crossings | configuration and results of the crossings |
+| tests | unit tests, test inputs (`cases`) and planted faults (`faults`) |
+| doc | design review and design notes |
