@@ -28,5 +28,9 @@ signoff: cases
 	  $(SIGNOFF) run $$config || status=1; \
 	done; exit $$status
 
+# outside CI: the crossings of the proof range, recorded in crossings/results.md, failures too
+crossings:
+	bash scripts/run_crossings.sh
+
 clean:
 	rm -rf build

@@ -90,7 +90,8 @@ First review
        low-supply crossing.
      - high
      - Figure names as locked; crossing ff at 70 C and 3.0 V added to the plan.
-     - Flow rows wait for the controller; crossings are listed on the pending list.
+     - Flow rows wait for the controller. The crossing ff, 70 C, 3.0 V (``ff_hot_low``)
+       is run by ``make crossings`` and recorded in ``crossings/results.md``.
    * - 10
      - A seeded random ripple stepping every 10 us in a 2 s scenario makes about 250,000
        breakpoints.
@@ -123,5 +124,7 @@ Second review
        low at ss, 0 C raises the crossover and can cost about 6 degrees unseen.
      - medium
      - Crossings of ss at 0 C and 3.0 V with bcs passives and ff at 70 C and 3.6 V with
-       wcs passives, running at least loop, gain and noise.
-     - Not run yet (``crossings`` on the pending list).
+       wcs passives, running loop, gain, noise and the shortest bench of each block.
+     - ``make crossings`` (``ss_cold_passives_bcs`` and ``ff_hot_passives_wcs`` in
+       ``crossings/theda_crossings.toml``), recorded in ``crossings/results.md``: phase
+       margin 71.4 and 75.6 degrees, every row met on the schematic. It runs outside CI.

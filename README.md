@@ -85,8 +85,9 @@ settings and mismatch samples are in `build/signoff/theda/spec/table.md` after a
 | core_saturation | 0.0428 to 1.501 | V | 12 | schematic |
 
 What is not built yet (the real-number model, the controller RTL and its flow, the Gm-stage
-layout, the crossings and the datasheet) is listed in `signoff/pending`, which the sign-off
-prints.
+layout and the datasheet) is listed in `signoff/pending`, which the sign-off prints. The
+crossings of the proof range were run on the schematic with `make crossings` on 2026-12-24, and
+every row was met there (`crossings/results.md`).
 
 ## Tools
 
