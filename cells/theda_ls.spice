@@ -38,4 +38,8 @@ xny Y N1 VSS VSS sg13_hv_nmos w=2u l=0.45u
 xpyb YB N2 VDD VDD sg13_hv_pmos w=4u l=0.4u
 xnyb YB N2 VSS VSS sg13_hv_nmos w=2u l=0.45u
 
+* wire load estimates, output runs to the bias, output-stage and divider gates
+cwy Y VSS 30f
+cwyb YB VSS 30f
+
 .ends theda_ls
