@@ -14,14 +14,14 @@ Each line is the sign-off command's verdict on one row at one crossing, schemati
 | ss_hot_low | divider | row divider_ratio10, met on the schematic: 10.0001 V/V (at least 9.99, at most 10.01) at ss_hot_low |
 | ss_hot_low | divider | row divider_ratio50, met on the schematic: 50.0005 V/V (at least 49.95, at most 50.05) at ss_hot_low |
 | ss_hot_low | divider | row divider_lag, met on the schematic: 3.2002 deg (at most 5) at ss_hot_low |
-| ss_hot_low | ls | row level_shift_delay, met on the schematic: 25.3701 ns (at most 1000) at ss_hot_low; 2 values from 4.5183 to 25.37 |
-| ss_hot_low | ls | row level_shift_weak_crossing, met on the schematic: 21.1046 ns (at most 1000) at ss_hot_low vdd=3.6 vddd=1.08; 2 values from 4.57 to 21.105 |
+| ss_hot_low | ls | row level_shift_delay, met on the schematic: 25.5974 ns (at most 1000) at ss_hot_low; 2 values from 4.5965 to 25.597 |
+| ss_hot_low | ls | row level_shift_weak_crossing, met on the schematic: 21.2881 ns (at most 1000) at ss_hot_low vdd=3.6 vddd=1.08; 2 values from 4.6403 to 21.288 |
 | ss_hot_low | ls | row level_shift_static, met on the schematic: 0.0881525 nA (at most 10) at ss_hot_low; 2 values from 0.0855 to 0.088152 |
 | ss_hot_low | ls | row level_shift_powerup_y, met on the schematic: 1.13358e-06 V (at most 0.3) at ss_hot_low; 2 values from 3.0637e-09 to 1.1336e-06 |
-| ss_hot_low | ls | row level_shift_powerup_yb, met on the schematic: 2.99989 V (at least 2.7) at ss_hot_low; 2 values from 2.9999 to 3 |
-| ss_hot_low | powerdown | row powerdown_current, met on the schematic: 0.0007173 uA (at most 0.1) at ss_hot_low |
+| ss_hot_low | ls | row level_shift_powerup_yb, met on the schematic: 2.99988 V (at least 2.7) at ss_hot_low; 2 values from 2.9999 to 3 |
+| ss_hot_low | powerdown | row powerdown_current, met on the schematic: 0.000717302 uA (at most 0.1) at ss_hot_low |
 | ss_hot_low | powerdown | row powerdown_park, met on the schematic: 0.005 mV (at most 10) at ss_hot_low |
-| ss_hot_low | powerdown | row powerdown_enable_held, met on the schematic: 0.00810955 V (at most 0.5) at ss_hot_low |
+| ss_hot_low | powerdown | row powerdown_enable_held, met on the schematic: 0.0159854 V (at most 0.5) at ss_hot_low |
 | ff_hot_low | gain | row gain, met on the schematic: 9.99778 V/V (at least 9.9, at most 10.1) at ff_hot_low; 3 values from 9.9978 to 9.9995 |
 | ff_hot_low | loop | row phase_margin, met on the schematic: 73.3542 deg (at least 55) at ff_hot_low |
 | ff_hot_low | noise | row noise, met on the schematic: 5.42527 uVrms (at most 10) at ff_hot_low |
@@ -31,14 +31,14 @@ Each line is the sign-off command's verdict on one row at one crossing, schemati
 | ff_hot_low | divider | row divider_ratio10, met on the schematic: 10.0001 V/V (at least 9.99, at most 10.01) at ff_hot_low |
 | ff_hot_low | divider | row divider_ratio50, met on the schematic: 50.0004 V/V (at least 49.95, at most 50.05) at ff_hot_low |
 | ff_hot_low | divider | row divider_lag, met on the schematic: 2.61143 deg (at most 5) at ff_hot_low |
-| ff_hot_low | ls | row level_shift_delay, met on the schematic: 19.1967 ns (at most 1000) at ff_hot_low; 2 values from 2.8916 to 19.197 |
-| ff_hot_low | ls | row level_shift_weak_crossing, met on the schematic: 16.1079 ns (at most 1000) at ff_hot_low vdd=3.6 vddd=1.08; 2 values from 2.9484 to 16.108 |
+| ff_hot_low | ls | row level_shift_delay, met on the schematic: 19.3691 ns (at most 1000) at ff_hot_low; 2 values from 2.9493 to 19.369 |
+| ff_hot_low | ls | row level_shift_weak_crossing, met on the schematic: 16.2496 ns (at most 1000) at ff_hot_low vdd=3.6 vddd=1.08; 2 values from 3.001 to 16.25 |
 | ff_hot_low | ls | row level_shift_static, met on the schematic: 0.242808 nA (at most 10) at ff_hot_low; 2 values from 0.22498 to 0.24281 |
-| ff_hot_low | ls | row level_shift_powerup_y, met on the schematic: 1.04715e-06 V (at most 0.3) at ff_hot_low; 2 values from 3.4968e-08 to 1.0472e-06 |
-| ff_hot_low | ls | row level_shift_powerup_yb, met on the schematic: 2.99993 V (at least 2.7) at ff_hot_low; 2 values from 2.9999 to 3 |
+| ff_hot_low | ls | row level_shift_powerup_y, met on the schematic: 1.04716e-06 V (at most 0.3) at ff_hot_low; 2 values from 3.4968e-08 to 1.0472e-06 |
+| ff_hot_low | ls | row level_shift_powerup_yb, met on the schematic: 2.99992 V (at least 2.7) at ff_hot_low; 2 values from 2.9999 to 3 |
 | ff_hot_low | powerdown | row powerdown_current, met on the schematic: 0.00117139 uA (at most 0.1) at ff_hot_low |
 | ff_hot_low | powerdown | row powerdown_park, met on the schematic: 0.005 mV (at most 10) at ff_hot_low |
-| ff_hot_low | powerdown | row powerdown_enable_held, met on the schematic: 0.321401 V (at most 0.5) at ff_hot_low |
+| ff_hot_low | powerdown | row powerdown_enable_held, met on the schematic: 0.321491 V (at most 0.5) at ff_hot_low |
 | ff_cold_high | gain | row gain, met on the schematic: 10.0045 V/V (at least 9.9, at most 10.1) at ff_cold_high; 3 values from 10.002 to 10.005 |
 | ff_cold_high | loop | row phase_margin, met on the schematic: 70.5453 deg (at least 55) at ff_cold_high |
 | ff_cold_high | noise | row noise, met on the schematic: 4.4131 uVrms (at most 10) at ff_cold_high |
@@ -48,14 +48,14 @@ Each line is the sign-off command's verdict on one row at one crossing, schemati
 | ff_cold_high | divider | row divider_ratio10, met on the schematic: 10.0001 V/V (at least 9.99, at most 10.01) at ff_cold_high |
 | ff_cold_high | divider | row divider_ratio50, met on the schematic: 50.0004 V/V (at least 49.95, at most 50.05) at ff_cold_high |
 | ff_cold_high | divider | row divider_lag, met on the schematic: 2.55662 deg (at most 5) at ff_cold_high |
-| ff_cold_high | ls | row level_shift_delay, met on the schematic: 12.6376 ns (at most 1000) at ff_cold_high; 2 values from 1.7932 to 12.638 |
-| ff_cold_high | ls | row level_shift_weak_crossing, met on the schematic: 14.1077 ns (at most 1000) at ff_cold_high vdd=3.6 vddd=1.08; 2 values from 3.0519 to 14.108 |
+| ff_cold_high | ls | row level_shift_delay, met on the schematic: 12.7584 ns (at most 1000) at ff_cold_high; 2 values from 1.8368 to 12.758 |
+| ff_cold_high | ls | row level_shift_weak_crossing, met on the schematic: 14.229 ns (at most 1000) at ff_cold_high vdd=3.6 vddd=1.08; 2 values from 3.0979 to 14.229 |
 | ff_cold_high | ls | row level_shift_static, met on the schematic: 0.112761 nA (at most 10) at ff_cold_high; 2 values from 0.11085 to 0.11276 |
 | ff_cold_high | ls | row level_shift_powerup_y, met on the schematic: 8.76204e-07 V (at most 0.3) at ff_cold_high; 2 values from 8.3854e-09 to 8.762e-07 |
-| ff_cold_high | ls | row level_shift_powerup_yb, met on the schematic: 3.59994 V (at least 2.7) at ff_cold_high; 2 values from 3.5999 to 3.6 |
-| ff_cold_high | powerdown | row powerdown_current, met on the schematic: 0.0010155 uA (at most 0.1) at ff_cold_high |
+| ff_cold_high | ls | row level_shift_powerup_yb, met on the schematic: 3.59993 V (at least 2.7) at ff_cold_high; 2 values from 3.5999 to 3.6 |
+| ff_cold_high | powerdown | row powerdown_current, met on the schematic: 0.00101551 uA (at most 0.1) at ff_cold_high |
 | ff_cold_high | powerdown | row powerdown_park, met on the schematic: 0.005 mV (at most 10) at ff_cold_high |
-| ff_cold_high | powerdown | row powerdown_enable_held, met on the schematic: 0.00071264 V (at most 0.5) at ff_cold_high |
+| ff_cold_high | powerdown | row powerdown_enable_held, met on the schematic: 0.000741702 V (at most 0.5) at ff_cold_high |
 | tt_res_wcs_cap_bcs | gain | row gain, met on the schematic: 9.99804 V/V (at least 9.9, at most 10.1) at tt_res_wcs_cap_bcs; 3 values from 9.998 to 10 |
 | tt_res_wcs_cap_bcs | loop | row phase_margin, met on the schematic: 71.9536 deg (at least 55) at tt_res_wcs_cap_bcs |
 | tt_res_wcs_cap_bcs | noise | row noise, met on the schematic: 4.96398 uVrms (at most 10) at tt_res_wcs_cap_bcs |
@@ -65,14 +65,14 @@ Each line is the sign-off command's verdict on one row at one crossing, schemati
 | tt_res_wcs_cap_bcs | divider | row divider_ratio10, met on the schematic: 10.0001 V/V (at least 9.99, at most 10.01) at tt_res_wcs_cap_bcs |
 | tt_res_wcs_cap_bcs | divider | row divider_ratio50, met on the schematic: 50.0005 V/V (at least 49.95, at most 50.05) at tt_res_wcs_cap_bcs |
 | tt_res_wcs_cap_bcs | divider | row divider_lag, met on the schematic: 3.14194 deg (at most 5) at tt_res_wcs_cap_bcs |
-| tt_res_wcs_cap_bcs | ls | row level_shift_delay, met on the schematic: 16.8904 ns (at most 1000) at tt_res_wcs_cap_bcs; 2 values from 2.9974 to 16.89 |
-| tt_res_wcs_cap_bcs | ls | row level_shift_weak_crossing, met on the schematic: 16.3317 ns (at most 1000) at tt_res_wcs_cap_bcs vdd=3.6 vddd=1.08; 2 values from 3.7614 to 16.332 |
+| tt_res_wcs_cap_bcs | ls | row level_shift_delay, met on the schematic: 17.046 ns (at most 1000) at tt_res_wcs_cap_bcs; 2 values from 3.0538 to 17.046 |
+| tt_res_wcs_cap_bcs | ls | row level_shift_weak_crossing, met on the schematic: 16.4737 ns (at most 1000) at tt_res_wcs_cap_bcs vdd=3.6 vddd=1.08; 2 values from 3.8163 to 16.474 |
 | tt_res_wcs_cap_bcs | ls | row level_shift_static, met on the schematic: 0.0911732 nA (at most 10) at tt_res_wcs_cap_bcs; 2 values from 0.090032 to 0.091173 |
-| tt_res_wcs_cap_bcs | ls | row level_shift_powerup_y, met on the schematic: 9.64411e-07 V (at most 0.3) at tt_res_wcs_cap_bcs; 2 values from 1.7145e-09 to 9.6441e-07 |
-| tt_res_wcs_cap_bcs | ls | row level_shift_powerup_yb, met on the schematic: 3.29992 V (at least 2.7) at tt_res_wcs_cap_bcs; 2 values from 3.2999 to 3.3 |
-| tt_res_wcs_cap_bcs | powerdown | row powerdown_current, met on the schematic: 0.000779077 uA (at most 0.1) at tt_res_wcs_cap_bcs |
+| tt_res_wcs_cap_bcs | ls | row level_shift_powerup_y, met on the schematic: 9.64412e-07 V (at most 0.3) at tt_res_wcs_cap_bcs; 2 values from 1.7145e-09 to 9.6441e-07 |
+| tt_res_wcs_cap_bcs | ls | row level_shift_powerup_yb, met on the schematic: 3.29991 V (at least 2.7) at tt_res_wcs_cap_bcs; 2 values from 3.2999 to 3.3 |
+| tt_res_wcs_cap_bcs | powerdown | row powerdown_current, met on the schematic: 0.000779073 uA (at most 0.1) at tt_res_wcs_cap_bcs |
 | tt_res_wcs_cap_bcs | powerdown | row powerdown_park, met on the schematic: 0.005 mV (at most 10) at tt_res_wcs_cap_bcs |
-| tt_res_wcs_cap_bcs | powerdown | row powerdown_enable_held, met on the schematic: 0.00330762 V (at most 0.5) at tt_res_wcs_cap_bcs |
+| tt_res_wcs_cap_bcs | powerdown | row powerdown_enable_held, met on the schematic: 0.00619321 V (at most 0.5) at tt_res_wcs_cap_bcs |
 | tt_res_bcs_cap_wcs | gain | row gain, met on the schematic: 9.99801 V/V (at least 9.9, at most 10.1) at tt_res_bcs_cap_wcs; 3 values from 9.998 to 10 |
 | tt_res_bcs_cap_wcs | loop | row phase_margin, met on the schematic: 74.7903 deg (at least 55) at tt_res_bcs_cap_wcs |
 | tt_res_bcs_cap_wcs | noise | row noise, met on the schematic: 4.96364 uVrms (at most 10) at tt_res_bcs_cap_wcs |
@@ -82,14 +82,14 @@ Each line is the sign-off command's verdict on one row at one crossing, schemati
 | tt_res_bcs_cap_wcs | divider | row divider_ratio10, met on the schematic: 10.0001 V/V (at least 9.99, at most 10.01) at tt_res_bcs_cap_wcs |
 | tt_res_bcs_cap_wcs | divider | row divider_ratio50, met on the schematic: 50.0004 V/V (at least 49.95, at most 50.05) at tt_res_bcs_cap_wcs |
 | tt_res_bcs_cap_wcs | divider | row divider_lag, met on the schematic: 2.58163 deg (at most 5) at tt_res_bcs_cap_wcs |
-| tt_res_bcs_cap_wcs | ls | row level_shift_delay, met on the schematic: 18.2974 ns (at most 1000) at tt_res_bcs_cap_wcs; 2 values from 3.1002 to 18.297 |
-| tt_res_bcs_cap_wcs | ls | row level_shift_weak_crossing, met on the schematic: 17.6188 ns (at most 1000) at tt_res_bcs_cap_wcs vdd=3.6 vddd=1.08; 2 values from 3.8719 to 17.619 |
+| tt_res_bcs_cap_wcs | ls | row level_shift_delay, met on the schematic: 18.4613 ns (at most 1000) at tt_res_bcs_cap_wcs; 2 values from 3.157 to 18.461 |
+| tt_res_bcs_cap_wcs | ls | row level_shift_weak_crossing, met on the schematic: 17.768 ns (at most 1000) at tt_res_bcs_cap_wcs vdd=3.6 vddd=1.08; 2 values from 3.9274 to 17.768 |
 | tt_res_bcs_cap_wcs | ls | row level_shift_static, met on the schematic: 0.0911903 nA (at most 10) at tt_res_bcs_cap_wcs; 2 values from 0.090031 to 0.09119 |
-| tt_res_bcs_cap_wcs | ls | row level_shift_powerup_y, met on the schematic: 9.64411e-07 V (at most 0.3) at tt_res_bcs_cap_wcs; 2 values from 1.7145e-09 to 9.6441e-07 |
-| tt_res_bcs_cap_wcs | ls | row level_shift_powerup_yb, met on the schematic: 3.29992 V (at least 2.7) at tt_res_bcs_cap_wcs; 2 values from 3.2999 to 3.3 |
-| tt_res_bcs_cap_wcs | powerdown | row powerdown_current, met on the schematic: 0.000779106 uA (at most 0.1) at tt_res_bcs_cap_wcs |
+| tt_res_bcs_cap_wcs | ls | row level_shift_powerup_y, met on the schematic: 9.64412e-07 V (at most 0.3) at tt_res_bcs_cap_wcs; 2 values from 1.7145e-09 to 9.6441e-07 |
+| tt_res_bcs_cap_wcs | ls | row level_shift_powerup_yb, met on the schematic: 3.29991 V (at least 2.7) at tt_res_bcs_cap_wcs; 2 values from 3.2999 to 3.3 |
+| tt_res_bcs_cap_wcs | powerdown | row powerdown_current, met on the schematic: 0.00077911 uA (at most 0.1) at tt_res_bcs_cap_wcs |
 | tt_res_bcs_cap_wcs | powerdown | row powerdown_park, met on the schematic: 0.005 mV (at most 10) at tt_res_bcs_cap_wcs |
-| tt_res_bcs_cap_wcs | powerdown | row powerdown_enable_held, met on the schematic: 0.00229183 V (at most 0.5) at tt_res_bcs_cap_wcs |
+| tt_res_bcs_cap_wcs | powerdown | row powerdown_enable_held, met on the schematic: 0.00334875 V (at most 0.5) at tt_res_bcs_cap_wcs |
 | ss_cold_passives_bcs | gain | row gain, met on the schematic: 9.99757 V/V (at least 9.9, at most 10.1) at ss_cold_passives_bcs; 3 values from 9.9976 to 9.9998 |
 | ss_cold_passives_bcs | loop | row phase_margin, met on the schematic: 71.3606 deg (at least 55) at ss_cold_passives_bcs |
 | ss_cold_passives_bcs | noise | row noise, met on the schematic: 4.70947 uVrms (at most 10) at ss_cold_passives_bcs |
@@ -99,14 +99,14 @@ Each line is the sign-off command's verdict on one row at one crossing, schemati
 | ss_cold_passives_bcs | divider | row divider_ratio10, met on the schematic: 10.0001 V/V (at least 9.99, at most 10.01) at ss_cold_passives_bcs |
 | ss_cold_passives_bcs | divider | row divider_ratio50, met on the schematic: 50.0004 V/V (at least 49.95, at most 50.05) at ss_cold_passives_bcs |
 | ss_cold_passives_bcs | divider | row divider_lag, met on the schematic: 2.58771 deg (at most 5) at ss_cold_passives_bcs |
-| ss_cold_passives_bcs | ls | row level_shift_delay, met on the schematic: 20.1927 ns (at most 1000) at ss_cold_passives_bcs; 2 values from 4.5019 to 20.193 |
-| ss_cold_passives_bcs | ls | row level_shift_weak_crossing, met on the schematic: 17.122 ns (at most 1000) at ss_cold_passives_bcs vdd=3.6 vddd=1.08; 2 values from 4.5404 to 17.122 |
-| ss_cold_passives_bcs | ls | row level_shift_static, met on the schematic: 0.0804294 nA (at most 10) at ss_cold_passives_bcs; 2 values from 0.079596 to 0.080429 |
-| ss_cold_passives_bcs | ls | row level_shift_powerup_y, met on the schematic: 8.80094e-07 V (at most 0.3) at ss_cold_passives_bcs; 2 values from 8.8624e-10 to 8.8009e-07 |
-| ss_cold_passives_bcs | ls | row level_shift_powerup_yb, met on the schematic: 2.99991 V (at least 2.7) at ss_cold_passives_bcs; 2 values from 2.9999 to 3 |
-| ss_cold_passives_bcs | powerdown | row powerdown_current, met on the schematic: 0.000688404 uA (at most 0.1) at ss_cold_passives_bcs |
+| ss_cold_passives_bcs | ls | row level_shift_delay, met on the schematic: 20.3776 ns (at most 1000) at ss_cold_passives_bcs; 2 values from 4.5717 to 20.378 |
+| ss_cold_passives_bcs | ls | row level_shift_weak_crossing, met on the schematic: 17.2727 ns (at most 1000) at ss_cold_passives_bcs vdd=3.6 vddd=1.08; 2 values from 4.603 to 17.273 |
+| ss_cold_passives_bcs | ls | row level_shift_static, met on the schematic: 0.0804293 nA (at most 10) at ss_cold_passives_bcs; 2 values from 0.079596 to 0.080429 |
+| ss_cold_passives_bcs | ls | row level_shift_powerup_y, met on the schematic: 8.80095e-07 V (at most 0.3) at ss_cold_passives_bcs; 2 values from 8.8624e-10 to 8.801e-07 |
+| ss_cold_passives_bcs | ls | row level_shift_powerup_yb, met on the schematic: 2.99989 V (at least 2.7) at ss_cold_passives_bcs; 2 values from 2.9999 to 3 |
+| ss_cold_passives_bcs | powerdown | row powerdown_current, met on the schematic: 0.000688386 uA (at most 0.1) at ss_cold_passives_bcs |
 | ss_cold_passives_bcs | powerdown | row powerdown_park, met on the schematic: 0.005 mV (at most 10) at ss_cold_passives_bcs |
-| ss_cold_passives_bcs | powerdown | row powerdown_enable_held, met on the schematic: 0.190746 V (at most 0.5) at ss_cold_passives_bcs |
+| ss_cold_passives_bcs | powerdown | row powerdown_enable_held, met on the schematic: 0.0611844 V (at most 0.5) at ss_cold_passives_bcs |
 | ff_hot_passives_wcs | gain | row gain, met on the schematic: 10.0093 V/V (at least 9.9, at most 10.1) at ff_hot_passives_wcs; 3 values from 10.008 to 10.009 |
 | ff_hot_passives_wcs | loop | row phase_margin, met on the schematic: 75.5921 deg (at least 55) at ff_hot_passives_wcs |
 | ff_hot_passives_wcs | noise | row noise, met on the schematic: 5.41838 uVrms (at most 10) at ff_hot_passives_wcs |
@@ -116,11 +116,11 @@ Each line is the sign-off command's verdict on one row at one crossing, schemati
 | ff_hot_passives_wcs | divider | row divider_ratio10, met on the schematic: 10.0001 V/V (at least 9.99, at most 10.01) at ff_hot_passives_wcs |
 | ff_hot_passives_wcs | divider | row divider_ratio50, met on the schematic: 50.0005 V/V (at least 49.95, at most 50.05) at ff_hot_passives_wcs |
 | ff_hot_passives_wcs | divider | row divider_lag, met on the schematic: 3.16111 deg (at most 5) at ff_hot_passives_wcs |
-| ff_hot_passives_wcs | ls | row level_shift_delay, met on the schematic: 15.9802 ns (at most 1000) at ff_hot_passives_wcs; 2 values from 1.8405 to 15.98 |
-| ff_hot_passives_wcs | ls | row level_shift_weak_crossing, met on the schematic: 17.5128 ns (at most 1000) at ff_hot_passives_wcs vdd=3.6 vddd=1.08; 2 values from 3.0636 to 17.513 |
+| ff_hot_passives_wcs | ls | row level_shift_delay, met on the schematic: 16.1288 ns (at most 1000) at ff_hot_passives_wcs; 2 values from 1.8905 to 16.129 |
+| ff_hot_passives_wcs | ls | row level_shift_weak_crossing, met on the schematic: 17.6613 ns (at most 1000) at ff_hot_passives_wcs vdd=3.6 vddd=1.08; 2 values from 3.1168 to 17.661 |
 | ff_hot_passives_wcs | ls | row level_shift_static, met on the schematic: 0.319903 nA (at most 10) at ff_hot_passives_wcs; 2 values from 0.30052 to 0.3199 |
-| ff_hot_passives_wcs | ls | row level_shift_powerup_y, met on the schematic: 1.13813e-06 V (at most 0.3) at ff_hot_passives_wcs; 2 values from 4.9747e-08 to 1.1381e-06 |
-| ff_hot_passives_wcs | ls | row level_shift_powerup_yb, met on the schematic: 3.59993 V (at least 2.7) at ff_hot_passives_wcs; 2 values from 3.5999 to 3.6 |
+| ff_hot_passives_wcs | ls | row level_shift_powerup_y, met on the schematic: 1.13814e-06 V (at most 0.3) at ff_hot_passives_wcs; 2 values from 4.9747e-08 to 1.1381e-06 |
+| ff_hot_passives_wcs | ls | row level_shift_powerup_yb, met on the schematic: 3.59992 V (at least 2.7) at ff_hot_passives_wcs; 2 values from 3.5999 to 3.6 |
 | ff_hot_passives_wcs | powerdown | row powerdown_current, met on the schematic: 0.00167299 uA (at most 0.1) at ff_hot_passives_wcs |
 | ff_hot_passives_wcs | powerdown | row powerdown_park, met on the schematic: 0.005 mV (at most 10) at ff_hot_passives_wcs |
-| ff_hot_passives_wcs | powerdown | row powerdown_enable_held, met on the schematic: 0.000839388 V (at most 0.5) at ff_hot_passives_wcs |
+| ff_hot_passives_wcs | powerdown | row powerdown_enable_held, met on the schematic: 0.000328095 V (at most 0.5) at ff_hot_passives_wcs |
