@@ -53,10 +53,12 @@ Drive EN low before VDDD is removed: the control latches hold their state withou
 
 ## Results at tt
 
-Schematic figures at the typical corner (3.3 V, 27 C) from `signoff run signoff/theda.toml`
-of 2026-12-24, verdict SIGNOFF OPEN. The table is printed by `scripts/results_table.py` from that
-run's `spec/values.csv`. Rows with several values list their range (corners, common modes,
-settings and mismatch samples are in `build/signoff/theda/spec/table.md` after a run).
+Schematic figures at the typical corner (3.3 V, 27 C) from `signoff run signoff/theda.toml` in
+`.ci/run` on a fresh clone of commit 70e0ea2, 2026-12-24, verdict SIGNOFF OPEN. The table is
+printed by `scripts/results_table.py` from that run's `spec/values.csv`. Rows with several values
+list their range at tt (common modes, settings and mismatch samples). Every row was also met at
+ss_cold and ff_hot in the same run, and `build/signoff/theda/spec/table.md` holds the worst
+value of each row after a run.
 
 | Row | tt | Unit | Values | Netlist |
 |---|---|---|---|---|
@@ -67,14 +69,14 @@ settings and mismatch samples are in `build/signoff/theda/spec/table.md` after a
 | phase_margin | 73.51 | deg | 1 | schematic |
 | supply_current | 10.08 | uA | 1 | schematic |
 | psrr_10k | 41.91 to 43.73 | dB | 4 | schematic |
-| cmrr_divider_mismatch | 1.019e-05 to 0.0004547 | dB | 15 | schematic |
+| cmrr_divider_mismatch | 1.016e-05 to 0.0004549 | dB | 15 | schematic |
 | startup_iq | 0.0001682 | % | 1 | schematic |
 | function_typical | 0.007677 to 0.01778 | % | 2 | schematic |
 | function | 0.02023 | % | 1 | schematic |
 | powerdown_current | 0.0007791 | uA | 1 | schematic |
 | powerdown_park | 0.005 | mV | 1 | schematic |
-| powerdown_enable_held | 0.002714 | V | 1 | schematic |
-| level_shift_delay | 3.05 to 17.6 | ns | 2 | schematic |
+| powerdown_enable_held | 0.004443 | V | 1 | schematic |
+| level_shift_delay | 3.106 to 17.76 | ns | 2 | schematic |
 | level_shift_static | 0.09003 to 0.09118 | nA | 2 | schematic |
 | level_shift_powerup_y | 1.714e-09 to 9.644e-07 | V | 2 | schematic |
 | level_shift_powerup_yb | 3.3 to 3.3 | V | 2 | schematic |
