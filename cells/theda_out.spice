@@ -20,7 +20,7 @@ XMSP VFN VBPC sp VDD sg13_hv_pmos w=10u l=10u ng=1
 XMSP0 sp VBP VDD VDD sg13_hv_pmos w=10u l=10u ng=1
 
 * Miller compensation from OUT to both gates: 3 pF each puts the gain-10 crossover near 40 kHz,
-* and the 16 kOhm nulling resistors pull the RHP zero out beyond it
+* and the 16 kOhm nulling resistors move the RHP zero further out
 XCC1 OUT c1 cap_cmim w=50u l=40u
 XRZ1 c1 GP VSS rppd w=1u l=60u
 XCC2 OUT c2 cap_cmim w=50u l=40u

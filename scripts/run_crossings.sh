@@ -4,7 +4,9 @@ set -euo pipefail
 cd "$(dirname "$0")/.."
 
 config=crossings/theda_crossings.toml
-corners="ss_hot_low ff_hot_low ff_cold_high tt_res_wcs_cap_bcs tt_res_bcs_cap_wcs ss_cold_passives_bcs ff_hot_passives_wcs"
+# the crossing corners are the ones this configuration adds to the signed-off ones
+corners=$(python3 -c 'import sys, tomllib; print(" ".join(c["name"] for c in tomllib.load(open(sys.argv[1], "rb"))["corner"]))' "$config")
+[ -n "$corners" ] || { echo "no corner in $config"; exit 1; }
 benches="gain loop noise function headroom divider ls powerdown"
 logs=build/crossings
 jobs=${JOBS:-4}
