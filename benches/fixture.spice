@@ -2,11 +2,13 @@
 
 .param cm=1.2 cm_amp=0 ac_dm=0 ac_cm=0 ac_vdd=0 ac_vss=0
 .param vdd_start=1 t_ramp=1u vddd_on=1
+.param ripple_vdd=0 ripple_vss=0 f_ripple_vdd=217 f_ripple_vss=1k
 .param en0=1 en1=1 t_en=1u g50_0=0 g50_1=0 t_g50=1u
 
 * supplies; VSS is a net of its own so ripple can be put on it
-Vdd vdd 0 dc {vdd} ac {ac_vdd} pwl(0 {vdd*vdd_start} {t_ramp} {vdd})
-Vss vss 0 dc 0 ac {ac_vss}
+Vdd vdd_ramp 0 dc {vdd} ac {ac_vdd} pwl(0 {vdd*vdd_start} {t_ramp} {vdd})
+Vdd_ripple vdd vdd_ramp dc 0 sin(0 {ripple_vdd} {f_ripple_vdd})
+Vss vss 0 dc 0 ac {ac_vss} sin(0 {ripple_vss} {f_ripple_vss})
 Vddd vddd 0 dc {vddd*vddd_on}
 
 * IREF: the SoC's hv NMOS mirror sinks 0.5 uA from IBIAS; its own input comes from a separate supply

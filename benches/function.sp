@@ -2,6 +2,9 @@ THEDA whole circuit at gain 50 from enable, 10 Hz input with 50 Hz common mode
 .include $ROOT/cells/theda.spice
 .include $ROOT/benches/fixture.spice
 .param en0=0 t_en=1m g50_0=1 g50_1=1 cm_amp=0.3
+* 60 mVpp ripple on both rails, off the signal and its harmonics: 217 Hz on VDD
+* (a radio's burst rate) and 1 kHz on VSS
+.param ripple_vdd=30m ripple_vss=30m
 Vdm vdm 0 dc 0 sin(0 10m 10)
 XDUT vdd vss vddd ibias inp inn ref out en g50 theda
 

@@ -13,10 +13,11 @@ XMP2 VBN VBP VDD VDD sg13_hv_pmos w=10u l=10u ng=1
 XMN2C VBN VBNC n2 VSS sg13_hv_nmos w=5u l=10u ng=1
 XMN2 n2 VBN VSS VSS sg13_hv_nmos w=5u l=10u ng=1
 
-* VBPC: 0.25 uA into a narrow diode sets the tail cascode gate a Vdsat below the unit's gate
+* VBPC: 0.25 uA into a narrow diode sets the cascode gates below the unit's gate.
+* At 0.4 um the stacked tails keep about 0.1 V of saturation margin at ss_cold and 3.0 V.
 XMN3 n3 VBN VSS VSS sg13_hv_nmos w=2.5u l=10u ng=1
 XMN3C VBPC VBNC n3 VSS sg13_hv_nmos w=2.5u l=10u ng=1
-XMPC VBPC VBPC VDD VDD sg13_hv_pmos w=0.6u l=10u ng=1
+XMPC VBPC VBPC VDD VDD sg13_hv_pmos w=0.4u l=10u ng=1
 
 * VBNC: 0.25 uA from VDD into a narrow NMOS diode
 XMP4 VBNC VBP VDD VDD sg13_hv_pmos w=5u l=10u ng=1

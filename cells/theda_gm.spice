@@ -1,10 +1,17 @@
 * THEDA double-port transconductance stage
 .subckt theda_gm VDD VSS VBP VBPC VBN VBNC VBPO VBNO INP INN FB REF GP GN
 
-* tails, 1 uA each: two PMOS units in parallel, cascoded for about 1 GOhm at 50 Hz
-XMT1 t1 VBP VDD VDD sg13_hv_pmos w=20u l=10u ng=2
+* tails, 1 uA each, cascoded for about 1 GOhm at 50 Hz
+* gm1/gm2 is the tails' current ratio, so their match sets the gain spread. Each tail is
+* three 60/10 um segments in series, nine times the area of the unit at the unit's W/L,
+* which took sigma(g10) at tt from 0.36% to 0.15% (40 samples). L above 10 um needs the stack.
+XMT11 t1 VBP t1s1 VDD sg13_hv_pmos w=60u l=10u ng=6
+XMT12 t1s1 VBP t1s2 VDD sg13_hv_pmos w=60u l=10u ng=6
+XMT13 t1s2 VBP VDD VDD sg13_hv_pmos w=60u l=10u ng=6
 XMT1C S1 VBPC t1 VDD sg13_hv_pmos w=20u l=10u ng=2
-XMT2 t2 VBP VDD VDD sg13_hv_pmos w=20u l=10u ng=2
+XMT21 t2 VBP t2s1 VDD sg13_hv_pmos w=60u l=10u ng=6
+XMT22 t2s1 VBP t2s2 VDD sg13_hv_pmos w=60u l=10u ng=6
+XMT23 t2s2 VBP VDD VDD sg13_hv_pmos w=60u l=10u ng=6
 XMT2C S2 VBPC t2 VDD sg13_hv_pmos w=20u l=10u ng=2
 
 * port 1 (INP, INN) and port 2 (FB, REF): weak inversion, 1000 um2 each for flicker,

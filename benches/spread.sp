@@ -1,0 +1,16 @@
+THEDA closed-loop gain at 50 Hz, setting 10, at one common mode
+.include $ROOT/cells/theda.spice
+.include $ROOT/benches/fixture.spice
+Vdm vdm 0 dc 0 ac 1
+XDUT vdd vss vddd ibias inp inn ref out en g50 theda
+
+.control
+save out ref inps inns cms
+op
+let cm_v = v(cms)
+echo "cm_v = $&cm_v"
+ac lin 1 50 50
+let g10 = mag(v(out)-v(ref))/mag(v(inps)-v(inns))
+echo "g10 = $&g10"
+.endc
+.end
