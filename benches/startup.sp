@@ -15,7 +15,7 @@ meas tran iq_fast avg vout_meter#branch from=1.5m to=2m
 set iq_fast_value = "$&iq_fast"
 alterparam t_ramp=10m
 reset
-tran 10u 12m 0 20u
+tran 10u 12m 0 5u
 meas tran iq_slow avg vout_meter#branch from=11.5m to=12m
 let iq_dev_pct = 100*abs(iq_slow/$iq_fast_value - 1)
 let iq_fast_ua = $iq_fast_value*1e6

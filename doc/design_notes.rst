@@ -76,3 +76,64 @@ Two small cross-coupled NMOS hold devices now make it a full latch, and it alway
 one state. The state is tilted to Y low by a 38 fF cap_cmim on each latch node (fast ramps)
 and 2:1 widths in the latch devices (slow ramps). With latch PMOS of L = 3 um the shifter
 flipped at ss, 0 C, VDD 3.6 V down to VDDD 0.8 V; L = 6 um brings that to 0.75 V.
+
+Gain spread set by the tails
+----------------------------
+
+A 40-sample run of g10 gave a sigma of 0.36% at tt, so mean plus or minus 3 sigma left the 1%
+window. Before sizing anything we measured where it came from, by switching mismatch off
+(``mm_ok=0``) on every device but one group at a time (``gain`` bench, 40 samples at tt, g10
+pooled over the three common modes):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Mismatch on
+     - sigma(g10)
+   * - every device
+     - 0.355%
+   * - tails and tail cascodes only
+     - 0.342%
+   * - every device but the tails
+     - 0.044%
+   * - divider units only
+     - 0.038%
+   * - quad only
+     - 0.010%
+
+A hand estimate had put about 0.17% outside the tails, but the quad hardly counts in weak
+inversion and the divider's 3 um units match well, so the tails are the whole story. Since
+L stops at 10 um in the model, a tail with more area at the unit's W/L must be a stack of
+segments. Two 40/10 um segments gave 0.207% and three 60/10 um segments 0.145% at tt (0.149%
+at ss_cold, 0.137% at ff_hot). That is less than the area ratio promises, because the
+segments of a stack are not weighted equally: the one at the source carries the most channel
+charge. We kept the three-segment stack.
+
+The stack needs more voltage than one device at the same current density, and the tail's
+saturation margin fell from 0.059 V to 0.032 V at ss_cold and 3.0 V (``headroom``). The
+VBPC diode in ``theda_bias`` went from 0.6 to 0.4 um wide, which moves every VBPC cascode gate
+down and gives the tails 0.096 V of margin there. The cascodes still keep at least 0.27 V.
+
+Output swings to VSS at wake-up
+-------------------------------
+
+At EN rise OUT - REF goes to -1.445 V for about 20 us at tt before the loop takes over
+(``settle`` bench, waveforms of the bias lines and both output gates). The bias lines come up
+in order: VBP first, then VBN and VBNC from it, and VBPC last, because its generator hangs off
+VBN. The sink that pulls VFP down in ``theda_out`` runs on VBN and VBNC, so the floating
+PMOS of the class-AB pair turns on while the Gm stage, whose tails wait for VBPC, still
+sources nothing into GP and sinks nothing from GN. GN then follows the floating GP up towards
+VDD, and MN pulls OUT to VSS until the Y mirror starts sinking from GN. Curing it would mean
+sequencing the bias start-up (a late start for the VFP sink, or a hold on GN until the tails
+conduct), which touches the bias and output blocks and every row with them. We left the
+circuit as it is. The excursion lies inside the wake-up time (45 us at tt, 49 us at ss_cold),
+and the controller keeps ready low for twice the worst wake-up time.
+
+Slow-ramp start-up stopped at ss_cold
+-------------------------------------
+
+After the tail and VBPC changes the ``startup`` bench stopped at ss_cold with "timestep too
+small" 5.7 ms into its 10 ms VDD ramp, at VDD near 1.75 V. Either change alone was enough.
+The waveforms show the output loop coming into operation there, with a short ring on OUT and
+the output-stage current, which 20 us steps could not follow. The slow ramp now runs with a
+5 us step limit, and Iq after it equals Iq after the fast ramp (0.000% at ss_cold).

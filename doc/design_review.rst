@@ -129,3 +129,58 @@ Second review
      - ``make crossings`` (``ss_cold_passives_bcs`` and ``ff_hot_passives_wcs`` in
        ``crossings/theda_crossings.toml``), recorded in ``crossings/results.md``: phase
        margin 71.4 and 75.6 degrees, every row met on the schematic. It runs outside CI.
+
+Third review
+------------
+
+This round covered the plan for closing the gain spread, the Gm-stage layout, the controller,
+the real-number model and the views. Findings 11, 14 and 15 concern the controller and the
+model, which are built in the next step, so they stand on ``signoff/pending`` until then.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 11
+     - A 32.768 kHz controller clock with real edges in the analog domain adds about 60
+       time points a cycle, so a 2.2 s scenario would take hours.
+     - high
+     - Clock, reset and requests stay in the event domain of the d_cosim wrapper, and
+       only EN and G50 cross into the analog domain through bridges with 10 ns edges.
+     - Next step (``controller_rtl`` on the pending list). The CI time of ``scenario``
+       and ``function`` is printed by the sign-off.
+   * - 12
+     - Settling measured with no input reads only the offset step, so the settle count
+       comes out near zero while the loop needs tens of microseconds.
+     - medium
+     - The ``settle`` bench feeds a known differential DC input through the 10 kOhm
+       sources (5 mV at gain 10 for the wake-up, 2 mV for the change to gain 50) and
+       takes the last time OUT - REF leaves 1% of its step.
+     - ``wake_up`` and ``gain_settle`` rows at every corner and at common mode 0.8 and
+       1.6 V. The logic bench's check of OUT once ready rises is in the next step.
+   * - 13
+     - A sigma of 0.25% with 0.2% of systematic error leaves no room for the scatter of
+       a 20-sample estimate, and the 0.17% assumed outside the tails was not measured.
+     - medium
+     - The split was measured first (0.34% from the tails, 0.04% from everything else
+       at tt), then each tail became three 60/10 um segments in series, nine times the
+       unit's area at its W/L.
+     - ``gain_spread`` row (mean and 3 sigma of 20 fixed-seed samples at every corner and
+       at common mode 0.8, 1.2 and 1.6 V), on the extracted Gm stage.
+   * - 14
+     - A settle count fixed in cycles lasts microseconds on a faster clock and needs a
+       wider counter there.
+     - medium
+     - 32.768 kHz only, with SETTLE computed from CLK_HZ and the settle time and a
+       ``$clog2`` width.
+     - Next step (``controller_rtl`` on the pending list).
+   * - 15
+     - A flat PSRR in the model understates 10 kHz ripple at the output by about 28 dB.
+     - medium
+     - PSRR and CMRR in the model each a gain with one zero, fitted at two frequencies.
+     - Next step (``model`` on the pending list).
