@@ -4,7 +4,7 @@ SIGNOFF ?= signoff
 PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all cases typical test unit signoff crossings clean
+.PHONY: all cases typical test unit signoff crossings layout views clean
 
 all: cases typical
 
@@ -22,7 +22,7 @@ test: unit signoff
 unit:
 	$(PYTHON) -m pytest -q tests
 
-signoff: cases
+signoff: cases layout
 	@test -n "$(CONFIGS)" || { echo "no configuration in signoff/"; exit 1; }
 	@status=0; for config in $(CONFIGS); do \
 	  $(SIGNOFF) run $$config || status=1; \
@@ -31,6 +31,24 @@ signoff: cases
 # outside CI: the crossings of the proof range, recorded in crossings/results.md, failures too
 crossings:
 	bash scripts/run_crossings.sh
+
+# Gm stage layout: build/layout/theda_gm.gds, drawn by Magic in batch
+MAGIC ?= magic
+MAGICRC ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+
+# Magic exits 0 even when the script stops on an error, so the GDS is removed first and
+# looked for afterwards.
+layout:
+	rm -f build/layout/theda_gm.gds
+	$(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) layout/theda_gm.tcl < /dev/null
+	test -f build/layout/theda_gm.gds
+
+# xschem views of the blocks, netlisted and matched against cells/ with netgen
+views: xschem/theda_fb.sch
+	bash scripts/check_views.sh
+
+xschem/theda_fb.sch: xschem/make_fb.py
+	$(PYTHON) xschem/make_fb.py --output $@
 
 clean:
 	rm -rf build

@@ -58,12 +58,4 @@ XMYOB2 yob1 Y yob2 VSS sg13_hv_nmos w=20u l=10u ng=2
 XMYOB3 yob2 Y VSS VSS sg13_hv_nmos w=20u l=10u ng=2
 XMYOC GN VBNO gns VSS sg13_hv_nmos w=20u l=2u ng=2
 
-* wire load estimates: summing nodes and tails across the common-centroid quad
-CW1 X VSS 40f
-CW2 Y VSS 40f
-CW3 S1 VSS 30f
-CW4 S2 VSS 30f
-CW5 TR VSS 20f
-CW6 GP VSS 20f
-CW7 GN VSS 20f
 .ends theda_gm

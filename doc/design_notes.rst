@@ -137,3 +137,53 @@ small" 5.7 ms into its 10 ms VDD ramp, at VDD near 1.75 V. Either change alone w
 The waveforms show the output loop coming into operation there, with a short ring on OUT and
 the output-stage current, which 20 us steps could not follow. The slow ramp now runs with a
 5 us step limit, and Iq after it equals Iq after the fast ramp (0.000% at ss_cold).
+
+Gm-stage layout
+---------------
+
+``layout/theda_gm.tcl`` draws every device from single 10 um fingers placed as instances of
+one cell a finger type, and LVS merges the parallel fingers. These went wrong on the way:
+
+- The kit's Magic device procedures always draw at the origin, because they reset the box.
+  Each finger type is now drawn once as its own cell, placed by instance and flattened, so
+  the implants and the thick-oxide marker merge.
+- Creating a finger cell in the middle of placement switched Magic's edit cell, and later
+  instances landed inside it. Every finger cell is now made before placement starts.
+- The kit's DRC found two TGO.f errors at the ends of the top tap strip. A 0.3 um tap
+  diffusion left the thick-oxide marker 0.84 um wide where no finger widened it (0.86 um is
+  the minimum). Tap diffusion is now 0.4 um, with Metal1 kept at 0.3 um.
+- Magic moved port labels that sat on a via onto Via2. Labels now sit 0.12 um off the via.
+- The first extraction had 211 fF from X to Y. An end dummy shifted the drain and source
+  order, which put X drain strips beside Y drain strips, and the X and Y tracks were
+  neighbours. The order is fixed, X and Y run at opposite ends of each row, and the track
+  pitch grew to 1.2 um. X to Y is now 18 fF.
+- The internal nodes of the GP and GN mirror stacks came out of the extraction under
+  generated names, so the ``headroom`` replicas could not reach them. Every net that a bench
+  probes is now labelled in the top cell.
+
+The extraction carries far more capacitance on the inner nodes than the estimates that the
+schematic had, mostly gate and diffusion of the 10 um fingers:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Net
+     - Extracted
+     - Former estimate
+   * - X
+     - 328 fF
+     - 40 fF
+   * - Y
+     - 410 fF
+     - 40 fF
+   * - S1, S2
+     - 348 fF each
+     - 30 fF each
+   * - TR
+     - 240 fF
+     - 20 fF
+
+Note that Magic's capacitance-only extraction leaves out the junction of the four half wells
+to the substrate, which also loads S1 and S2. A hand estimate (not simulated) for
+two half wells of about 1,800 um2 puts roughly 0.3 pF more on each tail node. The CMRR rows are run on the schematic as the
+specification asks, and their margin is above 50 dB.

@@ -1,0 +1,568 @@
+# THEDA Gm stage (theda_gm): placement, taps and wiring, written to build/layout/theda_gm.gds
+
+# sizes
+set finger_w 10
+set quad_l 5
+set long_l 10
+set cascode_l 2
+set finger_space 0.23
+set track_pitch_min 0.6
+set track_pitch_max 1.2
+set track_w 0.3
+set track_first 0.5
+set column_pitch 0.6
+set column_w 0.3
+set tap_w 0.4
+set tap_metal_w 0.3
+set row_to_strip 0.85
+set strip_to_row 0.8
+set ring_to_row 0.75
+set well_over 0.62
+# Half wells on different nets need 1.8 um of p-well between them, and every well
+# reaches 0.62 um past its fingers.
+set quad_gap 3.2
+set quad_half_gap 3.2
+set quad_to_vdd 4.1
+set nmos_to_quad 1.8
+
+drc off
+undo disable
+set root [pwd]
+file mkdir [file join $root build layout]
+cd [file join $root build layout]
+
+proc snap {value} {
+    return [format %.3f [expr {round($value / 0.005) * 0.005}]]
+}
+
+proc paint_box {layer x1 y1 x2 y2} {
+    box values [snap $x1] [snap $y1] [snap $x2] [snap $y2]
+    paint $layer
+}
+
+# unit fingers
+# The kit's procedures always draw at the origin, so every finger type is a cell of
+# its own, placed by instance and flattened before the wiring is painted.
+array set unit_name {}
+array set unit_bottom {}
+
+proc unit_cell {kind l} {
+    global unit_name unit_bottom finger_w
+    set key $kind$l
+    if {[info exists unit_name($key)]} {return $unit_name($key)}
+    set name theda_gm_${kind}_l[string map {. p} $l]
+    if {$kind eq "p"} {
+        set draw sg13_hv_pmos_draw
+        set diff hvpdiff
+    } else {
+        set draw sg13_hv_nmos_draw
+        set diff hvndiff
+    }
+    load $name -silent
+    box values 0 0 0 0
+    set params [dict merge [sg13g2::[string map {_draw _defaults} $draw]] \
+        [list w $finger_w l $l nf 1 m 1 guard 0 topc 1 botc 0 doports 0]]
+    sg13g2::$draw $params
+    box values -100 -100 100 100
+    select area $diff
+    set bbox [select bbox]
+    select clear
+    set unit_name($key) $name
+    set unit_bottom($key) [lindex $bbox 1]
+    return $name
+}
+
+# rows
+# A finger is {L drain gate source}. Left and right contacts alternate between drain
+# and source along a row, so neighbours are mirror images.
+proc finger_width {l} {return [expr {$l + 0.68}]}
+
+proc segment_width {fingers} {
+    global finger_space
+    set total 0
+    foreach finger $fingers {
+        set total [expr {$total + [finger_width [lindex $finger 0]] + $finger_space}]
+    }
+    return [expr {$total - $finger_space}]
+}
+
+set finger_places {}
+array set row_bottom {}
+array set row_points {}
+array set row_extent {}
+set row_order {}
+
+proc place_row {row kind y segments} {
+    global row_bottom row_points row_extent row_order unit_name unit_bottom
+    global finger_space finger_w finger_places
+    lappend row_order $row
+    set row_bottom($row) $y
+    set row_points($row) {}
+    set xmin 1e9
+    set xmax -1e9
+    foreach {x0 fingers} $segments {
+        set x $x0
+        set flip 1
+        foreach finger $fingers {
+            lassign $finger l drain gate source
+            set width [finger_width $l]
+            set centre [expr {$x + $width / 2.0}]
+            set cell [unit_cell $kind $l]
+            set origin [expr {$y - $unit_bottom($kind$l)}]
+            box values 0 0 0 0
+            getcell $cell child 0 0 parent [snap $centre] [snap $origin]
+            if {$flip} {
+                set left $source
+                set right $drain
+            } else {
+                set left $drain
+                set right $source
+            }
+            lappend row_points($row) [list $left [expr {$x + 0.15}] sd]
+            lappend row_points($row) [list $gate $centre gate]
+            lappend finger_places [list $drain $gate $source $centre [expr {$y + $finger_w / 2.0}]]
+            lappend row_points($row) [list $right [expr {$x + $width - 0.15}] sd]
+            set flip [expr {1 - $flip}]
+            set xmin [expr {min($xmin, $x)}]
+            set xmax [expr {max($xmax, $x + $width)}]
+            set x [expr {$x + $width + $finger_space}]
+        }
+    }
+    set row_extent($row) [list $xmin $xmax]
+}
+
+proc centred {fingers} {
+    return [list [expr {-[segment_width $fingers] / 2.0}] $fingers]
+}
+
+proc quad_halves {left right} {
+    global quad_gap
+    return [list [expr {-$quad_gap / 2.0 - [segment_width $left]}] $left \
+                 [expr {$quad_gap / 2.0}] $right]
+}
+
+# finger lists
+proc repeat {count finger} {
+    set out {}
+    for {set i 0} {$i < $count} {incr i} {lappend out $finger}
+    return $out
+}
+
+proc pattern {string a b} {
+    set out {}
+    foreach letter [split $string ""] {
+        if {$letter eq "A"} {lappend out $a} else {lappend out $b}
+    }
+    return $out
+}
+
+set dvdd [list $long_l VDD VDD VDD]
+set dvss [list $long_l VSS VSS VSS]
+
+# tails, one stack level a row, tail 1 as A and tail 2 as B
+set p1 [concat [list $dvdd] [pattern ABBAABBAABBA "$long_l t1 VBP t1s1" "$long_l t2 VBP t2s1"] [list $dvdd]]
+set p2 [concat [list $dvdd] [pattern ABBAABBAABBA "$long_l t1s1 VBP t1s2" "$long_l t2s1 VBP t2s2"] [list $dvdd]]
+set p3 [concat [list $dvdd] [pattern ABBAABBAABBA "$long_l t1s2 VBP VDD" "$long_l t2s2 VBP VDD"] [list $dvdd]]
+
+# tail cascodes in the middle of the turn-round row
+set tr1 [list $long_l trs TR tr1]
+set tr2 [list $long_l tr1 TR VDD]
+set trc [list $long_l TR VBPC trs]
+set p4 [concat [list $dvdd] [list $tr1 $tr1 $trc $trc] \
+    [pattern ABBA "$long_l S1 VBPC t1" "$long_l S2 VBPC t2"] \
+    [list $trc $trc $tr2 $tr2] [list $dvdd]]
+
+# GP source and its cascode
+set gpa1 [list $long_l gps TR gpa]
+set gpa2 [list $long_l gpa TR VDD]
+set gpb1 [list $long_l gps TR gpb]
+set gpb2 [list $long_l gpb TR VDD]
+set gpc [list $cascode_l GP VBPO gps]
+set p5 [concat [list $dvdd $gpa1 $gpa2 $gpa2 $gpa1] [repeat 8 $gpc] \
+    [list $gpb1 $gpb2 $gpb2 $gpb1 $dvdd]]
+
+# quad: sub-rows a and b of each half well give M?A and M?B one centroid
+proc quad_row {rowpattern a b well} {
+    global quad_l
+    set dummy [list $quad_l $well $well $well]
+    return [concat [list $dummy] [pattern $rowpattern $a $b] [list $dummy]]
+}
+set m1a [list $quad_l X INP S1]
+set m1b [list $quad_l Y INN S1]
+set m2a [list $quad_l Y FB S2]
+set m2b [list $quad_l X REF S2]
+set w1a [quad_row ABBAABBAAB $m1a $m1b S1]
+set w1b [quad_row BAABBAABBA $m1a $m1b S1]
+set w2a [quad_row ABBAABBAAB $m2a $m2b S2]
+set w2b [quad_row BAABBAABBA $m2a $m2b S2]
+
+# X and Y mirrors
+set n1 [concat [list $dvss] \
+    [pattern ABBA "$long_l xs X xd1" "$long_l ys Y yd1"] \
+    [pattern ABBA "$long_l xd1 X xd2" "$long_l yd1 Y yd2"] \
+    [pattern ABBA "$long_l xd2 X VSS" "$long_l yd2 Y VSS"] [list $dvss]]
+set n2 [concat [list $dvss] \
+    [pattern ABBA "$long_l gns Y yoa1" "$long_l gns Y yob1"] \
+    [pattern ABBA "$long_l yoa1 Y yoa2" "$long_l yob1 Y yob2"] \
+    [pattern ABBA "$long_l yoa2 Y VSS" "$long_l yob2 Y VSS"] [list $dvss]]
+set n3 [concat [list $dvss [list $long_l X VBNC xs]] \
+    [repeat 2 [list $long_l xo X xo1]] [repeat 2 [list $long_l xo1 X xo2]] \
+    [repeat 2 [list $long_l xo2 X VSS]] \
+    [list [list $long_l TR VBNC xo] [list $long_l Y VBNC ys]] \
+    [repeat 2 [list $cascode_l GN VBNO gns]] [list [list $cascode_l VSS VSS VSS]]]
+
+# vertical plan, bottom to top
+set strips {}
+proc strip {net kind y} {
+    global strips
+    lappend strips [list $net $kind $y]
+}
+
+foreach {kind l} [list p $quad_l p $long_l p $cascode_l n $long_l n $cascode_l] {
+    unit_cell $kind $l
+}
+
+load theda_gm_devices -silent
+set y 0
+set nmos_bottom_strip $y
+strip VSS p $y
+set y [expr {$y + $strip_to_row}]
+foreach {row fingers} [list N3 $n3 N2 $n2 N1 $n1] {
+    place_row $row n $y [centred $fingers]
+    set y [expr {$y + $finger_w + $row_to_strip}]
+    strip VSS p $y
+    set nmos_top_strip $y
+    set y [expr {$y + $strip_to_row}]
+}
+
+set y [expr {$nmos_top_strip + $nmos_to_quad}]
+place_row Q4 p $y [quad_halves $w2b $w1b]
+set y [expr {$y + $finger_w + $row_to_strip}]
+set quad_strip_low $y
+set y [expr {$y + $strip_to_row}]
+place_row Q3 p $y [quad_halves $w2a $w1a]
+set y [expr {$y + $finger_w + $quad_half_gap}]
+place_row Q2 p $y [quad_halves $w1b $w2b]
+set y [expr {$y + $finger_w + $row_to_strip}]
+set quad_strip_high $y
+set y [expr {$y + $strip_to_row}]
+place_row Q1 p $y [quad_halves $w1a $w2a]
+set quad_top [expr {$y + $finger_w}]
+
+set y [expr {$quad_top + $quad_to_vdd}]
+set vdd_bottom_strip [expr {$y - $strip_to_row}]
+strip VDD n $vdd_bottom_strip
+foreach {row fingers} [list P4 $p4 P1 $p1 P2 $p2 P3 $p3 P5 $p5] {
+    place_row $row p $y [centred $fingers]
+    set y [expr {$y + $finger_w + $row_to_strip}]
+    strip VDD n $y
+    set vdd_top_strip $y
+    set y [expr {$y + $strip_to_row}]
+}
+
+# centroids of the matched groups, printed for the log
+proc centroid {test} {
+    global finger_places
+    set count 0
+    set sx 0
+    set sy 0
+    foreach place $finger_places {
+        lassign $place drain gate source x y
+        if {[eval $test]} {
+            incr count
+            set sx [expr {$sx + $x}]
+            set sy [expr {$sy + $y}]
+        }
+    }
+    return [format "%2d fingers at %7.3f %7.3f" $count [expr {$sx / $count}] [expr {$sy / $count}]]
+}
+foreach net {INP INN FB REF} {
+    puts "centroid $net: [centroid [list expr "\$gate eq \"$net\""]]"
+}
+foreach tail {t1 t2} {
+    puts "centroid tail $tail: [centroid [list expr "\[string match $tail* \$drain\] || \[string match $tail* \$source\]"]]"
+}
+
+# flatten so that implants and the thick-oxide marker merge across fingers
+select top cell
+flatten theda_gm
+load theda_gm
+select clear
+
+# wells and taps
+proc row_span {rows} {
+    global row_extent
+    set xmin 1e9
+    set xmax -1e9
+    foreach row $rows {
+        lassign $row_extent($row) a b
+        set xmin [expr {min($xmin, $a)}]
+        set xmax [expr {max($xmax, $b)}]
+    }
+    return [list $xmin $xmax]
+}
+
+proc tap_line {kind x1 y1 x2 y2} {
+    global tap_w tap_metal_w
+    if {$kind eq "n"} {
+        set contact hvnsc
+        set diff hvnsd
+    } else {
+        set contact hvpsc
+        set diff hvpsd
+    }
+    paint_box $diff $x1 $y1 $x2 $y2
+    set inset [expr {($tap_w - $tap_metal_w) / 2.0}]
+    paint_box m1 [expr {$x1 + $inset}] [expr {$y1 + $inset}] \
+        [expr {$x2 - $inset}] [expr {$y2 - $inset}]
+    set inset [expr {($tap_w - 0.16) / 2.0}]
+    paint_box $contact [expr {$x1 + $inset}] [expr {$y1 + $inset}] \
+        [expr {$x2 - $inset}] [expr {$y2 - $inset}]
+}
+
+# ring sides plus a strip between every two rows
+proc tap_ladder {kind rows ybottom ytop} {
+    global tap_w ring_to_row strips
+    lassign [row_span $rows] xmin xmax
+    set half [expr {$tap_w / 2.0}]
+    set left [expr {$xmin - $ring_to_row}]
+    set right [expr {$xmax + $ring_to_row}]
+    foreach item $strips {
+        lassign $item net strip_kind y
+        if {$strip_kind ne $kind || $y < $ybottom - 0.01 || $y > $ytop + 0.01} continue
+        tap_line $kind [expr {$left - $half}] [expr {$y - $half}] \
+            [expr {$right + $half}] [expr {$y + $half}]
+    }
+    tap_line $kind [expr {$left - $half}] [expr {$ybottom - $half}] \
+        [expr {$left + $half}] [expr {$ytop + $half}]
+    tap_line $kind [expr {$right - $half}] [expr {$ybottom - $half}] \
+        [expr {$right + $half}] [expr {$ytop + $half}]
+    return [list [expr {$left - $half}] [expr {$ybottom - $half}] \
+                 [expr {$right + $half}] [expr {$ytop + $half}]]
+}
+
+set vdd_ring [tap_ladder n {P1 P2 P3 P4 P5} $vdd_bottom_strip $vdd_top_strip]
+lassign $vdd_ring x1 y1 x2 y2
+paint_box nwell [expr {$x1 - $well_over}] [expr {$y1 - $well_over}] \
+    [expr {$x2 + $well_over}] [expr {$y2 + $well_over}]
+tap_ladder p {N1 N2 N3} $nmos_bottom_strip $nmos_top_strip
+
+# quad half wells, each with its own tap strip between its two sub-rows
+foreach {upper lower strip_y} [list Q1 Q2 $quad_strip_high Q3 Q4 $quad_strip_low] {
+    set half [expr {$tap_w / 2.0}]
+    set ytop [expr {$row_bottom($upper) + $finger_w}]
+    set ybot $row_bottom($lower)
+    set xinner [expr {$quad_gap / 2.0}]
+    lassign $row_extent($upper) xmin xmax
+    foreach {a b} [list $xmin -$xinner $xinner $xmax] {
+        paint_box nwell [expr {$a - $well_over}] [expr {$ybot - $well_over}] \
+            [expr {$b + $well_over}] [expr {$ytop + $well_over}]
+        tap_line n $a [expr {$strip_y - $half}] $b [expr {$strip_y + $half}]
+    }
+}
+
+# columns on Metal4
+# Each is {net rows strip_ys}; rows empty means every row that holds the net.
+set column_list [list \
+    [list S1 {Q1 Q2 P4} [list $quad_strip_high]] \
+    [list S2 {Q3 Q4 P4} [list $quad_strip_low]] \
+    [list X {} {}] \
+    [list VDD {P1 P2 P3 P4 P5} {}] \
+    [list INP {} {}] \
+    [list t1 {} {}] [list t1s1 {} {}] [list t1s2 {} {}] \
+    [list INN {} {}] \
+    [list TR {} {}] [list xs {} {}] [list ys {} {}] \
+    [list FB {} {}] \
+    [list gns {} {}] [list VBP {} {}] [list t2 {} {}] \
+    [list REF {} {}] \
+    [list t2s1 {} {}] [list t2s2 {} {}] \
+    [list VSS {N1 N2 N3} {}] \
+    [list Y {} {}] \
+    [list S2 {Q1 Q2 P4} [list $quad_strip_high]] \
+    [list S1 {Q3 Q4 P4} [list $quad_strip_low]]]
+
+# strips of the two ladders join their own supply column
+foreach item $strips {
+    lassign $item net kind y
+    set index [lsearch -index 0 $column_list $net]
+    set column [lindex $column_list $index]
+    lset column 2 [concat [lindex $column 2] [list $y]]
+    lset column_list $index $column
+}
+
+set column_count [llength $column_list]
+set column_x {}
+for {set i 0} {$i < $column_count} {incr i} {
+    lappend column_x [expr {($i - ($column_count - 1) / 2.0) * $column_pitch}]
+}
+
+# the quad strips need their columns over their own half well
+foreach i [list 0 1 [expr {$column_count - 2}] [expr {$column_count - 1}]] {
+    set x [lindex $column_x $i]
+    if {abs($x) < $quad_gap / 2.0 + 0.5} {
+        error "column [lindex $column_list $i 0] at $x misses its quad well"
+    }
+}
+
+# tracks on Metal3
+# Tracks spread over the whole finger width and the summing nodes X and Y sit at opposite
+# ends of the stack, to keep their coupling to each other and to the inputs low.
+set track_order {X INP S1 INN VBP VDD t1 t1s1 t1s2 t2 t2s1 t2s2 FB S2 REF Y}
+array set track_y {}
+foreach row $row_order {
+    set nets {}
+    foreach point $row_points($row) {
+        set net [lindex $point 0]
+        if {[lsearch -exact $nets $net] < 0} {lappend nets $net}
+    }
+    set ranked {}
+    foreach net $nets {
+        set rank [lsearch -exact $track_order $net]
+        if {$rank < 0} {set rank [expr {[llength $track_order] / 2}]}
+        lappend ranked [list $rank $net]
+    }
+    set nets {}
+    foreach item [lsort -integer -index 0 $ranked] {lappend nets [lindex $item 1]}
+    set room [expr {$finger_w - 0.4 - $track_first}]
+    set pitch $track_pitch_min
+    if {[llength $nets] > 1} {
+        set pitch [expr {max($track_pitch_min, min($track_pitch_max, $room / ([llength $nets] - 1)))}]
+        set pitch [expr {floor($pitch / 0.01) * 0.01}]
+    }
+    if {([llength $nets] - 1) * $pitch > $room} {
+        error "row $row needs [llength $nets] tracks"
+    }
+    set i 0
+    foreach net $nets {
+        set track_y($row,$net) [expr {$row_bottom($row) + $track_first + $i * $pitch}]
+        incr i
+    }
+}
+
+# gate straps
+# An M2 strap runs from each gate contact down to its gate track.
+foreach row $row_order {
+    set y $row_bottom($row)
+    foreach point $row_points($row) {
+        lassign $point net x type
+        if {$type eq "gate"} {
+            paint_box m2 [expr {$x - 0.15}] [expr {$track_y($row,$net) - 0.15}] \
+                [expr {$x + 0.15}] [expr {$y + $finger_w + 0.1}]
+        }
+    }
+}
+
+proc via_box {layer x y} {
+    paint_box $layer [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
+}
+
+# columns reaching each row, by net
+array set row_columns {}
+array set column_span {}
+for {set i 0} {$i < $column_count} {incr i} {
+    lassign [lindex $column_list $i] net rows strip_ys
+    set x [lindex $column_x $i]
+    if {$rows eq ""} {
+        foreach row $row_order {
+            if {[info exists track_y($row,$net)]} {lappend rows $row}
+        }
+    }
+    set ys $strip_ys
+    foreach row $rows {
+        if {![info exists track_y($row,$net)]} {error "net $net has no track in $row"}
+        lappend row_columns($row,$net) $x
+        lappend ys $track_y($row,$net)
+        via_box via3 $x $track_y($row,$net)
+    }
+    foreach y $strip_ys {
+        via_box via1 $x $y
+        via_box via2 $x $y
+        via_box via3 $x $y
+        paint_box m2 [expr {$x - 0.25}] [expr {$y - 0.15}] [expr {$x + 0.25}] [expr {$y + 0.15}]
+        paint_box m3 [expr {$x - 0.25}] [expr {$y - 0.15}] [expr {$x + 0.25}] [expr {$y + 0.15}]
+    }
+    set ys [lsort -real $ys]
+    set column_span($i) [list $x [lindex $ys 0] [lindex $ys end]]
+    paint_box m4 [expr {$x - $column_w / 2.0}] [expr {[lindex $ys 0] - 0.15}] \
+        [expr {$x + $column_w / 2.0}] [expr {[lindex $ys end] + 0.15}]
+}
+
+foreach row $row_order {
+    array unset reach
+    foreach point $row_points($row) {
+        lassign $point net x type
+        lappend reach($net) $x
+        via_box via2 $x $track_y($row,$net)
+    }
+    foreach net [array names reach] {
+        set xs $reach($net)
+        if {[info exists row_columns($row,$net)]} {set xs [concat $xs $row_columns($row,$net)]}
+        set xs [lsort -real $xs]
+        set y $track_y($row,$net)
+        paint_box m3 [expr {[lindex $xs 0] - 0.15}] [expr {$y - $track_w / 2.0}] \
+            [expr {[lindex $xs end] + 0.15}] [expr {$y + $track_w / 2.0}]
+    }
+}
+
+# labels
+# Ports are numbered in the subcircuit's order; the inner nets get plain labels for probes.
+set ports {VDD VSS VBP VBPC VBN VBNC VBPO VBNO INP INN FB REF GP GN}
+set probes {S1 S2 X Y TR gps gns t1 t1s1 xs xd1 ys yd1 gpa yoa1}
+
+proc label_spot {net} {
+    global column_list column_span row_order track_y row_points
+    set index [lsearch -index 0 $column_list $net]
+    if {$index >= 0} {
+        lassign $column_span($index) x y1 y2
+        return [list $x [expr {($y1 + $y2) / 2.0}] m4]
+    }
+    foreach row $row_order {
+        if {[info exists track_y($row,$net)]} {
+            foreach point $row_points($row) {
+                if {[lindex $point 0] eq $net} {
+                    return [list [expr {[lindex $point 1] - 0.12}] $track_y($row,$net) m3]
+                }
+            }
+        }
+    }
+    return {}
+}
+
+# VBN reaches no device in this stage, so its pin is a short stub beside the column bus.
+set stub_x [expr {[lindex $column_x end] + 2 * $column_pitch}]
+set stub_y [expr {$row_bottom(Q1) + $finger_w / 2.0}]
+paint_box m4 [expr {$stub_x - 0.15}] [expr {$stub_y - 0.5}] [expr {$stub_x + 0.15}] [expr {$stub_y + 0.5}]
+
+set index 1
+foreach net $ports {
+    if {$net eq "VBN"} {
+        set spot [list $stub_x $stub_y m4]
+    } else {
+        set spot [label_spot $net]
+    }
+    lassign $spot x y layer
+    box values [snap $x] [snap $y] [snap $x] [snap $y]
+    label $net c $layer
+    select area label
+    port make $index
+    select clear
+    incr index
+}
+foreach net $probes {
+    lassign [label_spot $net] x y layer
+    box values [snap $x] [snap $y] [snap $x] [snap $y]
+    label $net c $layer
+}
+
+# output
+# Checked with signoff (kit DRC deck on one thread, Magic and netgen LVS, extraction).
+# Antenna and density rules were not run.
+select top cell
+set bbox [box values]
+set area [expr {([lindex $bbox 2] - [lindex $bbox 0]) * ([lindex $bbox 3] - [lindex $bbox 1])}]
+puts [format "theda_gm: %.2f x %.2f um, %.0f um2" \
+    [expr {[lindex $bbox 2] - [lindex $bbox 0]}] [expr {[lindex $bbox 3] - [lindex $bbox 1]}] $area]
+save theda_gm
+gds write theda_gm.gds
+cd $root
+quit -noprompt
