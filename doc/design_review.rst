@@ -26,9 +26,10 @@ First review
      - high
      - Each pair sits in n-wells tied to its own tail node (``S1``, ``S2`` in
        ``theda_gm``).
-     - ``gain`` row at CM 0.8, 1.2 and 1.6 V at every corner. The planted fault
-       ``pair_wells_to_vdd`` ties the wells to VDD and must fail that row. LVS of the
-       well nets waits for the drawn Gm stage.
+     - ``gain`` row at CM 0.8, 1.2 and 1.6 V at every corner, on the extracted Gm stage;
+       ``gm_ratio`` row of ``signoff/theda_gm.toml``. LVS of the drawn Gm stage checks
+       each well's net, and the layout fault ``quad_well_on_wrong_tail`` (one pair's
+       well tap on the other tail) must fail it.
    * - 2
      - Output-branch current sources out of saturation at ff_hot on the output peaks,
        so the GP/GN resistance collapses and the gain-50 error grows.
@@ -67,8 +68,10 @@ First review
    * - 6
      - A drawn Gm stage in a configuration of kind models gets no DRC or LVS.
      - high
-     - ``signoff/theda_gm.toml`` of kind analog when the Gm stage is drawn.
-     - Next step (``gm_layout`` on the pending list).
+     - ``signoff/theda_gm.toml`` of kind analog, with the layout built by ``make layout``
+       from ``layout/theda_gm.tcl``.
+     - DRC, LVS and extraction in ``signoff run signoff/theda_gm.toml``; the layout fault
+       ``quad_well_on_wrong_tail``.
    * - 7
      - The controller never takes part in the whole-circuit runs, and the core supply is
        1.08 V at ss_cold.
