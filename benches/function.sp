@@ -10,7 +10,9 @@ XDUT vdd vss vddd ibias inp inn ref out en g50 theda
 
 .control
 save inps inns out ref
-tran 50u 0.3 0 100u
+* 20 us largest step: with 100 us, the step grows to 2.4 us before the bias starts
+* 7 us after EN and ngspice stops at ss_cold (timestep too small at the SoC mirror node)
+tran 50u 0.3 0 20u
 let vin = v(inps)-v(inns)
 let vout = v(out)-v(ref)
 set wr_singlescale

@@ -185,5 +185,18 @@ schematic had, mostly gate and diffusion of the 10 um fingers:
 
 Note that Magic's capacitance-only extraction leaves out the junction of the four half wells
 to the substrate, which also loads S1 and S2. A hand estimate (not simulated) for
-two half wells of about 1,800 um2 puts roughly 0.3 pF more on each tail node. The CMRR rows are run on the schematic as the
-specification asks, and their margin is above 50 dB.
+two half wells of about 1,800 um2 puts roughly 0.3 pF more on each tail node, about 10 GOhm at
+50 Hz. A hand estimate (not simulated) of the common-mode current that it lets into a tail,
+times a 1% imbalance of the pairs, puts its part of the CMRR near 140 dB. The ``cmrr`` row runs on
+the extracted Gm stage without that junction, and its worst sample gave 126.8 dB at ff_hot
+(``signoff run signoff/theda.toml``, 2026-12-24, before the change below).
+
+Function bench stopped at EN rise at ss_cold
+--------------------------------------------
+
+With the extracted Gm stage in, the ``function`` bench stopped at ss_cold with "timestep too
+small" 7 us after EN rise, at the SoC mirror node of the fixture. With a 100 us step limit the
+step had grown to 2.4 us while IBIAS slewed down, and the bias start-up that follows needs
+far shorter steps. The tt and ff_hot runs got through. The deck now limits the step to 20 us,
+which got through at ss_cold (a 50 us limit did too) and gave the same gain error as the
+50 us limit to six digits (0.01580% at ss_cold). The run takes about 45 s instead of about 20 s.

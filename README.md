@@ -86,28 +86,57 @@ value of each row after a run.
 | branch_saturation | 0.05779 to 0.572 | V | 8 | schematic |
 | core_saturation | 0.0428 to 1.501 | V | 12 | schematic |
 
-What is not built yet (the real-number model, the controller RTL and its flow, the Gm-stage
-layout and the datasheet) is listed in `signoff/pending`, which the sign-off prints. The
-crossings of the proof range were run on the schematic with `make crossings` on 2026-12-24, and
-every row was met there (`crossings/results.md`).
+What is not built yet (the real-number model, the controller RTL and its flow, and the
+datasheet) is listed in `signoff/pending`, which the sign-off prints.
+
+The inputs of the `function` and `scenario` transients carry supply ripple: a 217 Hz sine of
+60 mVpp on VDD (the burst rate of a radio) and a 1 kHz sine of 60 mVpp on VSS, both off the test
+signals and their harmonics.
+
+## Gm stage layout
+
+![Gm stage layout](doc/theda_gm_layout.png)
+
+The Gm stage is drawn by one Magic Tcl script, `layout/theda_gm.tcl`, with the kit's device
+procedures and plain boxes and wires; `make layout` runs it into `build/layout/theda_gm.gds`
+(155.65 um by 145.82 um, 22,697 um2, as that script prints it). The quad sits in common centroid
+with each pair in its own n-well tied to its tail, halves on a diagonal, fingers A B B A and
+dummies at the row ends; both tails and their cascodes share one axis in common centroid, and
+the mirrors are interleaved. `signoff/theda_gm.toml` runs DRC, LVS and extraction on it, and
+`signoff/theda.toml` reads the extracted Gm stage in every row. The picture is made by
+`scripts/layout_png.py` (KLayout) from that GDS. `layout/own_rules.py` measures the latch-up
+tie distance (LU.b) and the wide-metal spacing on the GDS; `tests/test_layout_rules.py` runs it on
+the built Gm stage.
+
+## Schematic views
+
+`xschem/` holds an xschem schematic of each block and of the top on the kit's sg13g2_pr symbols,
+with the reasons for the sizes beside the devices. The SPICE files in `cells/` stay the simulated
+source: `make views` netlists every view with xschem and matches it against `cells/` with
+netgen, and `tests/test_views.py` runs that target, so a view that drifts from its netlist fails
+CI. See `xschem/README.md`.
 
 ## Tools
 
-The project needs `signoff`, the sign-off command installed on this machine kind, together with
-ngspice 45 and the IHP SG13G2 PDK under `$PDK_ROOT`. Only a last line of SIGNOFF PASS is signed
-off. SIGNOFF OPEN means that everything that failed is on the pending list. Python 3 with numpy
-and pytest runs the gain measurement and its tests.
+The project needs `signoff`, the sign-off command installed on this machine kind. Only a last line
+of SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything that failed is on the pending
+list. It also needs ngspice 45, Magic and netgen (layout, extraction, LVS and the views' check),
+xschem, and the IHP SG13G2 PDK under `$PDK_ROOT`. Python 3 with numpy, pytest and the klayout
+module runs the gain measurement, the rule script and their tests.
 
 ## Commands
 
 ```
-make        # regenerate the test input, then run the typical main function (scenario at tt)
-make test   # what CI runs: unit tests, then signoff run on each configuration in signoff/
+make            # regenerate the test input, then run the typical main function (scenario at tt)
+make test       # what CI runs: unit tests, then signoff run on each configuration in signoff/
+make layout     # draw the Gm stage into build/layout/theda_gm.gds
+make views      # netlist the xschem views and match them against cells/
+make crossings  # outside CI: the crossings of the proof range, into crossings/results.md
 ```
 
 `make crossings` runs the shortest bench of each block, and loop, gain and noise, at the crossings
-of the proof range that the signed-off corners do not reach, and writes
-`crossings/results.md`.
+of the proof range that the signed-off corners do not reach, with the Gm stage extracted, and
+writes `crossings/results.md`, failures too.
 
 ## Layout of the tree
 
@@ -115,7 +144,10 @@ of the proof range that the signed-off corners do not reach, and writes
 |---|---|
 | cells | one SPICE subcircuit a block, and the top level |
 | benches | ngspice decks, the shared fixture and the gain measurement |
-| signoff | configuration, the locked limits and the pending list |
+| layout | Magic Tcl script of the Gm stage, and the own rule script |
+| xschem | schematic views of the blocks and the top |
+| scripts | test-input generator, results table, layout picture, views and crossings runners |
+| signoff | configurations, the locked limits and the pending list |
 | crossings | configuration and results of the crossings |
 | tests | unit tests, test inputs (`cases`) and planted faults (`faults`) |
-| doc | design review and design notes |
+| doc | design review, design notes and the layout picture |
