@@ -130,8 +130,10 @@ Second review
      - Crossings of ss at 0 C and 3.0 V with bcs passives and ff at 70 C and 3.6 V with
        wcs passives, running loop, gain, noise and the shortest bench of each block.
      - ``make crossings`` (``ss_cold_passives_bcs`` and ``ff_hot_passives_wcs`` in
-       ``crossings/theda_crossings.toml``), recorded in ``crossings/results.md``: phase
-       margin 71.4 and 75.6 degrees, every row met on the schematic. It runs outside CI.
+       ``crossings/theda_crossings.toml``), recorded in ``crossings/results.md`` from the
+       run of 2026-12-24 with the Gm stage extracted from its layout: phase margin 70.6
+       and 75.1 degrees there (69.8 at ``ff_cold_high``, the lowest of the seven
+       crossings), every row met. It runs outside CI.
 
 Third review
 ------------

@@ -136,7 +136,9 @@ make crossings  # outside CI: the crossings of the proof range, into crossings/r
 
 `make crossings` runs the shortest bench of each block, and loop, gain and noise, at the crossings
 of the proof range that the signed-off corners do not reach, with the Gm stage extracted, and
-writes `crossings/results.md`, failures too.
+writes `crossings/results.md`, failures too. Its run of 2026-12-24 met every row at all seven
+crossings; the lowest phase margin was 69.8 degrees (ff, 0 C, 3.6 V) and the highest
+`powerdown_enable_held` 0.32 V against its 0.5 V limit (ff, 70 C, 3.0 V).
 
 ## Layout of the tree
 
