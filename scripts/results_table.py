@@ -2,28 +2,90 @@
 """Usage: python3 scripts/results_table.py VALUES_CSV [CORNER] [--config CONFIG]
 
 Prints a Markdown table of each row's range at CORNER (default tt). With --config, the netlist
-column also names the cells that the configuration reads from a layout, which the sign-off
-command runs extracted while it labels the values by the netlist of the whole design.
+column also names the cells that the configuration reads from a layout and that the row's bench
+reaches through its subcircuits: the sign-off command runs those extracted, while it labels the
+values by the netlist of the whole design.
 """
 
 import csv
+import glob
+import os
 import sys
 import tomllib
 from collections import OrderedDict
 
 
-def extracted_cells(config):
+def load(config):
+    """The configuration with its includes merged: library, cells, benches and rows."""
     with open(config, "rb") as handle:
         data = tomllib.load(handle)
-    default = data.get("library", {}).get("layout", "")
-    cells = data.get("library", {}).get("cells", [])
-    own = {entry["name"]: entry for entry in data.get("cell", [])}
-    drawn = []
-    for name in cells:
-        layout = own.get(name, {}).get("layout", default)
-        if layout:
-            drawn.append(name)
-    return drawn
+    merged = {"library": {}, "cell": [], "bench": [], "spec": []}
+    if "include" in data:
+        merged = load(data["include"])
+    merged["library"].update(data.get("library", {}))
+    for key in ("cell", "bench", "spec"):
+        merged[key] += data.get(key, [])
+    return merged
+
+
+def instances(path):
+    """Subcircuit names instantiated by the X lines of a SPICE file."""
+    names = set()
+    with open(path) as handle:
+        for line in handle:
+            words = line.split()
+            if words and words[0][0] in "xX":
+                plain = [word for word in words[1:] if "=" not in word]
+                if plain:
+                    names.add(plain[-1].lower())
+    return names
+
+
+def reached(deck, children):
+    """Every subcircuit that a deck reaches, through the project's cells and bench fixtures."""
+    seen = set()
+    todo = list(instances(deck))
+    while todo:
+        name = todo.pop()
+        if name in seen:
+            continue
+        seen.add(name)
+        todo += children.get(name, [])
+    return seen
+
+
+def drawn_by_row(config):
+    """For each row, the drawn cells that its bench reaches."""
+    data = load(config)
+    library = data["library"]
+    default = library.get("layout", "")
+    own = {entry["name"]: entry for entry in data["cell"]}
+    drawn = [name for name in library.get("cells", []) if own.get(name, {}).get("layout", default)]
+    children = {}
+    for path in glob.glob("cells/*.spice") + glob.glob("benches/*.spice"):
+        with open(path) as handle:
+            current = None
+            for line in handle:
+                words = line.split()
+                if words and words[0].lower() == ".subckt":
+                    current = words[1].lower()
+                    children.setdefault(current, [])
+                elif words and words[0].lower() == ".ends":
+                    current = None
+                elif current and words and words[0][0] in "xX":
+                    plain = [word for word in words[1:] if "=" not in word]
+                    if plain:
+                        children[current].append(plain[-1].lower())
+    decks = {bench["name"]: bench.get("deck") for bench in data["bench"]}
+    result = {}
+    for row in data["spec"]:
+        bench = row.get("figure", "").split(".")[0]
+        deck = decks.get(bench)
+        if not deck or not os.path.exists(deck):
+            continue
+        names = reached(deck, children)
+        result[row["name"]] = [cell for cell in drawn if cell.lower() in names]
+    return result
 
 
 def main(argv):
@@ -42,7 +104,7 @@ def main(argv):
         rows = list(csv.DictReader(handle))
     if not rows or not {"row", "where", "value", "unit", "netlist"} <= set(rows[0]):
         sys.exit(f"{args[0]}: not a signoff values.csv")
-    drawn = extracted_cells(config) if config else []
+    drawn = drawn_by_row(config) if config else {}
 
     ranges = OrderedDict()
     for row in rows:
@@ -61,8 +123,8 @@ def main(argv):
     print("|---|---|---|---|---|")
     for name, (least, greatest, unit, netlist, count) in ranges.items():
         shown = f"{least:.4g}" if least == greatest else f"{least:.4g} to {greatest:.4g}"
-        if drawn and netlist == "schematic":
-            netlist = ", ".join(drawn) + " extracted, other cells schematic"
+        if drawn.get(name) and netlist == "schematic":
+            netlist = ", ".join(drawn[name]) + " extracted, other cells schematic"
         print(f"| {name} | {shown} | {unit} | {count} | {netlist} |")
 
 

@@ -53,29 +53,36 @@ Drive EN low before VDDD is removed: the control latches hold their state withou
 
 ## Results at tt
 
-Schematic figures at the typical corner (3.3 V, 27 C) from `signoff run signoff/theda.toml` in
-`.ci/run` on a fresh clone of commit 70e0ea2, 2026-12-24, verdict SIGNOFF OPEN. The table is
-printed by `scripts/results_table.py` from that run's `spec/values.csv`. Rows with several values
-list their range at tt (common modes, settings and mismatch samples). Every row was also met at
-ss_cold and ff_hot in the same run, and `build/signoff/theda/spec/table.md` holds the worst
-value of each row after a run.
+Figures at the typical corner (3.3 V, 27 C) from `signoff run signoff/theda.toml` in `.ci/run` on
+a fresh clone of commit d19d6db, 2026-12-24, verdict SIGNOFF OPEN (the open items are the rows of
+the model, the controller RTL and its flow, which are not built yet). The table is printed by
+`scripts/results_table.py --config signoff/theda.toml` from that run's `spec/values.csv`. Rows
+with several values list their range at tt (common modes, settings and mismatch samples). Every
+row was also met at ss_cold and ff_hot in the same run, and `build/signoff/theda/spec/table.md`
+holds the worst value of each row after a run. The sign-off command labels every value
+"schematic" while any cell is simulated from its SPICE netlist; the Gm stage is read extracted
+from `build/layout/theda_gm.gds` in every bench that contains it, and the netlist column says so
+(the level-shifter and divider rows run on those blocks alone).
 
 | Row | tt | Unit | Values | Netlist |
 |---|---|---|---|---|
-| gain | 9.998 to 10 | V/V | 3 | schematic |
-| cmrr | 129.5 to 170.4 | dB | 105 | schematic |
-| psrr | 82.05 to 82.46 | dB | 4 | schematic |
-| noise | 4.964 | uVrms | 1 | schematic |
-| phase_margin | 73.51 | deg | 1 | schematic |
-| supply_current | 10.08 | uA | 1 | schematic |
-| psrr_10k | 41.91 to 43.73 | dB | 4 | schematic |
-| cmrr_divider_mismatch | 1.016e-05 to 0.0004549 | dB | 15 | schematic |
-| startup_iq | 0.0001682 | % | 1 | schematic |
-| function_typical | 0.007677 to 0.01778 | % | 2 | schematic |
-| function | 0.02023 | % | 1 | schematic |
-| powerdown_current | 0.0007791 | uA | 1 | schematic |
-| powerdown_park | 0.005 | mV | 1 | schematic |
-| powerdown_enable_held | 0.004443 | V | 1 | schematic |
+| gain | 9.999 to 10 | V/V | 3 | theda_gm extracted, other cells schematic |
+| cmrr | 128 to 132.2 | dB | 120 | theda_gm extracted, other cells schematic |
+| psrr | 82.06 to 82.53 | dB | 4 | theda_gm extracted, other cells schematic |
+| noise | 4.953 | uVrms | 1 | theda_gm extracted, other cells schematic |
+| phase_margin | 72.88 | deg | 1 | theda_gm extracted, other cells schematic |
+| supply_current | 10.13 | uA | 1 | theda_gm extracted, other cells schematic |
+| psrr_10k | 42.13 to 43.85 | dB | 4 | theda_gm extracted, other cells schematic |
+| cmrr_divider_mismatch | 0.005869 to 0.007522 | dB | 15 | theda_gm extracted, other cells schematic |
+| startup_iq | 0.0001014 | % | 1 | theda_gm extracted, other cells schematic |
+| function_typical | 0.002919 to 0.01036 | % | 2 | theda_gm extracted, other cells schematic |
+| function | 0.01558 | % | 1 | theda_gm extracted, other cells schematic |
+| gain_spread | 9.961 to 10.05 | V/V | 6 | theda_gm extracted, other cells schematic |
+| wake_up | 46.86 to 47.3 | us | 2 | theda_gm extracted, other cells schematic |
+| gain_settle | 80.15 to 80.16 | us | 2 | theda_gm extracted, other cells schematic |
+| powerdown_current | 0.001785 | uA | 1 | theda_gm extracted, other cells schematic |
+| powerdown_park | 0.005 | mV | 1 | theda_gm extracted, other cells schematic |
+| powerdown_enable_held | 0.004444 | V | 1 | theda_gm extracted, other cells schematic |
 | level_shift_delay | 3.106 to 17.76 | ns | 2 | schematic |
 | level_shift_static | 0.09003 to 0.09118 | nA | 2 | schematic |
 | level_shift_powerup_y | 1.714e-09 to 9.644e-07 | V | 2 | schematic |
@@ -83,8 +90,8 @@ value of each row after a run.
 | divider_ratio10 | 10 | V/V | 1 | schematic |
 | divider_ratio50 | 50 | V/V | 1 | schematic |
 | divider_lag | 2.862 | deg | 1 | schematic |
-| branch_saturation | 0.05779 to 0.572 | V | 8 | schematic |
-| core_saturation | 0.0428 to 1.501 | V | 12 | schematic |
+| branch_saturation | 0.05632 to 0.5732 | V | 8 | theda_gm extracted, other cells schematic |
+| core_saturation | 0.04102 to 1.431 | V | 12 | theda_gm extracted, other cells schematic |
 
 What is not built yet (the real-number model, the controller RTL and its flow, and the
 datasheet) is listed in `signoff/pending`, which the sign-off prints.
@@ -107,6 +114,14 @@ the mirrors are interleaved. `signoff/theda_gm.toml` runs DRC, LVS and extractio
 `scripts/layout_png.py` (KLayout) from that GDS. `layout/own_rules.py` measures the latch-up
 tie distance (LU.b) and the wide-metal spacing on the GDS; `tests/test_layout_rules.py` runs it on
 the built Gm stage.
+
+In the CI run of commit d19d6db (2026-12-24), `signoff run signoff/theda_gm.toml` passed DRC, LVS
+(area figure 22,739 um2, which the sign-off command measures itself), extraction and the layout
+fault `quad_well_on_wrong_tail`, with verdict SIGNOFF OPEN: its rows `latch_up_ties` and
+`wide_metal_spacing` stay open in `signoff/pending` with a reason starting 'tool:', because the
+sign-off command refuses the figures of a command bench that never reads the extracted netlist,
+and the rule script reads the GDS. `tests/test_layout_rules.py` runs the same script on the built
+GDS in CI and holds both counts at 0.
 
 ## Schematic views
 
