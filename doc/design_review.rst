@@ -29,7 +29,12 @@ First review
      - ``gain`` row at CM 0.8, 1.2 and 1.6 V at every corner, on the extracted Gm stage;
        ``gm_ratio`` row of ``signoff/theda_gm.toml``. LVS of the drawn Gm stage checks
        each well's net, and the layout fault ``quad_well_on_wrong_tail`` (one pair's
-       well tap on the other tail) must fail it.
+       well tap on the other tail) must fail it. The fault ``pair_wells_to_vdd`` (the
+       schematic's pair wells at VDD) ran against the ``gain`` row in
+       ``signoff/theda.toml`` until the Gm stage was drawn; there the simulated stage is
+       now the extraction, which a schematic edit does not reach, so the fault runs in
+       ``signoff/theda_gm.toml`` and must fail LVS. ``signoff/theda.toml`` keeps
+       ``divider_tap_off_by_one`` against the ``gain`` row.
    * - 2
      - Output-branch current sources out of saturation at ff_hot on the output peaks,
        so the GP/GN resistance collapses and the gain-50 error grows.
@@ -70,8 +75,8 @@ First review
      - high
      - ``signoff/theda_gm.toml`` of kind analog, with the layout built by ``make layout``
        from ``layout/theda_gm.tcl``.
-     - DRC, LVS and extraction in ``signoff run signoff/theda_gm.toml``; the layout fault
-       ``quad_well_on_wrong_tail``.
+     - DRC, LVS and extraction in ``signoff run signoff/theda_gm.toml``; the faults
+       ``quad_well_on_wrong_tail`` (layout) and ``pair_wells_to_vdd`` (schematic).
    * - 7
      - The controller never takes part in the whole-circuit runs, and the core supply is
        1.08 V at ss_cold.
