@@ -13,6 +13,8 @@ spec = importlib.util.spec_from_file_location("own_rules", SCRIPT)
 own_rules = importlib.util.module_from_spec(spec)
 spec.loader.exec_module(own_rules)
 
+# The layers are written out here again, from the kit's layer table, and not taken from the
+# script, so that a wrong layer number in the script draws these cases where it does not look.
 ACTIV = (1, 0)
 PSD = (14, 0)
 NSD_BLOCK = (7, 21)
@@ -224,6 +226,15 @@ def run(*arguments):
     return subprocess.run([sys.executable, str(SCRIPT), *arguments], capture_output=True, text=True)
 
 
+def refused(capsys, arguments):
+    """The script exits non-zero, prints no figure and gives one line of reason."""
+    assert own_rules.main(arguments) != 0
+    output = capsys.readouterr()
+    assert output.out == ""
+    assert len(output.err.strip().splitlines()) == 1
+    return output.err
+
+
 def test_command_line_prints_figures(tmp_path):
     boxes = tie(0, 0) + [(ACTIV, (5, 0, 22, 1))] + line_pair(METAL2, 0.45, 0.2, 0.23, (0, 5), (0, 5))
     done = run(str(write_gds(tmp_path / "case.gds", boxes)))
@@ -253,8 +264,7 @@ def test_truncated_file(tmp_path, capsys):
     boxes = FAR_TIE + [(METAL1, (index, 0, index + 0.5, 1)) for index in range(200)]
     path = write_gds(tmp_path / "case.gds", boxes)
     path.write_bytes(path.read_bytes()[: path.stat().st_size // 2])
-    assert own_rules.main([str(path)]) != 0
-    assert capsys.readouterr().out == ""
+    refused(capsys, [str(path)])
 
 
 @pytest.mark.parametrize("cells, arguments", [
@@ -264,10 +274,7 @@ def test_truncated_file(tmp_path, capsys):
 ], ids=["two-tops", "unknown-cell", "no-cell"])
 def test_top_cell_errors(tmp_path, capsys, cells, arguments):
     path = write_gds(tmp_path / "case.gds", FAR_TIE, cells)
-    assert own_rules.main([str(path), *arguments]) != 0
-    output = capsys.readouterr()
-    assert output.out == ""
-    assert len(output.err.strip().splitlines()) == 1
+    refused(capsys, [str(path), *arguments])
 
 
 def test_cell_option_picks_a_top(tmp_path, capsys):
@@ -278,7 +285,4 @@ def test_cell_option_picks_a_top(tmp_path, capsys):
 
 def test_no_activ(tmp_path, capsys):
     path = write_gds(tmp_path / "case.gds", line_pair(METAL1, 0.35, 0.16, 0.21, (0, 5), (0, 5))[:2])
-    assert own_rules.main([str(path)]) != 0
-    output = capsys.readouterr()
-    assert output.out == ""
-    assert "Activ" in output.err
+    assert "Activ" in refused(capsys, [str(path)])
