@@ -83,7 +83,9 @@ Gain spread set by the tails
 A 40-sample run of g10 gave a sigma of 0.36% at tt, so mean plus or minus 3 sigma left the 1%
 window. Before sizing anything we measured where it came from, by switching mismatch off
 (``mm_ok=0``) on every device but one group at a time (``gain`` bench, 40 samples at tt, g10
-pooled over the three common modes):
+pooled over the three common modes). These runs were ``signoff sim signoff/theda.toml gain
+--samples 40`` on the schematic of the working tree of 2026-12-24 from which commit 1a1ca5f
+was made, with the ``mm_ok`` edits there only; they are not repeated by CI:
 
 .. list-table::
    :header-rows: 1
@@ -107,7 +109,11 @@ L stops at 10 um in the model, a tail with more area at the unit's W/L must be a
 segments. Two 40/10 um segments gave 0.207% and three 60/10 um segments 0.145% at tt (0.149%
 at ss_cold, 0.137% at ff_hot). That is less than the area ratio promises, because the
 segments of a stack are not weighted equally: the one at the source carries the most channel
-charge. We kept the three-segment stack.
+charge. We kept the three-segment stack. These sigmas come from ``signoff sim
+signoff/theda.toml spread --samples 40`` at each corner on the schematic of commit 1a1ca5f.
+With the Gm stage extracted from its layout, the same command at tt on commit d19d6db
+(2026-12-24) gave a sigma of 0.148% at each common mode, g10 from 9.970 to 10.032 over the 40
+samples, and 3-sigma bounds of 9.955 to 10.045.
 
 The stack needs more voltage than one device at the same current density, and the tail's
 saturation margin fell from 0.059 V to 0.032 V at ss_cold and 3.0 V (``headroom``). The
