@@ -2,10 +2,13 @@ Design notes
 ============
 
 Failures met while designing THEDA, each with its cause and fix. Figures name the bench and
-corner that showed them; all are schematic runs of ``signoff sim`` unless said.
+corner that showed them; all are runs of ``signoff sim`` on 2026-12-24, on the tree of the
+commit that each section names under its heading, on the schematic unless said.
 
 Turn-round cascode shorted by a node name
 -----------------------------------------
+
+Runs: tree of commit 516b635.
 
 The first cut of ``theda_gm`` named the turn-round diode's gate ``TR`` and the source of its
 cascode ``tr``. ngspice folds case, so both were one node and the cascode was shorted. The
@@ -14,6 +17,8 @@ names distinct in more than case.
 
 Input noise near the limit from the X and Y mirrors
 ---------------------------------------------------
+
+Runs: tree of commit 516b635.
 
 With X and Y mirrors of 10/10 um, the ``noise`` bench gave 9.28 uVrms at tt against the 10 uVrms
 limit. A listing of the contributions at 10 Hz put about 80% of the output noise power on the
@@ -26,6 +31,8 @@ the NMOS change alone.
 Cascode-gate noise after lengthening the mirrors
 ------------------------------------------------
 
+Runs: tree of commit 516b635.
+
 After that change the largest contributor at 10 Hz was the VBNC diode in ``theda_bias`` (30%),
 followed by the PMOS feeding it and the VBNO diode. The longer mirror devices need more Vds to
 saturate, so with the old cascode gates the bottom segments sat in triode, and noise on VBNC
@@ -36,6 +43,8 @@ minus Vdsat of every such device, and the noise fell to 4.96 uVrms at tt (4.71 a
 
 Loop gain plateau at low frequency
 ----------------------------------
+
+Runs: tree of commit 516b635.
 
 The ``loop`` bench's return ratio at the FB gate flattens at about 33 dB below 1 kHz, where a
 single-pole loop would keep rising. This is not a fault of the loop. The load and the divider
@@ -48,6 +57,8 @@ gain, which includes both paths, is the figure that shows their sum (``gain`` ro
 Operating point of mismatch samples at ss_cold
 ----------------------------------------------
 
+Runs: tree of commit 516b635.
+
 Two of the 20 ``cmrr`` samples at ss_cold stopped with "Transient op failed, timestep too
 small". The nodes of the bench's reference mirror went to NaN, while the other samples
 converged. ``rshunt=1e12`` in the configuration's ngspice options fixed both. It places
@@ -57,6 +68,8 @@ at tt reads 0.09 nA with it and 0.003 nA without).
 
 Bench faults found on the way
 -----------------------------
+
+Runs: tree of commit 516b635.
 
 - ``rdiv`` first connected the VDD port of its reference copy of the divider to VSS. The PMOS
   switch bodies then conducted and the lower section read 20 kOhm instead of 37.5 kOhm, so
@@ -70,6 +83,8 @@ Bench faults found on the way
 Level shifter at power-up without VDDD
 --------------------------------------
 
+Runs: tree of commit 516b635.
+
 A latch of two PMOS and two pull-downs powered up with both latch nodes high on a VDD ramp with
 VDDD at 0 V, because no device pulled either node down. Y and YB then sat between 0 and 0.5 V.
 Two small cross-coupled NMOS hold devices now make it a full latch, and it always settles to
@@ -79,6 +94,8 @@ flipped at ss, 0 C, VDD 3.6 V down to VDDD 0.8 V; L = 6 um brings that to 0.75 V
 
 Gain spread set by the tails
 ----------------------------
+
+Runs: trees of commits 1a1ca5f and ece076b, as said below.
 
 A 40-sample run of g10 gave a sigma of 0.36% at tt, so mean plus or minus 3 sigma left the 1%
 window. Before sizing anything we measured where it came from, by switching mismatch off
@@ -109,11 +126,11 @@ L stops at 10 um in the model, a tail with more area at the unit's W/L must be a
 segments. Two 40/10 um segments gave 0.207% and three 60/10 um segments 0.145% at tt (0.149%
 at ss_cold, 0.137% at ff_hot). That is less than the area ratio promises, because the
 segments of a stack are not weighted equally: the one at the source carries the most channel
-charge. We kept the three-segment stack. These sigmas come from ``signoff sim
-signoff/theda.toml spread --samples 40`` at each corner on the schematic of commit 1a1ca5f.
-With the Gm stage extracted from its layout, the same command at tt on commit d19d6db
-(2026-12-24) gave a sigma of 0.148% at each common mode, g10 from 9.970 to 10.032 over the 40
-samples, and 3-sigma bounds of 9.955 to 10.045.
+charge. We kept the three-segment stack. These sigmas come from 40-sample ``signoff sim``
+runs at each corner on the schematic of the tree committed as 1a1ca5f. With the Gm stage
+extracted from its layout, ``signoff sim signoff/theda.toml spread --corner tt --samples 40``
+on commit ece076b (2026-12-24) gave a sigma of 0.148% at each common mode, g10 from 9.970 to
+10.032 over the 40 samples, and 3-sigma bounds of 9.955 to 10.045.
 
 The stack needs more voltage than one device at the same current density, and the tail's
 saturation margin fell from 0.059 V to 0.032 V at ss_cold and 3.0 V (``headroom``). The
@@ -122,6 +139,8 @@ down and gives the tails 0.096 V of margin there. The cascodes still keep at lea
 
 Output swings to VSS at wake-up
 -------------------------------
+
+Runs: trees of commits 1a1ca5f and 35bb109.
 
 At EN rise OUT - REF goes to -1.445 V for about 20 us at tt before the loop takes over
 (``settle`` bench, waveforms of the bias lines and both output gates). The bias lines come up
@@ -138,6 +157,8 @@ and the controller keeps ready low for twice the worst wake-up time.
 Slow-ramp start-up stopped at ss_cold
 -------------------------------------
 
+Runs: tree of commit 35bb109.
+
 After the tail and VBPC changes the ``startup`` bench stopped at ss_cold with "timestep too
 small" 5.7 ms into its 10 ms VDD ramp, at VDD near 1.75 V. Either change alone was enough.
 The waveforms show the output loop coming into operation there, with a short ring on OUT and
@@ -146,6 +167,8 @@ the output-stage current, which 20 us steps could not follow. The slow ramp now 
 
 Gm-stage layout
 ---------------
+
+Runs: ``make layout`` and ``signoff run signoff/theda_gm.toml`` on the tree of commit fda7bbc; the CMRR figure as said below.
 
 ``layout/theda_gm.tcl`` draws every device from single 10 um fingers placed as instances of
 one cell a finger type, and LVS merges the parallel fingers. These went wrong on the way:
@@ -199,6 +222,8 @@ the extracted Gm stage without that junction, and its worst sample gave 126.8 dB
 
 Function bench stopped at EN rise at ss_cold
 --------------------------------------------
+
+Runs: tree of commit 1177c9b, Gm stage extracted.
 
 With the extracted Gm stage in, the ``function`` bench stopped at ss_cold with "timestep too
 small" 7 us after EN rise, at the SoC mirror node of the fixture. With a 100 us step limit the

@@ -21,8 +21,8 @@ First review
      - Covered by
    * - 1
      - Quad in one well at VDD: the body effect gives each port its own slope factor, so
-       g10 reads about 10.28 at CM 0.8 V, and at ss_cold, CM 1.6 V the tail loses the
-       0.6 V it needs.
+       g10 comes to about 10.28 at CM 0.8 V by the reviewers' hand calculation, and at
+       ss_cold, CM 1.6 V the tail loses the 0.6 V it needs.
      - high
      - Each pair sits in n-wells tied to its own tail node (``S1``, ``S2`` in
        ``theda_gm``).
@@ -51,7 +51,7 @@ First review
      - Gain, function and scenario take v(OUT) minus v(REF pin) over the differential
        source.
      - ``gain`` prints both ratios (``g10`` and ``g10_out_only``); they differ by 0.23%
-       at tt.
+       at tt (9.999 and 10.022 in the CI run of commit d19d6db, 2026-12-24).
    * - 4
      - Phase-margin budget counted only the output pole: at a GBW of 1 MHz the mirror
        poles, divider lag and Miller zero leave 44 to 51 degrees.
@@ -69,7 +69,8 @@ First review
        its own value, read from a bench copy of the divider at the same corner. It prints
        the absolute CMRR change and the gain change.
      - ``cmrr_divider_mismatch`` row, 5 samples at every corner. The printed
-       ``dgain_pct`` reads 0.94 to 0.95%, as expected for a 1% low section.
+       ``dgain_pct`` reads 0.94 to 0.95% (CI run of commit d19d6db, 2026-12-24), as
+       expected for a 1% low section.
    * - 6
      - A drawn Gm stage in a configuration of kind models gets no DRC or LVS.
      - high
@@ -178,7 +179,7 @@ model, which are built in the next step, so they stand on ``signoff/pending`` un
        a 20-sample estimate, and the 0.17% assumed outside the tails was not measured.
      - medium
      - The split was measured first (0.34% from the tails, 0.04% from everything else
-       at tt), then each tail became three 60/10 um segments in series, nine times the
+       at tt; runs named in ``doc/design_notes.rst``, "Gain spread set by the tails"), then each tail became three 60/10 um segments in series, nine times the
        unit's area at its W/L.
      - ``gain_spread`` row (mean and 3 sigma of 20 fixed-seed samples at every corner and
        at common mode 0.8, 1.2 and 1.6 V), on the extracted Gm stage.

@@ -3,8 +3,9 @@
 THEDA is a differential-difference instrumentation amplifier for the ECG channel of a wearable
 patch SoC on IHP SG13G2. Two weak-inversion PMOS pairs are cross-coupled so that their currents
 sum at one node, so the common-mode rejection rests on the input devices and their tails and not
-on matched resistors. It runs from 3.0 to 3.6 V over 0 to 70 C, draws about 10 uA, has a gain of
-10 or 50 chosen by a pin, and a power-down pin.
+on matched resistors. It runs from 3.0 to 3.6 V over 0 to 70 C, draws about 10 uA (10.13 uA at
+tt in the CI run under "Results at tt"), has a gain of 10 or 50 chosen by a pin, and a
+power-down pin.
 
 ## Block diagram
 
