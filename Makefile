@@ -4,7 +4,7 @@ SIGNOFF ?= signoff
 PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all cases typical test unit signoff crossings layout views clean
+.PHONY: all cases typical test unit signoff crossings long-records layout views cosim logic flow clean
 
 all: cases typical
 
@@ -22,15 +22,38 @@ test: unit signoff
 unit:
 	$(PYTHON) -m pytest -q tests
 
-signoff: cases layout
+signoff: cases layout cosim
 	@test -n "$(CONFIGS)" || { echo "no configuration in signoff/"; exit 1; }
 	@status=0; for config in $(CONFIGS); do \
 	  $(SIGNOFF) run $$config || status=1; \
 	done; exit $$status
 
+# controller for the whole-circuit benches, compiled for ngspice's d_cosim (ivlng loads it through libvvp)
+IVERILOG ?= iverilog
+
+cosim: build/cosim/theda_ctrl_cosim.vvp
+
+build/cosim/theda_ctrl_cosim.vvp: benches/theda_ctrl_cosim.sv rtl/theda_ctrl.sv
+	mkdir -p $(@D)
+	$(IVERILOG) -g2012 -Wall -Wno-timescale -s theda_ctrl_cosim -o $@ $^
+
+# controller: Icarus bench and reset test, then the OpenROAD flow and its slack
+logic:
+	bash scripts/run_logic.sh build/logic
+
+flow:
+	bash scripts/run_flow.sh build/flow
+
 # outside CI: the crossings of the proof range, recorded in crossings/results.md, failures too
 crossings:
 	bash scripts/run_crossings.sh
+
+# outside CI: 10 s records of the model (distortion at 3.0 and 3.6 V, the scenario's ECG input at
+# gain 50), recorded in the README, failures too
+long-records:
+	mkdir -p build/long
+	$(PYTHON) model/long_records.py --work build/long > build/long/results.txt 2>&1; \
+	  status=$$?; cat build/long/results.txt; exit $$status
 
 # Gm stage layout: build/layout/theda_gm.gds, drawn by Magic in batch
 MAGIC ?= magic

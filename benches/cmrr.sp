@@ -26,5 +26,24 @@ foreach setting 0 1
     echo "cmrr_db = $&cmrr_db"
   end
 end
+
+* curve for the datasheet, gain 10 at common mode 1.2 V
+alterparam g50_0=0
+alterparam g50_1=0
+alterparam cm=1.2
+alterparam ac_dm=1
+alterparam ac_cm=0
+reset
+ac dec 10 1 100k
+let dm_curve = mag(v(out)-v(ref))
+set dm_plot = $curplot
+alterparam ac_dm=0
+alterparam ac_cm=1
+reset
+ac dec 10 1 100k
+let cmrr_curve = db({$dm_plot}.dm_curve/mag(v(out)-v(ref)))
+set wr_singlescale
+set wr_vecnames
+wrdata cmrr_curve.txt cmrr_curve
 .endc
 .end

@@ -30,5 +30,9 @@ let ph = 180 + tph
 meas ac margin find ph when tdb=0 fall=1
 echo "pm_deg = $&margin"
 echo "fc_hz = $&crossover"
+* curve for the datasheet
+set wr_singlescale
+set wr_vecnames
+wrdata loop_curve.txt tdb tph
 .endc
 .end

@@ -13,5 +13,9 @@ echo "vn_uvrms = $&vn_uvrms"
 setplot noise1
 let in10 = inoise_spectrum[20]*1e9
 echo "vn_10hz_nv = $&in10"
+* curve for the datasheet
+set wr_singlescale
+set wr_vecnames
+wrdata noise_curve.txt inoise_spectrum
 .endc
 .end

@@ -38,5 +38,30 @@ foreach setting 0 1
     end
   end
 end
+
+* curves for the datasheet, gain 10
+alterparam g50_0=0
+alterparam g50_1=0
+alterparam ac_dm=1
+alterparam ac_vss=0
+reset
+ac dec 10 1 100k
+let dm_curve = mag(v(out)-v(ref))
+set dm_plot = $curplot
+alterparam ac_dm=0
+alterparam ac_vdd=1
+reset
+ac dec 10 1 100k
+let vdd_curve = mag(v(out)-v(ref))
+set vdd_plot = $curplot
+alterparam ac_vdd=0
+alterparam ac_vss=1
+reset
+ac dec 10 1 100k
+let psrr_vdd_curve = db({$dm_plot}.dm_curve/{$vdd_plot}.vdd_curve)
+let psrr_vss_curve = db({$dm_plot}.dm_curve/mag(v(out)-v(ref)))
+set wr_singlescale
+set wr_vecnames
+wrdata psrr_curve.txt psrr_vdd_curve psrr_vss_curve
 .endc
 .end

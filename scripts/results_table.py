@@ -1,11 +1,19 @@
 #!/usr/bin/env python3
 """Usage: python3 scripts/results_table.py VALUES_CSV [CORNER] [--config CONFIG]
+       python3 scripts/results_table.py VALUES_CSV --every --config CONFIG [--rst]
 
 Prints a Markdown table of each row's range at CORNER (default tt). With --config, the netlist
 column also names the cells that the configuration reads from a layout and that the row's bench
 reaches through its subcircuits: the sign-off command runs those extracted, while it labels the
 values by the netlist of the whole design.
+
+With --every, it prints every row of the configuration. The limit, the worst value and where it
+was taken, the least, the greatest and the status are the sign-off's own, copied from the
+table.md beside VALUES_CSV; this script adds the value or range at tt, the number of values and
+the source of the figure (the real-number model, the RTL, the routed controller, the drawn layout
+or the transistors). --rst prints the same as an RST list-table for the datasheet.
 """
+
 
 import csv
 import glob
@@ -54,13 +62,18 @@ def reached(deck, children):
     return seen
 
 
-def drawn_by_row(config):
-    """For each row, the drawn cells that its bench reaches."""
-    data = load(config)
+def drawn_cells(data):
+    """Cells that the configuration reads from a layout."""
     library = data["library"]
     default = library.get("layout", "")
     own = {entry["name"]: entry for entry in data["cell"]}
-    drawn = [name for name in library.get("cells", []) if own.get(name, {}).get("layout", default)]
+    return [name for name in library.get("cells", []) if own.get(name, {}).get("layout", default)]
+
+
+def drawn_by_row(config):
+    """For each row, the drawn cells that its bench reaches: through its deck, or in its cell list."""
+    data = load(config)
+    drawn = drawn_cells(data)
     children = {}
     for path in glob.glob("cells/*.spice") + glob.glob("benches/*.spice"):
         with open(path) as handle:
@@ -81,6 +94,12 @@ def drawn_by_row(config):
     for row in data["spec"]:
         bench = row.get("figure", "").split(".")[0]
         deck = decks.get(bench)
+        listed = next((entry.get("cell", []) for entry in data["bench"] if entry["name"] == bench), [])
+        if isinstance(listed, str):
+            listed = [listed]
+        if not deck and listed:
+            result[row["name"]] = [cell for cell in drawn if cell in listed]
+            continue
         if not deck or not os.path.exists(deck):
             continue
         names = reached(deck, children)
@@ -88,8 +107,117 @@ def drawn_by_row(config):
     return result
 
 
+def source_of(row, benches, drawn):
+    """Where a row's figure comes from, in words."""
+    bench = benches.get(row.get("figure", "").split(".")[0], {})
+    command = bench.get("command", "")
+    figure = row.get("figure", "")
+    if "model/characterise.py" in command:
+        return "real-number model fitted at the corner to the transistors" + (
+            f" ({', '.join(drawn)} extracted)" if drawn else "")
+    if "run_logic" in command:
+        return "controller RTL with the real-number model, Icarus"
+    if "run_flow" in command:
+        return "routed controller, OpenROAD"
+    if "own_rules" in command or figure.endswith(".area_um2"):
+        return "drawn layout"
+    if command:
+        return "command bench"
+    if drawn:
+        return ", ".join(drawn) + " extracted, other cells schematic"
+    return "schematic"
+
+
+TABLE_HEADER = ["Row", "Limit", "Worst", "Unit", "Where", "Least", "Greatest", "Status"]
+
+
+def read_signoff_table(path):
+    """The sign-off's table.md, keyed by its Row column."""
+    if not os.path.isfile(path):
+        sys.exit(f"{path}: missing; --every reads the sign-off's table.md beside the values")
+    with open(path) as handle:
+        lines = [line.strip() for line in handle if line.strip()]
+
+    def cells(line):
+        return [cell.strip() for cell in line.strip("|").split("|")]
+
+    if len(lines) < 2 or cells(lines[0]) != TABLE_HEADER:
+        sys.exit(f"{path}: not a sign-off table (header {lines[0] if lines else 'missing'!r})")
+    table = {}
+    for number, line in enumerate(lines[2:], 3):
+        found = cells(line)
+        if not line.startswith("|") or len(found) != len(TABLE_HEADER):
+            sys.exit(f"{path} line {number}: garbled row {line!r}")
+        entry = dict(zip(TABLE_HEADER, found))
+        if entry["Row"] in table:
+            sys.exit(f"{path} line {number}: row {entry['Row']!r} appears twice")
+        table[entry["Row"]] = entry
+    return table
+
+
+def every_row(rows, config, signoff_table):
+    """For each row of the configuration: the sign-off's limit, worst, where, least, greatest and
+    status, with the range at tt, the count of values and the source."""
+    data = load(config)
+    benches = {bench["name"]: bench for bench in data["bench"]}
+    drawn = drawn_by_row(config)
+    values = OrderedDict()
+    for entry in rows:
+        values.setdefault(entry["row"], []).append((entry["where"], float(entry["value"])))
+    table = []
+    for row in data["spec"]:
+        name = row["name"]
+        key = row.get("about", name)
+        if key not in signoff_table:
+            sys.exit(f"row {name} is not in the sign-off's table (looked for {key!r})")
+        reported = signoff_table[key]
+        found = values.get(name, [])
+        typical = [value for place, value in found if place.split()[0] == "tt"]
+        table.append({"name": name, "limit": reported["Limit"], "worst": reported["Worst"] or "no value",
+                      "where": reported["Where"] or "-", "least": reported["Least"] or "-",
+                      "greatest": reported["Greatest"] or "-", "status": reported["Status"],
+                      "typical": (min(typical), max(typical)) if typical else None,
+                      "unit": reported["Unit"], "count": len(found),
+                      "source": source_of(row, benches, drawn.get(name, []))})
+    return table
+
+
+def shown(value):
+    return f"{value:.4g}"
+
+
+def typical_text(entry):
+    if entry.get("typical") is None:
+        return "-"
+    least, greatest = entry["typical"]
+    return shown(least) if least == greatest else f"{shown(least)} to {shown(greatest)}"
+
+
+def print_every(table, rst):
+    if rst:
+        print(".. list-table::")
+        print("   :header-rows: 1")
+        print()
+        for cells in [["Row", "Limit", "Min", "Typ (tt)", "Max", "Unit", "Source"]] + [
+                [entry["name"], entry["limit"], entry["least"] if entry["count"] else "no value",
+                 typical_text(entry), entry["greatest"], entry["unit"], entry["source"]] for entry in table]:
+            print(f"   * - {cells[0]}")
+            for cell in cells[1:]:
+                print(f"     - {cell}")
+        return
+    print("| Row | Limit | Worst | Where | Least | tt | Greatest | Unit | Values | Status | Source |")
+    print("|---|---|---|---|---|---|---|---|---|---|---|")
+    for entry in table:
+        print(f"| {entry['name']} | {entry['limit']} | {entry['worst']} | {entry['where']} | {entry['least']} | "
+              f"{typical_text(entry)} | {entry['greatest']} | {entry['unit']} | {entry['count']} | "
+              f"{entry['status']} | {entry['source']} |")
+
+
 def main(argv):
     args = argv[1:]
+    every = "--every" in args
+    rst = "--rst" in args
+    args = [arg for arg in args if arg not in ("--every", "--rst")]
     config = None
     if "--config" in args:
         at = args.index("--config")
@@ -104,6 +232,19 @@ def main(argv):
         rows = list(csv.DictReader(handle))
     if not rows or not {"row", "where", "value", "unit", "netlist"} <= set(rows[0]):
         sys.exit(f"{args[0]}: not a signoff values.csv")
+    for line, row in enumerate(rows, 2):
+        try:
+            float(row["value"])
+        except (TypeError, ValueError):
+            sys.exit(f"{args[0]} line {line}: value {row['value']!r} of {row['row']} is not a number")
+    if every:
+        if not config or len(args) != 1:
+            sys.exit(__doc__.strip())
+        signoff_table = read_signoff_table(os.path.join(os.path.dirname(os.path.abspath(args[0])), "table.md"))
+        print_every(every_row(rows, config, signoff_table), rst)
+        return
+    if rst:
+        sys.exit(__doc__.strip())
     drawn = drawn_by_row(config) if config else {}
 
     ranges = OrderedDict()

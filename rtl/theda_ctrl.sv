@@ -1,0 +1,70 @@
+// THEDA controller. It passes the asynchronous enable and gain requests through two-flop
+// synchronisers into the registered EN and G50 pins of the amplifier, and raises ready once the
+// amplifier has had time to settle. Any change of en or g50 drops ready and restarts a settle count,
+// and ready stays low in reset and while the amplifier is powered down.
+module theda_ctrl #(
+  parameter int CLK_HZ = 32768,
+  // twice the worst wake-up or gain-change settling measured on the transistors (106.9 us)
+  parameter int SETTLE_US = 214
+) (
+  input  logic clk,
+  input  logic rst_n,
+  input  logic en_req,
+  input  logic g50_req,
+  output logic en,
+  output logic g50,
+  output logic ready
+);
+
+  localparam int SETTLE = (CLK_HZ * SETTLE_US + 999_999) / 1_000_000;
+  localparam int COUNT_WIDTH = $clog2(SETTLE + 1);
+
+  // reset release
+  logic [1:0] reset_sync;
+  logic core_rst_n;
+
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) reset_sync <= 2'b00;
+    else        reset_sync <= {reset_sync[0], 1'b1};
+  end
+
+  assign core_rst_n = reset_sync[1];
+
+  // request synchronisers
+  logic [1:0] en_sync;
+  logic [1:0] g50_sync;
+
+  always_ff @(posedge clk or negedge core_rst_n) begin
+    if (!core_rst_n) begin
+      en_sync  <= 2'b00;
+      g50_sync <= 2'b00;
+    end else begin
+      en_sync  <= {en_sync[0], en_req};
+      g50_sync <= {g50_sync[0], g50_req};
+    end
+  end
+
+  // pins, settle count and ready
+  logic [COUNT_WIDTH-1:0] count;
+  logic change;
+
+  assign change = (en_sync[1] != en) || (g50_sync[1] != g50);
+
+  always_ff @(posedge clk or negedge core_rst_n) begin
+    if (!core_rst_n) begin
+      en    <= 1'b0;
+      g50   <= 1'b0;
+      count <= '0;
+      ready <= 1'b0;
+    end else begin
+      en  <= en_sync[1];
+      g50 <= g50_sync[1];
+
+      if (change)          count <= COUNT_WIDTH'(SETTLE);
+      else if (count != 0) count <= count - 1'b1;
+
+      ready <= en_sync[1] && !change && (count == 0);
+    end
+  end
+
+endmodule

@@ -1,0 +1,205 @@
+import cmath
+import math
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "model"))
+import fit  # noqa: E402
+
+
+# tables and records
+
+def test_table_reads_named_columns(tmp_path):
+    path = tmp_path / "t.txt"
+    path.write_text(" frequency  gain_re  gain_im\n 1e1 5 -1\n 2e1 4 -2\n 3e1 3 -3\n")
+    table = fit.read_table(path, ["gain_re", "gain_im"])
+    assert list(table["gain_im"]) == [-1, -2, -3]
+
+
+@pytest.mark.parametrize("text", [
+    "",
+    " frequency gain_re\n 1 2\n 2 3\n 3 4\n",
+    " frequency gain_re gain_im\n 1 2 3\n 2 3\n 3 4 5\n",
+    " frequency gain_re gain_im\n 1 2 3\n 2 x 4\n 3 4 5\n",
+    " frequency gain_re gain_im\n 1 2 3\n 2 nan 4\n 3 4 5\n",
+])
+def test_table_refuses_missing_or_garbled(tmp_path, text):
+    path = tmp_path / "t.txt"
+    path.write_text(text)
+    with pytest.raises(fit.FitError):
+        fit.read_table(path, ["gain_re", "gain_im"])
+
+
+def test_missing_table_fails(tmp_path):
+    with pytest.raises(fit.FitError):
+        fit.read_table(tmp_path / "none.txt", ["gain_re"])
+
+
+def test_records_read_and_refuse(tmp_path):
+    path = tmp_path / "r.txt"
+    path.write_text("divider 0 10.0001\ndivider 1 50.0005\n")
+    assert fit.read_records(path, "divider", 1) == {0.0: (10.0001,), 1.0: (50.0005,)}
+    path.write_text("divider 0 10.0001\ndivider 1 fifty\n")
+    with pytest.raises(fit.FitError):
+        fit.read_records(path, "divider", 1)
+    path.write_text("swing -0.4 0.05\n")
+    with pytest.raises(fit.FitError):
+        fit.read_records(path, "divider", 1)
+
+
+# port transfer curve
+
+def test_tanh_fit_known_answer():
+    voltage = np.linspace(-0.3, 0.3, 121)
+    current = 2.0e-6 * np.tanh((voltage - 0.004) / 0.085) + 1.0e-8
+    amp, scale, offset, base = fit.fit_tanh(voltage, current)
+    assert amp == pytest.approx(2.0e-6, rel=0.01)
+    assert scale == pytest.approx(0.085, rel=0.01)
+    assert offset == pytest.approx(0.004, abs=2e-4)
+    assert base == pytest.approx(1.0e-8, abs=2e-9)
+
+
+def test_tanh_fit_refuses_a_falling_curve():
+    voltage = np.linspace(-0.3, 0.3, 121)
+    with pytest.raises(fit.FitError):
+        fit.fit_tanh(voltage, -2.0e-6 * np.tanh(voltage / 0.085))
+
+
+def test_tanh_fit_refuses_a_sweep_short_of_saturation():
+    voltage = np.linspace(-0.05, 0.05, 41)
+    with pytest.raises(fit.FitError):
+        fit.fit_tanh(voltage, 2.0e-6 * np.tanh(voltage / 0.085))
+
+
+# open loop
+
+def two_poles(freq, a0, f1, f2):
+    return a0 / ((1 + 1j * freq / f1) * (1 + 1j * freq / f2))
+
+
+def test_two_pole_fit_known_answer():
+    freq = np.logspace(-3, 7, 201)
+    a0, f1, f2 = fit.fit_two_poles(freq, two_poles(freq, 1.6e5, 2.5, 1.5e5), at_gain=10)
+    assert a0 == pytest.approx(1.6e5, rel=1e-3)
+    assert f1 == pytest.approx(2.5, rel=0.02)
+    assert f2 == pytest.approx(1.5e5, rel=0.05)
+
+
+def test_two_pole_fit_refuses_too_little_gain():
+    freq = np.logspace(-3, 7, 201)
+    with pytest.raises(fit.FitError):
+        fit.fit_two_poles(freq, two_poles(freq, 5.0, 2.5, 1.5e5), at_gain=10)
+
+
+def test_bandwidth_of_one_pole():
+    freq = np.logspace(1, 6, 201)
+    magnitude = np.abs(50 / (1 + 1j * freq / 8.7e3))
+    assert fit.bandwidth(freq, magnitude, 200) == pytest.approx(8.7e3, rel=0.01)
+
+
+def test_crossing_refuses_no_fall():
+    with pytest.raises(fit.FitError):
+        fit.crossing([1, 10, 100], [5, 5, 5], 1)
+
+
+# rejection
+
+@pytest.mark.parametrize("gain, zero", [(1.0e-5, 20.0), (-1.5e-5, -18.0), (3.0e-7, 1.0e4), (-3.0e-7, 1.0e4)])
+def test_zero_fit_known_answer_and_sign(gain, zero):
+    response = [gain * (1 + 1j * f / zero) for f in (50.0, 1.0e4)]
+    fitted_gain, fitted_zero = fit.fit_zero(50.0, response[0], 1.0e4, response[1])
+    assert fitted_gain == pytest.approx(gain, rel=1e-6)
+    assert fitted_zero == pytest.approx(zero, rel=1e-6)
+    assert fit.zero_response(fitted_gain, fitted_zero, 1.0e4) == pytest.approx(response[1], rel=1e-6)
+
+
+def test_zero_fit_flat_response_has_no_zero():
+    gain, zero = fit.fit_zero(50.0, 2e-6 + 0j, 1.0e4, 1e-6 + 0j)
+    assert gain == 2e-6 and math.isinf(zero)
+
+
+@pytest.mark.parametrize("arguments", [
+    (1.0e4, 1e-6, 50.0, 1e-5),
+    (50.0, complex(math.nan, 0), 1.0e4, 1e-5),
+    (50.0, 1j * 1e-6, 1.0e4, 1e-5),
+])
+def test_zero_fit_refuses_bad_input(arguments):
+    with pytest.raises(fit.FitError):
+        fit.fit_zero(*arguments)
+
+
+# noise
+
+def test_noise_fit_known_answer():
+    freq = np.logspace(-0.3, 4.3, 47)
+    density = np.sqrt((80e-9) ** 2 + (2e-6) ** 2 / freq)
+    white, flicker = fit.fit_noise(freq, density, 1000)
+    assert white == pytest.approx(80e-9, rel=0.02)
+    assert flicker == pytest.approx(2e-6, rel=0.02)
+
+
+def test_noise_fit_refuses_a_negative_density():
+    freq = np.logspace(0, 3, 20)
+    density = np.full(20, 1e-7)
+    density[3] = -1e-7
+    with pytest.raises(fit.FitError):
+        fit.fit_noise(freq, density, 1000)
+
+
+# records of the model
+
+def test_tone_known_answer():
+    freq = 50.0
+    time = np.arange(6400) / (64 * freq)
+    value = 0.3 * np.cos(2 * math.pi * freq * time + 0.5) + 0.1
+    amplitude = fit.tone(time, value, freq, 100)
+    assert abs(amplitude) == pytest.approx(0.3, rel=1e-9)
+    assert cmath.phase(amplitude) == pytest.approx(0.5, abs=1e-9)
+
+
+def test_tone_refuses_a_short_record():
+    time = np.arange(64) / (64 * 50.0)
+    with pytest.raises(fit.FitError):
+        fit.tone(time, np.sin(2 * math.pi * 50 * time), 50.0, 4)
+
+
+def test_thd_known_answer():
+    phase = 2 * math.pi * np.arange(4000) * 10 / 4000
+    samples = np.sin(phase) + 1e-3 * np.sin(2 * phase) + 1e-3 * np.sin(3 * phase)
+    assert fit.thd(samples, 10) == pytest.approx(20 * math.log10(math.sqrt(2) * 1e-3), abs=0.01)
+
+
+def test_thd_refuses_no_fundamental():
+    with pytest.raises(fit.FitError):
+        fit.thd(np.zeros(4000), 10)
+
+
+@pytest.mark.parametrize("values, lowest, expected", [
+    ({"vdd": 40.0, "vss": 45.0}, True, ("vdd", 40.0)),
+    ({"vdd": 45.0, "vss": 40.0}, True, ("vss", 40.0)),
+    ({"vdd": 40.0, "vss": 45.0}, False, ("vss", 45.0)),
+    ({"vdd": 45.0, "vss": 40.0}, False, ("vdd", 45.0)),
+])
+def test_worst_in_both_orders(values, lowest, expected):
+    assert fit.worst(values, lowest) == expected
+
+
+def test_worst_refuses_nothing():
+    with pytest.raises(fit.FitError):
+        fit.worst({})
+
+
+# the bench itself
+
+def test_bench_fails_without_its_corner(tmp_path):
+    import os
+    import subprocess
+    script = Path(__file__).resolve().parent.parent / "model" / "characterise.py"
+    environment = {key: value for key, value in os.environ.items() if not key.startswith("SIGNOFF")}
+    run = subprocess.run([sys.executable, str(script)], cwd=tmp_path, env=environment, capture_output=True, text=True)
+    assert run.returncode != 0
+    assert "SIGNOFF_HEADER" in run.stderr
+    assert " = " not in run.stdout
