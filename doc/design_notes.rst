@@ -231,3 +231,95 @@ step had grown to 2.4 us while IBIAS slewed down, and the bias start-up that fol
 far shorter steps. The tt and ff_hot runs got through. The deck now limits the step to 20 us,
 which got through at ss_cold (a 50 us limit did too) and gave the same gain error as the
 50 us limit to six digits (0.01580% at ss_cold). The run takes about 45 s instead of about 20 s.
+
+Controller bench window and the model's offset
+----------------------------------------------
+
+Runs: tree of commit dccd2af, ``make logic``.
+
+The first cut of the controller bench checked OUT within the gain window with a few millivolts
+of differential input. At gain 50 the model's input offset (-37 uV fitted at tt, about 2 mV at
+OUT) and its seeded noise are a large part of such a step, so the check sat near its edge for
+reasons that have nothing to do with the controller. The bench now drives 50 mV at gain 10 and
+20 mV at gain 50 (0.5 V and 1 V at OUT), which keeps offset and noise well inside the 1% window.
+It prints ``bench_fail = 0`` on the RTL and 57 with the planted fault
+``ready_ignores_gain_change``.
+
+Icarus and $isunknown of a concatenation
+----------------------------------------
+
+Runs: tree of commit dccd2af, ``make logic``.
+
+The reset test first checked ``$isunknown({en, g50, ready})``. Icarus returned 1 for the
+concatenation although every bit was known, so the test failed on a correct controller. It now
+checks each output on its own (see the comment in ``tests/logic/theda_ctrl_reset_tb.sv``).
+
+Clock period in the flow's constraints
+--------------------------------------
+
+Runs: tree of commit dccd2af, ``make flow``.
+
+The stock flow finds the clock period for ABC with a sed over the SDC: the first ``set
+clk_period VALUE`` or ``-period VALUE``. With the period in a variable of another name, the
+match was the text of the variable and not a number. ``flow/constraint.sdc`` now sets
+``clk_period`` first. OpenSTA's ``report_worst_slack`` has no ``-corner`` option, so
+``flow/slack.tcl`` reads the slack of each corner from ``report_checks -corner ... -format
+slack_only``.
+
+d_cosim: lower-case strings and a step back in time
+---------------------------------------------------
+
+Runs: ``signoff sim signoff/theda.toml scenario --corner tt`` and ``function``, 2026-12-25, on
+the working tree that was committed as 46e4443.
+
+ngspice passes the strings of a ``.model`` card in lower case, so a path to the compiled
+controller under ``$ROOT/build/cosim`` lost its capitals, and so do the plusarg names. The decks
+change to the build folder for the run and name the file alone, and the wrapper's plusargs are
+lower case.
+
+The first scenario run with the controller stopped with "time reversal (0.001266479 ->
+0.001230495) in Icarus Shim VPI" twice, each time 274.7 us after EN or G50 changed. That is
+when READY rises: each change of a d_cosim output is a time point, and when ngspice rejected
+the analog step to it and went back 36 us, Icarus could not follow. READY drives nothing in the
+analog decks, so ``benches/theda_ctrl_cosim.sv`` now keeps it inside, and only EN and G50 cross,
+both at moments when the amplifier is idle or settled. The controller's READY timing is checked
+by the ``logic`` bench. The next run at tt went through in 2 min 56 s.
+
+Scenario stopped after EN at ff_hot
+-----------------------------------
+
+Runs: ``signoff sim signoff/theda.toml scenario --corner ff_hot`` on the trees of commits 46e4443
+and 65bc11d, and the AC sweep and the ``divider`` and ``gain`` benches on the tree of commit
+65bc11d, 2026-12-25.
+
+With EN from the controller at 0.9918 ms instead of the fixture's edge at 1 ms, the
+``scenario`` deck stopped at ff_hot 25 ns after EN with "timestep too small" at the SoC mirror
+node ``irefd``, as the ``function`` deck once did at ss_cold: with a 100 us step limit the step
+grows during the idle first millisecond. A 20 us limit got through at tt and ff_hot in 10 min a
+run, and a 50 us limit in 4 min 20 s (tt) and 4 min 47 s (ff_hot), with gain errors within
+0.003 percentage points of the 20 us runs (0.0125% against 0.0133% at tt, 0.431% against 0.428% at ff_hot, both
+at gain 50). The deck now takes 50 us. The ``function_typical`` row runs at tt only; at ff_hot its
+gain-50 window reads 0.43%, against 0.013% at tt and 0.055% in the ``function`` deck (10 Hz,
+10 mV) at ff_hot.
+
+An AC sweep of the closed-loop gain at ff_hot (0.05 Hz to 1 kHz, common mode 1.2 V, a deck
+kept outside the project) reads 50.23 at gain 50, flat below 100 Hz, and 10.009 at gain 10; at
+tt 49.994, and at ss_cold 49.987. The ``divider`` bench at ff_hot gives ratios of 10.000 and
+50.000 with 0.18 pA of switch leakage, and the ``gain`` bench at ff_hot gives g50 50.228 to
+50.230. So the divider is not the cause. An error five times larger at gain 50 than at gain 10
+is what a finite loop gain gives, since the feedback factor is five times smaller, and its sign
+(high) fits the positive path through the REF pin described in "Loop gain plateau at low
+frequency". That reading was not checked further. The small-signal gain-50 error at ff_hot
+(0.46%) is within the 1% of the ``function`` rows, and no row of the specification limits the
+gain-50 setting alone; the datasheet's gain-against-common-mode curve shows it.
+
+Model bench after the fixture split
+-----------------------------------
+
+Runs: ``signoff sim signoff/theda.toml model --corner tt``, 2026-12-25, on the working tree that
+was committed as 46e4443.
+
+The bench fixture was split into a common part and the control pins, and the common part is
+included through ``$ROOT``, which signoff sets for its own decks. The model bench runs ngspice
+itself, and its first run stopped at once with "Cannot read environmental variable ROOT".
+``model/characterise.py`` now sets ROOT for its ngspice runs.

@@ -4,8 +4,8 @@ Design review
 The plan was reviewed before any design work by reviewers who had no part in it and
 got only the requirements and the plan. They worked concrete cases by hand and reported
 only faults they could show. Each finding is listed with its failing case, its severity,
-the fix in the plan or the circuit, and the test or run that now covers it. Rows that
-name a later step are covered by nothing yet, and stand on ``signoff/pending``.
+the fix in the plan or the circuit, and the test or run that now covers it. Every finding is
+now covered by a row, a planted fault or a recorded run.
 
 First review
 ------------
@@ -82,16 +82,18 @@ First review
      - The controller never takes part in the whole-circuit runs, and the core supply is
        1.08 V at ss_cold.
      - high
-     - Pin sources at the {vddd} level now; the controller RTL by d_cosim later.
-     - Level shifters at {vddd} in every whole-circuit deck; the controller waits for
-       its step (``controller_rtl`` on the pending list).
+     - Pin sources at the {vddd} level; the controller RTL run by d_cosim in the
+       ``scenario`` and ``function`` decks.
+     - Level shifters at {vddd} in every whole-circuit deck; ``theda_ctrl`` drives EN and
+       G50 through bridges at {vddd} in ``scenario`` and ``function`` (rows
+       ``function_typical`` and ``function``), which measure the pin edges.
    * - 8
      - Power-down draws the reference current through the bias pull-up, and a latch
        without static current cannot promise Y low with VDDD absent.
      - medium
      - A series PMOS switch in IBIAS opens with EN low. The level shifter is tilted to
-       power up with Y low on a VDD ramp with VDDD at 0 V, and the datasheet will ask
-       for EN low before VDDD goes.
+       power up with Y low on a VDD ramp with VDDD at 0 V, and the datasheet asks for
+       EN low before VDDD goes (``doc/datasheet.rst``, "Power sequencing").
      - ``powerdown_current`` (at most 0.1 uA with the sink on) and
        ``powerdown_enable_held`` rows at every corner; ``level_shift_powerup_y`` and
        ``level_shift_powerup_yb`` rows (10 us and 10 ms ramps).
@@ -100,7 +102,8 @@ First review
        low-supply crossing.
      - high
      - Figure names as locked; crossing ff at 70 C and 3.0 V added to the plan.
-     - Flow rows wait for the controller. The crossing ff, 70 C, 3.0 V (``ff_hot_low``)
+     - Rows ``flow_setup``, ``flow_hold`` and ``flow_route`` with the locked figure names.
+       The crossing ff, 70 C, 3.0 V (``ff_hot_low``)
        is run by ``make crossings`` and recorded in ``crossings/results.md``.
    * - 10
      - A seeded random ripple stepping every 10 us in a 2 s scenario makes about 250,000
@@ -145,8 +148,7 @@ Third review
 ------------
 
 This round covered the plan for closing the gain spread, the Gm-stage layout, the controller,
-the real-number model and the views. Findings 11, 14 and 15 concern the controller and the
-model, which are built in the next step, so they stand on ``signoff/pending`` until then.
+the real-number model and the views. Figures below named "the CI run" are from the CI run of commit c14964b, 2026-12-25 (``.ci/run`` on a fresh clone with an empty HOME, both configurations).
 
 .. list-table::
    :header-rows: 1
@@ -163,8 +165,11 @@ model, which are built in the next step, so they stand on ``signoff/pending`` un
      - high
      - Clock, reset and requests stay in the event domain of the d_cosim wrapper, and
        only EN and G50 cross into the analog domain through bridges with 10 ns edges.
-     - Next step (``controller_rtl`` on the pending list). The CI time of ``scenario``
-       and ``function`` is printed by the sign-off.
+     - ``benches/fixture_controller.spice`` and ``benches/theda_ctrl_cosim.sv``: the
+       controller's clock, reset and requests run inside Icarus, and only EN and G50 cross
+       through ``dac_bridge`` devices at {vddd} with 10 ns edges. ``scenario`` (2.2 s) and
+       ``function`` rows in every CI run, and each deck measures the EN and G50 edges, so a
+       controller that never ran fails there. Time of ``scenario`` in the CI run: 1 min 58 s of wall time at tt (from the deck's start to its last line of log), on a machine of 8 cores shared with the other benches; the whole ``.ci/run`` took 10 min 52 s.
    * - 12
      - Settling measured with no input reads only the offset step, so the settle count
        comes out near zero while the loop needs tens of microseconds.
@@ -173,7 +178,8 @@ model, which are built in the next step, so they stand on ``signoff/pending`` un
        sources (5 mV at gain 10 for the wake-up, 2 mV for the change to gain 50) and
        takes the last time OUT - REF leaves 1% of its step.
      - ``wake_up`` and ``gain_settle`` rows at every corner and at common mode 0.8 and
-       1.6 V. The logic bench's check of OUT once ready rises is in the next step.
+       1.6 V. The ``logic`` bench (row ``logic_bench``) checks OUT of the model within the gain
+       window each time ready rises, with 50 mV at gain 10 and 20 mV at gain 50.
    * - 13
      - A sigma of 0.25% with 0.2% of systematic error leaves no room for the scatter of
        a 20-sample estimate, and the 0.17% assumed outside the tails was not measured.
@@ -189,9 +195,14 @@ model, which are built in the next step, so they stand on ``signoff/pending`` un
      - medium
      - 32.768 kHz only, with SETTLE computed from CLK_HZ and the settle time and a
        ``$clog2`` width.
-     - Next step (``controller_rtl`` on the pending list).
+     - ``rtl/theda_ctrl.sv`` computes SETTLE from CLK_HZ and SETTLE_US (214 us: 8 cycles)
+       with a ``$clog2`` width. Rows ``logic_bench`` and ``logic_reset`` on the RTL as built,
+       and ``flow_setup``, ``flow_hold`` and ``flow_route`` on the routed controller at the
+       30517.578 ns period (``flow/constraint.sdc``), slow and fast Liberty with a 5% derate.
    * - 15
      - A flat PSRR in the model understates 10 kHz ripple at the output by about 28 dB.
      - medium
      - PSRR and CMRR in the model each a gain with one zero, fitted at two frequencies.
-     - Next step (``model`` on the pending list).
+     - The ``model`` bench prints ``psrr10k_model_db`` beside ``psrr10k_transistor_db`` at
+       each corner; in the CI run: model 42.13 dB against transistors 42.13 dB at tt, 41.97 against 41.97 at ss_cold, 41.98 against 41.97 at ff_hot (3.6 V) and 41.96 against 41.96 at ff_hot at 3.0 V. Row ``model_bandwidth`` holds the model's
+       closed-loop bandwidth within 10% of the transistors' at every corner.

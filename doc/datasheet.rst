@@ -1,0 +1,254 @@
+THEDA datasheet
+===============
+
+Differential-difference instrumentation amplifier for ECG, IHP SG13G2, 3.0 to 3.6 V
+
+Figures on this page come from one sign-off run: the CI run of commit c14964b, 2026-12-25 (``.ci/run`` on a fresh clone with an empty HOME, both configurations). The electrical characteristics and the
+mismatch table are printed from that run's ``spec/values.csv`` and sample logs by
+``scripts/results_table.py`` and ``scripts/datasheet_plots.py``, and the curves are drawn by the
+latter from the same run's folders. Each figure names its source: the transistors with the Gm
+stage extracted from its layout (``theda_gm extracted, other cells schematic``), the schematic
+alone, the real-number model, the controller RTL or the routed controller.
+
+Description
+-----------
+
+THEDA amplifies the electrode difference of an ECG channel by 10 or 50, chosen by a pin, and
+rejects the common mode in its input devices rather than in matched resistors. Two weak-inversion
+PMOS pairs, one on the electrodes (port 1) and one on a tap of the feedback divider against REF
+(port 2), sum their currents at one node; a class-AB output stage closes the loop. The loop holds
+v(FB) - v(REF) at (gm1/gm2)(v(INP) - v(INN)), so the gain is the divider's ratio times the ratio of
+the two ports' transconductances, and each pair sits in n-wells tied to its own tail so that ratio
+does not move with the common mode. It draws about 10 uA, and a power-down pin parks OUT at REF
+and cuts the bias, including the SoC's reference current.
+
+A controller, ``theda_ctrl`` (32.768 kHz), synchronises the SoC's enable and gain requests onto
+EN and G50 and raises ``ready`` once the amplifier has settled.
+
+Block diagram
+-------------
+
+::
+
+                   VDDD (1.2 V)                    VDD (3.0 to 3.6 V), VSS
+                        |
+   en_req  --[theda_ctrl]-- EN  --[theda_ls]-- EN_H, EN_HB ----> bias, output stage
+   g50_req --[  32 kHz  ]-- G50 --[theda_ls]-- G50_H, G50_HB --> feedback switches
+                    \-- ready
+
+   IBIAS (SoC sinks 0.5 uA) --[theda_bias]-- cascode gates --> Gm stage, output stage
+
+   INP, INN (port 1) --+
+                       +--[theda_gm]-- GP, GN --[theda_out]--+-- OUT
+   FB,  REF (port 2) --+                                     |
+     ^                                                       |
+     +-- switch (G50_H) -- T10 / T50 --[theda_fb: OUT to REF, 50 rppd units]
+
+Pins
+----
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pin
+     - Type
+     - Function
+   * - VDD, VSS
+     - supply
+     - 3.0 to 3.6 V analog supply
+   * - VDDD
+     - supply
+     - 1.08 to 1.32 V core supply of the control pins
+   * - IBIAS
+     - analog input
+     - reference current: the SoC sinks 0.5 uA; opened inside while EN is low
+   * - INP, INN
+     - analog input
+     - AC-coupled electrode inputs, common mode 0.8 to 1.6 V
+   * - REF
+     - analog input
+     - 1.5 V reference; the load and the divider return here
+   * - OUT
+     - analog output
+     - OUT - REF = gain (INP - INN); 1.0 to 2.0 V into 10 pF parallel 50 kOhm to REF
+   * - EN
+     - digital input (VDDD)
+     - high enables; low powers down, parks OUT at REF
+   * - G50
+     - digital input (VDDD)
+     - high selects gain 50, low gain 10
+
+Operating conditions
+--------------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - Min
+     - Typ
+     - Max
+     - Unit
+   * - VDD - VSS
+     - 3.0
+     - 3.3
+     - 3.6
+     - V
+   * - VDDD
+     - 1.08
+     - 1.2
+     - 1.32
+     - V
+   * - Temperature
+     - 0
+     - 27
+     - 70
+     - C
+   * - IBIAS, sunk by the SoC
+     -
+     - 0.5
+     -
+     - uA
+   * - Input common mode
+     - 0.8
+     - 1.2
+     - 1.6
+     - V
+   * - REF
+     -
+     - 1.5
+     -
+     - V
+   * - Load to REF
+     -
+     - 10 pF parallel 50 kOhm
+     -
+     -
+   * - Controller clock
+     -
+     - 32.768
+     -
+     - kHz
+
+The sign-off corners are tt (3.3 V, 27 C, VDDD 1.2 V), ss_cold (ss, 3.0 V, 0 C, VDDD 1.08 V,
+worst-case passives) and ff_hot (ff, 3.6 V, 70 C, VDDD 1.32 V, best-case passives); some rows
+also run at 3.0 V at tt, at three common modes or under mismatch. Crossings of process,
+temperature, supply and passives outside these three run by ``make crossings`` and are recorded
+in ``crossings/results.md``.
+
+Electrical characteristics
+--------------------------
+
+Min and max are the least and greatest value over every corner, common mode, setting and
+mismatch sample that the row's bench runs; typ is the value or range at tt. The limit is the
+specification's, or the project's own for rows that the specification does not set. Rows of the
+Gm-stage configuration (gm ratio, area, layout rules) follow the main table.
+
+.. include:: datasheet_characteristics.rst
+
+Gm stage as drawn:
+
+.. include:: datasheet_characteristics_gm.rst
+
+The sign-off gives ``latch_up_ties`` and ``wide_metal_spacing`` no value: it refuses the figures of
+a bench that does not read its netlist, and the rule script (``layout/own_rules.py``) measures the
+drawn GDS. Both rows stay open on ``signoff/pending`` for that reason. In the same CI run,
+``tests/test_layout_rules.py`` drew the Gm stage and ran that script on it, and held both counts
+at 0.
+
+Mismatch
+--------
+
+Mean and sigma of the gain-10 closed-loop gain at 50 Hz and of the input offset (OUT - REF at
+zero input, over 10) in the ``spread`` bench's 20 fixed-seed mismatch samples at each corner and
+common mode, with the Gm stage extracted:
+
+.. include:: datasheet_mismatch.rst
+
+Wake-up, gain change and the controller
+---------------------------------------
+
+The ``settle`` bench feeds a known differential DC input (5 mV at gain 10 for the wake-up, 2 mV
+for the change to gain 50) and takes the last time OUT - REF leaves 1% of its step: rows
+``wake_up`` and ``gain_settle`` above. ``theda_ctrl`` holds ``ready`` low for SETTLE clock cycles
+after any change of EN or G50, with SETTLE computed from its clock (32.768 kHz) and a settle time
+of 214 us, twice the worst wake-up or gain-change settling measured on the transistors (106.9 us
+at the crossing ss, 70 C, 3.0 V, in ``crossings/results.md``): 8 cycles, 244 us. A request
+reaches its pin on the third clock edge after it is raised (two synchroniser flops and the pin
+register). In the ``scenario`` run, ``ready`` rose 274.7 us after each change of EN or G50 (the
+count and the clock edges around it), as the wrapper's log of that run shows. The controller runs at
+32.768 kHz only: its flow constrains that period, and another clock would need another SETTLE.
+
+Power sequencing
+----------------
+
+- At power-up, a VDD ramp with VDDD still at 0 V starts the level shifters' outputs low (rows
+  ``level_shift_powerup_y`` and ``level_shift_powerup_yb``), so the amplifier stays powered down
+  until EN is driven high.
+- Drive EN low before VDDD is removed. The level shifters have no static current and hold their
+  state without VDDD, so an amplifier left enabled stays enabled.
+- While EN is low the bias is cut, the SoC's IBIAS sink is opened inside, and OUT is parked at
+  REF (rows ``powerdown_current`` and ``powerdown_park``).
+
+Application circuit
+-------------------
+
+::
+
+   electrode + --||--+-- INP                 OUT --> ADC input
+                     |                        |
+                    bias to common mode      10 pF || 50 kOhm
+                     |                        |
+   electrode - --||--+-- INN                 REF <-- 1.5 V reference (low impedance)
+
+- AC-couple each electrode and bias each input to the common mode (0.8 to 1.6 V) through a large
+  resistor, so that electrode offsets of hundreds of millivolts do not reach the inputs. The
+  benches drive each input through 10 kOhm.
+- Drive REF from a low-impedance 1.5 V reference: the load and the feedback divider return there,
+  and the benches take OUT - REF at the REF pin, behind a 100 Ohm source resistance.
+- The SoC sinks 0.5 uA from IBIAS with an hv NMOS mirror.
+
+Typical curves
+--------------
+
+All curves are from the same run, at the corners its benches ran.
+
+.. figure:: datasheet_loop.png
+
+   Loop gain and phase margin at gain 10, broken at the FB gate. Below about 1 kHz the return
+   ratio flattens near 33 dB because a small positive path closes through the REF pin when the
+   loop is broken at FB (see ``doc/design_notes.rst``, "Loop gain plateau at low frequency");
+   the closed-loop gain does not show it.
+
+.. figure:: datasheet_noise.png
+
+   Input-referred noise density at gain 50.
+
+.. figure:: datasheet_rejection.png
+
+   CMRR (the 20 fixed-seed mismatch samples at each of tt, ss_cold and ff_hot) and PSRR from VDD and VSS, at gain 10 and common mode 1.2 V.
+
+.. figure:: datasheet_gain_cm.png
+
+   Gain error against input common mode at 50 Hz, gain 10 and 50.
+
+.. figure:: datasheet_scenario.png
+
+   ECG scenario at tt: EN and G50 from ``theda_ctrl`` run by d_cosim, gain 10 from enable, gain 50
+   from 1.1 s, with 0.6 Vpp of 50 Hz common mode and 60 mVpp of ripple on each rail (217 Hz on
+   VDD, 1 kHz on VSS).
+
+.. figure:: theda_gm_layout.png
+
+   Gm stage layout (``layout/theda_gm.tcl``, drawn by Magic; picture by ``scripts/layout_png.py``).
+
+Real-number model
+-----------------
+
+``model/theda.sv`` models THEDA for the SoC's simulations: each input port a tanh transfer curve,
+the summing node and output stage as a DC gain and two poles, the divider's ratio, CMRR and PSRR
+each a gain with one zero, seeded white and flicker input noise, and the output limited at its
+measured swing. Its defaults are the ``model`` bench's fits at tt (3.3 V, 27 C), rounded; the
+bench fits it again at each corner (``model/characterise.py``) and compares its closed-loop
+bandwidth at gain 50 with the transistors' (row ``model_bandwidth``). The model does not model
+the bias start-up after EN: its output follows EN at once.

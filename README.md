@@ -4,7 +4,7 @@ THEDA is a differential-difference instrumentation amplifier for the ECG channel
 patch SoC on IHP SG13G2. Two weak-inversion PMOS pairs are cross-coupled so that their currents
 sum at one node, so the common-mode rejection rests on the input devices and their tails and not
 on matched resistors. It runs from 3.0 to 3.6 V over 0 to 70 C, draws about 10 uA (10.13 uA at
-tt in the CI run under "Results at tt"), has a gain of 10 or 50 chosen by a pin, and a
+tt in the CI run under "Results"), has a gain of 10 or 50 chosen by a pin, and a
 power-down pin.
 
 ## Block diagram
@@ -52,50 +52,84 @@ tail node, so gm1/gm2 does not move with the common mode.
 
 Drive EN low before VDDD is removed: the control latches hold their state without VDDD.
 
-## Results at tt
+## Results
 
-Figures at the typical corner (3.3 V, 27 C) from `signoff run signoff/theda.toml` in `.ci/run` on
-a fresh clone of commit d19d6db, 2026-12-24, verdict SIGNOFF OPEN (the open items are the rows of
-the model, the controller RTL and its flow, which are not built yet). The table is printed by
-`scripts/results_table.py --config signoff/theda.toml` from that run's `spec/values.csv`. Rows
-with several values list their range at tt (common modes, settings and mismatch samples). Every
-row was also met at ss_cold and ff_hot in the same run, and `build/signoff/theda/spec/table.md`
-holds the worst value of each row after a run. The sign-off command labels every value
+Every row of both configurations, from `.ci/run` on a fresh clone of commit c14964b with an
+empty HOME, 2026-12-25 (10 min 52 s on 8 cores). `signoff run signoff/theda.toml` ended
+SIGNOFF PASS; `signoff run signoff/theda_gm.toml` ended SIGNOFF OPEN, open only on the two rows
+that `signoff/pending` holds with a reason starting 'tool:' (below). Only SIGNOFF PASS is signed
+off, so the Gm-stage configuration is not signed off. The tables are printed by
+`scripts/results_table.py VALUES --every --config CONFIG` from each run's `spec/values.csv` and
+the sign-off's own `spec/table.md` beside it. Limit, Worst, Where (corner, with common mode,
+supply or mismatch sample), Least, Greatest and Status are copied from the sign-off's table; the
+script adds tt (the value or range at the typical corner, 3.3 V and 27 C), the number of values
+and the Source, which says what was simulated. The sign-off command itself labels every figure
 "schematic" while any cell is simulated from its SPICE netlist; the Gm stage is read extracted
-from `build/layout/theda_gm.gds` in every bench that contains it, and the netlist column says so
-(the level-shifter and divider rows run on those blocks alone).
+from `build/layout/theda_gm.gds` in every bench that contains it.
 
-| Row | tt | Unit | Values | Netlist |
-|---|---|---|---|---|
-| gain | 9.999 to 10 | V/V | 3 | theda_gm extracted, other cells schematic |
-| cmrr | 128 to 132.2 | dB | 120 | theda_gm extracted, other cells schematic |
-| psrr | 82.06 to 82.53 | dB | 4 | theda_gm extracted, other cells schematic |
-| noise | 4.953 | uVrms | 1 | theda_gm extracted, other cells schematic |
-| phase_margin | 72.88 | deg | 1 | theda_gm extracted, other cells schematic |
-| supply_current | 10.13 | uA | 1 | theda_gm extracted, other cells schematic |
-| psrr_10k | 42.13 to 43.85 | dB | 4 | theda_gm extracted, other cells schematic |
-| cmrr_divider_mismatch | 0.005869 to 0.007522 | dB | 15 | theda_gm extracted, other cells schematic |
-| startup_iq | 0.0001014 | % | 1 | theda_gm extracted, other cells schematic |
-| function_typical | 0.002919 to 0.01036 | % | 2 | theda_gm extracted, other cells schematic |
-| function | 0.01558 | % | 1 | theda_gm extracted, other cells schematic |
-| gain_spread | 9.961 to 10.05 | V/V | 6 | theda_gm extracted, other cells schematic |
-| wake_up | 46.86 to 47.3 | us | 2 | theda_gm extracted, other cells schematic |
-| gain_settle | 80.15 to 80.16 | us | 2 | theda_gm extracted, other cells schematic |
-| powerdown_current | 0.001785 | uA | 1 | theda_gm extracted, other cells schematic |
-| powerdown_park | 0.005 | mV | 1 | theda_gm extracted, other cells schematic |
-| powerdown_enable_held | 0.004444 | V | 1 | theda_gm extracted, other cells schematic |
-| level_shift_delay | 3.106 to 17.76 | ns | 2 | schematic |
-| level_shift_static | 0.09003 to 0.09118 | nA | 2 | schematic |
-| level_shift_powerup_y | 1.714e-09 to 9.644e-07 | V | 2 | schematic |
-| level_shift_powerup_yb | 3.3 to 3.3 | V | 2 | schematic |
-| divider_ratio10 | 10 | V/V | 1 | schematic |
-| divider_ratio50 | 50 | V/V | 1 | schematic |
-| divider_lag | 2.862 | deg | 1 | schematic |
-| branch_saturation | 0.05632 to 0.5732 | V | 8 | theda_gm extracted, other cells schematic |
-| core_saturation | 0.04102 to 1.431 | V | 12 | theda_gm extracted, other cells schematic |
+`signoff/theda.toml` (SIGNOFF PASS):
 
-What is not built yet (the real-number model, the controller RTL and its flow, and the
-datasheet) is listed in `signoff/pending`, which the sign-off prints.
+| Row | Limit | Worst | Where | Least | tt | Greatest | Unit | Values | Status | Source |
+|---|---|---|---|---|---|---|---|---|---|---|
+| gain | at least 9.9, at most 10.1 | 10.009 | ff_hot | 9.9987 | 9.999 to 10 | 10.009 | V/V | 8 | met on the schematic | theda_gm extracted, other cells schematic |
+| cmrr | at least 70 | 126.82 | ff_hot sample 7 | 126.82 | 128 to 132.2 | 133.27 | dB | 359 | met on the schematic | theda_gm extracted, other cells schematic |
+| psrr | at least 60 | 70.257 | ff_hot | 70.257 | 82.06 to 82.53 | 89.613 | dB | 12 | met on the schematic | theda_gm extracted, other cells schematic |
+| noise | at most 10 | 5.4048 | ff_hot | 4.6999 | 4.953 | 5.4048 | uVrms | 3 | met on the schematic | theda_gm extracted, other cells schematic |
+| phase_margin | at least 55 | 72.57 | ff_hot | 72.57 | 72.88 | 73.404 | deg | 3 | met on the schematic | theda_gm extracted, other cells schematic |
+| supply_current | at most 15 | 10.133 | tt | 10.133 | 10.13 | 10.133 | uA | 1 | met on the schematic | theda_gm extracted, other cells schematic |
+| thd | at most -60 | -92.05 | ss_cold vdd=3.0 | -95.34 | -93.53 | -92.05 | dB | 3 | met on the schematic (stretch) | real-number model fitted at the corner to the transistors (theda_gm extracted) |
+| psrr_10k | at least 40 | 41.971 | ff_hot | 41.971 | 42.13 to 43.85 | 43.869 | dB | 12 | met on the schematic (stretch) | theda_gm extracted, other cells schematic |
+| cmrr_divider_mismatch | at most 1 | 0.009412 | ss_cold sample 1 | 0.0041922 | 0.005869 to 0.007522 | 0.009412 | dB | 45 | met on the schematic | theda_gm extracted, other cells schematic |
+| startup_iq | at most 5 | 0.0001014 | tt | 3.2961e-05 | 0.0001014 | 0.0001014 | % | 3 | met on the schematic | theda_gm extracted, other cells schematic |
+| function_typical | at most 1 | 0.012531 | tt | 0.0047456 | 0.004746 to 0.01253 | 0.012531 | % | 2 | met on the schematic | theda_gm extracted, other cells schematic |
+| function | at most 1 | 0.054581 | ff_hot | 0.015576 | 0.01558 | 0.054581 | % | 3 | met on the schematic | theda_gm extracted, other cells schematic |
+| model_bandwidth | at most 10 | 4.141 | ff_hot | 0.3623 | 0.3623 | 4.141 | % | 3 | met on the schematic | real-number model fitted at the corner to the transistors (theda_gm extracted) |
+| logic_bench | at most 0 | 0 | tt | 0 | 0 | 0 | failures | 1 | met | controller RTL with the real-number model, Icarus |
+| logic_reset | at most 0 | 0 | tt | 0 | 0 | 0 | failures | 1 | met | controller RTL with the real-number model, Icarus |
+| flow_setup | at least 0 | 4.652 | tt | 4.652 | 4.652 | 4.652 | ns | 1 | met | routed controller, OpenROAD |
+| flow_hold | at least 0 | 0.0952 | tt | 0.0952 | 0.0952 | 0.0952 | ns | 1 | met | routed controller, OpenROAD |
+| flow_route | at most 0 | 0 | tt | 0 | 0 | 0 | violations | 1 | met | routed controller, OpenROAD |
+| gain_spread | at least 9.9, at most 10.1 | 10.052 | ff_hot cm=1.6, 3sigma of 20 samples | 9.9589 | 9.961 to 10.05 | 10.052 | V/V | 18 | met on the schematic | theda_gm extracted, other cells schematic |
+| wake_up | at most 2000 | 49.209 | ss_cold cm=1.6 | 43.992 | 46.86 to 47.3 | 49.209 | us | 6 | met on the schematic | theda_gm extracted, other cells schematic |
+| gain_settle | at most 2000 | 82.99 | ff_hot cm=0.8 | 80.152 | 80.15 to 80.16 | 82.99 | us | 6 | met on the schematic | theda_gm extracted, other cells schematic |
+| powerdown_current | at most 0.1 | 0.0028297 | ff_hot | 0.0016029 | 0.001785 | 0.0028297 | uA | 3 | met on the schematic | theda_gm extracted, other cells schematic |
+| powerdown_park | at most 10 | 0.005 | tt | 0.005 | 0.005 | 0.005 | mV | 3 | met on the schematic | theda_gm extracted, other cells schematic |
+| powerdown_enable_held | at most 0.5 | 0.059578 | ss_cold | 0.000234 | 0.004444 | 0.059578 | V | 3 | met on the schematic | theda_gm extracted, other cells schematic |
+| level_shift_delay | at most 1000 | 21.999 | ss_cold | 1.7877 | 3.106 to 17.76 | 21.999 | ns | 6 | met on the schematic | schematic |
+| level_shift_weak_crossing | at most 1000 | 18.584 | ss_cold vdd=3.6 vddd=1.08 | 4.7128 | - | 18.584 | ns | 2 | met on the schematic | schematic |
+| level_shift_static | at most 10 | 0.31991 | ff_hot | 0.079603 | 0.09003 to 0.09118 | 0.31991 | nA | 6 | met on the schematic | schematic |
+| level_shift_powerup_y | at most 0.3 | 1.1381e-06 | ff_hot | 8.8624e-10 | 1.714e-09 to 9.644e-07 | 1.1381e-06 | V | 6 | met on the schematic | schematic |
+| level_shift_powerup_yb | at least 2.7 | 2.9999 | ss_cold | 2.9999 | 3.3 to 3.3 | 3.6 | V | 6 | met on the schematic | schematic |
+| divider_ratio10 | at least 9.99, at most 10.01 | 10 | tt | 10 | 10 | 10 | V/V | 3 | met on the schematic | schematic |
+| divider_ratio50 | at least 49.95, at most 50.05 | 50.001 | tt | 50 | 50 | 50.001 | V/V | 3 | met on the schematic | schematic |
+| divider_lag | at most 5 | 3.1456 | ss_cold | 2.5963 | 2.862 | 3.1456 | deg | 3 | met on the schematic | schematic |
+| branch_saturation | at least 0.03 | 0.054816 | ss_cold | 0.054816 | 0.05632 to 0.5732 | 0.66501 | V | 24 | met on the schematic | theda_gm extracted, other cells schematic |
+| core_saturation | at least 0.03 | 0.035806 | ff_hot | 0.035806 | 0.04102 to 1.431 | 1.7987 | V | 36 | met on the schematic | theda_gm extracted, other cells schematic |
+| model_closed_loop_bandwidth | at least 1 | 8.0349 | ff_hot | 8.0349 | 8.698 | 8.6977 | kHz | 3 | met on the schematic | real-number model fitted at the corner to the transistors (theda_gm extracted) |
+
+`signoff/theda_gm.toml` (SIGNOFF OPEN):
+
+| Row | Limit | Worst | Where | Least | tt | Greatest | Unit | Values | Status | Source |
+|---|---|---|---|---|---|---|---|---|---|---|
+| gm_ratio | at least 0.995, at most 1.005 | 0.99992 | ss_cold | 0.99992 | 0.9999 to 1 | 1 | V/V | 9 | met | theda_gm extracted, other cells schematic |
+| latch_up_ties | at most 0 | no value | - | - | - | - | violations | 0 | not measured | drawn layout |
+| wide_metal_spacing | at most 0 | no value | - | - | - | - | violations | 0 | not measured | drawn layout |
+| gm_area | at most 40000 | 22739 | the bounding box of theda_gm | 22739 | - | 22739 | um2 | 1 | met | drawn layout |
+
+`latch_up_ties` and `wide_metal_spacing` have no value in the sign-off: it refuses the figures
+of a command bench that does not read `$SIGNOFF_NETLIST`, and the rule script measures the drawn
+GDS. In the same CI run, `tests/test_layout_rules.py` drew the Gm stage, ran that script on it and
+held both counts at 0.
+
+Planted faults in that run, each a patch in `tests/faults/` that the sign-off applies to a copy:
+
+| Fault | Row that must fail | What the run gave | Verdict |
+|---|---|---|---|
+| `divider_tap_off_by_one` (the gain-10 tap switches wired one unit above T10) | `gain` | 8.332 V/V at ss_cold, 9 of 9 values outside | caught |
+| `miller_caps_ten_times` (Miller capacitors ten times too large) | `model_closed_loop_bandwidth` | 0.855 kHz at ff_hot, 3 of 3 values below 1 kHz | caught |
+| `ready_ignores_gain_change` (ready does not fall on a gain change) | `logic_bench` | 57 failures | caught |
+| `quad_well_on_wrong_tail` (the tap of one quad-half well joined to the other tail's column) | LVS of `theda_gm` | device and net mismatch | caught |
+| `pair_wells_to_vdd` (the schematic ties the pairs' wells to VDD, the layout to their tails) | LVS of `theda_gm` | port VDD lacks 4 bodies | caught |
 
 The inputs of the `function` and `scenario` transients carry supply ripple: a 217 Hz sine of
 60 mVpp on VDD (the burst rate of a radio) and a 1 kHz sine of 60 mVpp on VSS, both off the test
@@ -107,7 +141,7 @@ signals and their harmonics.
 
 The Gm stage is drawn by one Magic Tcl script, `layout/theda_gm.tcl`, with the kit's device
 procedures and plain boxes and wires; `make layout` runs it into `build/layout/theda_gm.gds`
-(155.65 um by 145.82 um, 22,697 um2, as that script prints it). The quad sits in common centroid
+(155.65 um by 145.82 um, 22,697 um2, as that script printed it in the CI run of commit c14964b). The quad sits in common centroid
 with each pair in its own n-well tied to its tail, halves on a diagonal, fingers A B B A and
 dummies at the row ends; both tails and their cascodes share one axis in common centroid, and
 the mirrors are interleaved. `signoff/theda_gm.toml` runs DRC, LVS and extraction on it, and
@@ -116,13 +150,10 @@ the mirrors are interleaved. `signoff/theda_gm.toml` runs DRC, LVS and extractio
 tie distance (LU.b) and the wide-metal spacing on the GDS; `tests/test_layout_rules.py` runs it on
 the built Gm stage.
 
-In the CI run of commit d19d6db (2026-12-24), `signoff run signoff/theda_gm.toml` passed DRC, LVS
+In the CI run of commit c14964b (2026-12-25), `signoff run signoff/theda_gm.toml` passed DRC, LVS
 (area figure 22,739 um2, which the sign-off command measures itself), extraction and the layout
-fault `quad_well_on_wrong_tail`, with verdict SIGNOFF OPEN: its rows `latch_up_ties` and
-`wide_metal_spacing` stay open in `signoff/pending` with a reason starting 'tool:', because the
-sign-off command refuses the figures of a command bench that never reads the extracted netlist,
-and the rule script reads the GDS. `tests/test_layout_rules.py` runs the same script on the built
-GDS in CI and holds both counts at 0.
+faults `quad_well_on_wrong_tail` and `pair_wells_to_vdd`, with verdict SIGNOFF OPEN on the two
+'tool:' rows under "Results".
 
 ## Schematic views
 
@@ -132,13 +163,72 @@ source: `make views` netlists every view with xschem and matches it against `cel
 netgen, and `tests/test_views.py` runs that target, so a view that drifts from its netlist fails
 CI. See `xschem/README.md`.
 
+## Real-number model
+
+`model/theda.sv` is THEDA in real numbers for the SoC's simulations: real INP, INN, REF, VDD and
+VSS, logic EN and G50, real OUT. Each port is a tanh transconductor, their currents sum into a
+transimpedance with two poles, the output is limited at its measured swing and fed back through
+the divider's ratio, and CMRR, PSRR (each a gain with one zero) and seeded white and flicker
+noise are added at the input. Its defaults are the fits at tt, rounded.
+
+The `model` bench (`model/characterise.py`, a command bench of `signoff/theda.toml`) characterises
+the blocks at the corner that signoff sets through `$SIGNOFF_HEADER` and `$SIGNOFF_NETLIST`
+(`model/char/`: closed loop, each port's DC sweep, open loop, rejection, .noise, swing), fits the
+parameters (`model/fit.py`, tested by `tests/test_model_fit.py`), runs the fitted model in Icarus
+(`model/theda_char_tb.sv`) and prints `bw_err_pct` (closed-loop bandwidth at gain 50, model
+against transistors), `bw_khz`, `thd_db` (1 Vpp at 50 Hz, gain 50), and the model's PSRR at
+10 kHz beside the transistors'. It exits non-zero when a simulation or a fit fails.
+
+`make long-records` runs the records that CI does not, with the model's defaults
+(`model/long_records.py`, into `build/long/results.txt`). Its run of 2026-12-25 on the tree of
+commit 46e4443 (model, RTL and cells unchanged since, up to c14964b) took about 34 min and had no
+failure:
+
+| Record | Figure |
+|---|---|
+| 10 s, 1 Vpp at 50 Hz output, gain 50, 3.0 V, noise off | THD -93.58 dB |
+| 10 s, the same at 3.6 V | THD -93.58 dB |
+| 10 s gain-50 ECG record of the scenario's input, noise on, window 0.2 s to the end | gain 49.996, error 0.0080% |
+
+The model has no supply-dependent distortion term, so the two THD records agree; the `thd` row
+of the `model` bench at each corner's own fit is under "Results".
+
+## Controller
+
+`rtl/theda_ctrl.sv` passes the SoC's asynchronous enable and gain requests through two-flop
+synchronisers into registered EN and G50, and holds `ready` low in reset, while EN is low and for
+SETTLE cycles after any change of EN or G50. SETTLE comes from CLK_HZ (32.768 kHz only) and a
+settle time of 214 us, twice the worst wake-up or gain-change settling on the transistors
+(106.9 us at the crossing ss, 70 C, 3.0 V in the `make crossings` run of 2026-12-24).
+
+- `make logic` (bench `logic`): `tests/logic/theda_ctrl_tb.sv`, a self-checking bench around the
+  model (reset, enable, gain change while enabled, a request toggling inside the synchroniser
+  window, disable during settle, OUT within the gain window once ready rises), printing
+  `bench_fail`; and `tests/logic/theda_ctrl_reset_tb.sv`, which fails on any unknown output from the
+  first clock edge after reset, printing `reset_fail`.
+- `make flow` (bench `flow`): the kit's stock OpenROAD flow under `$FLOW_HOME` by
+  `scripts/run_flow.sh`, constraints in `flow/`, slow and fast Liberty with a 5% derate, printing
+  `setup_slack_ns`, `hold_slack_ns` and `route_violations`.
+- In the `scenario` and `function` decks, EN and G50 come from `theda_ctrl` run by ngspice's
+  d_cosim in Icarus (`benches/theda_ctrl_cosim.sv`, built by `make cosim`): the clock, reset and
+  requests stay inside Icarus, and EN and G50 cross through bridges at {vddd} with 10 ns edges.
+
+## Datasheet
+
+`doc/datasheet.rst`: description, block diagram, pins, operating conditions, electrical
+characteristics over the corners, mismatch, power sequencing, application circuit and curves,
+from one named sign-off run.
+
 ## Tools
 
 The project needs `signoff`, the sign-off command installed on this machine kind. Only a last line
 of SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything that failed is on the pending
-list. It also needs ngspice 45, Magic and netgen (layout, extraction, LVS and the views' check),
-xschem, and the IHP SG13G2 PDK under `$PDK_ROOT`. Python 3 with numpy, pytest and the klayout
-module runs the gain measurement, the rule script and their tests.
+list. It also needs ngspice 45 with d_cosim's Icarus library, Magic and netgen (layout,
+extraction, LVS and the views' check), xschem, Icarus Verilog (model, controller bench, d_cosim),
+Yosys and OpenROAD with the flow under `$FLOW_HOME`, and the IHP SG13G2 PDK under `$PDK_ROOT`.
+Python 3 with numpy, pytest and the klayout module runs the measurements, the fits, the rule
+script and their tests. The datasheet's curves need matplotlib (Debian's `python3-matplotlib`,
+run with `/usr/bin/python3`); CI does not draw them.
 
 ## Commands
 
@@ -148,6 +238,10 @@ make test       # what CI runs: unit tests, then signoff run on each configurati
 make layout     # draw the Gm stage into build/layout/theda_gm.gds
 make views      # netlist the xschem views and match them against cells/
 make crossings  # outside CI: the crossings of the proof range, into crossings/results.md
+make cosim      # compile the controller for d_cosim (build/cosim)
+make logic      # controller bench and reset test in Icarus
+make flow       # controller through the stock OpenROAD flow, with its slack
+make long-records  # outside CI: 10 s model records, into build/long/results.txt
 ```
 
 `make crossings` runs the shortest bench of each block, and loop, gain and noise, at the crossings
@@ -164,8 +258,11 @@ crossings; the lowest phase margin was 69.8 degrees (ff, 0 C, 3.6 V) and the hig
 | benches | ngspice decks, the shared fixture and the gain measurement |
 | layout | Magic Tcl script of the Gm stage, and the own rule script |
 | xschem | schematic views of the blocks and the top |
-| scripts | test-input generator, results table, layout picture, views and crossings runners |
+| scripts | test-input generator, results table, datasheet curves, layout picture, views, crossings, logic and flow runners |
+| model | real-number model, its characterisation bench, fits and long records |
+| rtl | controller theda_ctrl |
+| flow | the controller's constraints and slack script for the stock flow |
 | signoff | configurations, the locked limits and the pending list |
 | crossings | configuration and results of the crossings |
 | tests | unit tests, test inputs (`cases`) and planted faults (`faults`) |
-| doc | design review, design notes and the layout picture |
+| doc | datasheet with its curves, design review, design notes and the layout picture |
