@@ -3,7 +3,7 @@ THEDA datasheet
 
 Differential-difference instrumentation amplifier for ECG, IHP SG13G2, 3.0 to 3.6 V
 
-Figures on this page come from one sign-off run: the CI run of commit c14964b, 2026-12-25 (``.ci/run`` on a fresh clone with an empty HOME, both configurations). The electrical characteristics and the
+Figures on this page come from one sign-off run: the CI run of commit dc12608, 2026-12-25 (``.ci/run`` on a fresh clone with an empty HOME, both configurations). The electrical characteristics and the
 mismatch table are printed from that run's ``spec/values.csv`` and sample logs by
 ``scripts/results_table.py`` and ``scripts/datasheet_plots.py``, and the curves are drawn by the
 latter from the same run's folders. Each figure names its source: the transistors with the Gm

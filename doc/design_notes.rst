@@ -235,7 +235,7 @@ which got through at ss_cold (a 50 us limit did too) and gave the same gain erro
 Controller bench window and the model's offset
 ----------------------------------------------
 
-Runs: tree of commit dccd2af, ``make logic``.
+Runs: ``make logic`` on a working tree before the fix, whose commit was lost; the fix is in commit 32c0127.
 
 The first cut of the controller bench checked OUT within the gain window with a few millivolts
 of differential input. At gain 50 the model's input offset (-37 uV fitted at tt, about 2 mV at
@@ -248,7 +248,7 @@ It prints ``bench_fail = 0`` on the RTL and 57 with the planted fault
 Icarus and $isunknown of a concatenation
 ----------------------------------------
 
-Runs: tree of commit dccd2af, ``make logic``.
+Runs: ``make logic`` on a working tree before the fix, whose commit was lost; the fix is in commit 32c0127.
 
 The reset test first checked ``$isunknown({en, g50, ready})``. Icarus returned 1 for the
 concatenation although every bit was known, so the test failed on a correct controller. It now
@@ -257,7 +257,7 @@ checks each output on its own (see the comment in ``tests/logic/theda_ctrl_reset
 Clock period in the flow's constraints
 --------------------------------------
 
-Runs: tree of commit dccd2af, ``make flow``.
+Runs: ``make flow`` on a working tree before the fix, whose commit was lost; the fix is in commit 32c0127.
 
 The stock flow finds the clock period for ABC with a sed over the SDC: the first ``set
 clk_period VALUE`` or ``-period VALUE``. With the period in a variable of another name, the
@@ -270,7 +270,7 @@ d_cosim: lower-case strings and a step back in time
 ---------------------------------------------------
 
 Runs: ``signoff sim signoff/theda.toml scenario --corner tt`` and ``function``, 2026-12-25, on
-the working tree that was committed as 46e4443.
+a working tree before the fix, whose commit was lost; the fix is in commit 32c0127.
 
 ngspice passes the strings of a ``.model`` card in lower case, so a path to the compiled
 controller under ``$ROOT/build/cosim`` lost its capitals, and so do the plusarg names. The decks
@@ -288,9 +288,12 @@ by the ``logic`` bench. The next run at tt went through in 2 min 56 s.
 Scenario stopped after EN at ff_hot
 -----------------------------------
 
-Runs: ``signoff sim signoff/theda.toml scenario --corner ff_hot`` on the trees of commits 46e4443
-and 65bc11d, and the AC sweep and the ``divider`` and ``gain`` benches on the tree of commit
-65bc11d, 2026-12-25.
+Runs: ``signoff sim signoff/theda.toml scenario --corner ff_hot`` on two working trees
+whose commits were lost (before and after the change of step limit; the deck as changed is in
+commit 32c0127), and the AC sweep and the ``divider`` and ``gain`` benches on the second of them,
+2026-12-25. The ``divider`` and ``gain`` figures at ff_hot and the ``function`` figure below
+were read again from the logs of the CI run of commit dc12608, which gave the same values; the
+AC sweep and the scenario runs at ff_hot were not run again.
 
 With EN from the controller at 0.9918 ms instead of the fixture's edge at 1 ms, the
 ``scenario`` deck stopped at ff_hot 25 ns after EN with "timestep too small" at the SoC mirror
@@ -316,8 +319,8 @@ gain-50 setting alone; the datasheet's gain-against-common-mode curve shows it.
 Model bench after the fixture split
 -----------------------------------
 
-Runs: ``signoff sim signoff/theda.toml model --corner tt``, 2026-12-25, on the working tree that
-was committed as 46e4443.
+Runs: ``signoff sim signoff/theda.toml model --corner tt``, 2026-12-25, on a working tree
+before the fix, whose commit was lost; the fix is in commit 32c0127.
 
 The bench fixture was split into a common part and the control pins, and the common part is
 included through ``$ROOT``, which signoff sets for its own decks. The model bench runs ngspice

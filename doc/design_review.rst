@@ -148,7 +148,7 @@ Third review
 ------------
 
 This round covered the plan for closing the gain spread, the Gm-stage layout, the controller,
-the real-number model and the views. Figures below named "the CI run" are from the CI run of commit c14964b, 2026-12-25 (``.ci/run`` on a fresh clone with an empty HOME, both configurations).
+the real-number model and the views. Figures below named "the CI run" are from the CI run of commit dc12608, 2026-12-25 (``.ci/run`` on a fresh clone with an empty HOME, both configurations).
 
 .. list-table::
    :header-rows: 1
@@ -169,7 +169,7 @@ the real-number model and the views. Figures below named "the CI run" are from t
        controller's clock, reset and requests run inside Icarus, and only EN and G50 cross
        through ``dac_bridge`` devices at {vddd} with 10 ns edges. ``scenario`` (2.2 s) and
        ``function`` rows in every CI run, and each deck measures the EN and G50 edges, so a
-       controller that never ran fails there. Time of ``scenario`` in the CI run: 1 min 58 s of wall time at tt (from the deck's start to its last line of log), on a machine of 8 cores shared with the other benches; the whole ``.ci/run`` took 10 min 52 s.
+       controller that never ran fails there. Time of ``scenario`` in the CI run: 3 min 24 s of wall time at tt (from the deck's start to its last line of log), on a machine of 8 cores shared with the other benches; the whole ``.ci/run`` took 18 min 26 s.
    * - 12
      - Settling measured with no input reads only the offset step, so the settle count
        comes out near zero while the loop needs tens of microseconds.

@@ -215,6 +215,9 @@ def print_every(table, rst):
 
 def main(argv):
     args = argv[1:]
+    if "--help" in args or "-h" in args:
+        print(__doc__.strip())
+        return
     every = "--every" in args
     rst = "--rst" in args
     args = [arg for arg in args if arg not in ("--every", "--rst")]
@@ -225,11 +228,17 @@ def main(argv):
             sys.exit(__doc__.strip())
         config = args[at + 1]
         del args[at:at + 2]
+    unknown = [arg for arg in args if arg.startswith("-")]
+    if unknown:
+        sys.exit(f"unknown option {unknown[0]}\n{__doc__.strip()}")
     if len(args) not in (1, 2):
         sys.exit(__doc__.strip())
     corner = args[1] if len(args) == 2 else "tt"
-    with open(args[0], newline="") as handle:
-        rows = list(csv.DictReader(handle))
+    try:
+        with open(args[0], newline="") as handle:
+            rows = list(csv.DictReader(handle))
+    except (OSError, UnicodeDecodeError) as error:
+        sys.exit(f"{args[0]}: cannot read: {error}")
     if not rows or not {"row", "where", "value", "unit", "netlist"} <= set(rows[0]):
         sys.exit(f"{args[0]}: not a signoff values.csv")
     for line, row in enumerate(rows, 2):

@@ -149,3 +149,25 @@ def test_garbled_value_fails(tmp_path):
     result = run(tmp_path, HEADER + "window,tt,ten,V/V,schematic\n", "--every")
     assert result.returncode != 0
     assert "is not a number" in result.stderr
+
+
+def test_help_prints_the_usage():
+    result = subprocess.run([sys.executable, str(ROOT / "scripts" / "results_table.py"), "--help"],
+                            capture_output=True, text=True)
+    assert result.returncode == 0
+    assert result.stdout.startswith("Usage:")
+
+
+def test_unknown_option_fails(tmp_path):
+    result = run(tmp_path, VALUES, "--evry")
+    assert result.returncode != 0
+    assert "unknown option --evry" in result.stderr
+
+
+def test_missing_values_file_fails(tmp_path):
+    result = subprocess.run([sys.executable, str(ROOT / "scripts" / "results_table.py"),
+                             str(tmp_path / "absent.csv"), "--every", "--config", str(tmp_path / "c.toml")],
+                            capture_output=True, text=True)
+    assert result.returncode != 0
+    assert "cannot read" in result.stderr
+    assert "Traceback" not in result.stderr

@@ -54,8 +54,8 @@ Drive EN low before VDDD is removed: the control latches hold their state withou
 
 ## Results
 
-Every row of both configurations, from `.ci/run` on a fresh clone of commit c14964b with an
-empty HOME, 2026-12-25 (10 min 52 s on 8 cores). `signoff run signoff/theda.toml` ended
+Every row of both configurations, from `.ci/run` on a fresh clone of commit dc12608 with an
+empty HOME, 2026-12-25 (18 min 26 s on 8 cores). `signoff run signoff/theda.toml` ended
 SIGNOFF PASS; `signoff run signoff/theda_gm.toml` ended SIGNOFF OPEN, open only on the two rows
 that `signoff/pending` holds with a reason starting 'tool:' (below). Only SIGNOFF PASS is signed
 off, so the Gm-stage configuration is not signed off. The tables are printed by
@@ -141,7 +141,7 @@ signals and their harmonics.
 
 The Gm stage is drawn by one Magic Tcl script, `layout/theda_gm.tcl`, with the kit's device
 procedures and plain boxes and wires; `make layout` runs it into `build/layout/theda_gm.gds`
-(155.65 um by 145.82 um, 22,697 um2, as that script printed it in the CI run of commit c14964b). The quad sits in common centroid
+(155.65 um by 145.82 um, 22,697 um2, as that script printed it in the CI run of commit dc12608). The quad sits in common centroid
 with each pair in its own n-well tied to its tail, halves on a diagonal, fingers A B B A and
 dummies at the row ends; both tails and their cascodes share one axis in common centroid, and
 the mirrors are interleaved. `signoff/theda_gm.toml` runs DRC, LVS and extraction on it, and
@@ -150,7 +150,7 @@ the mirrors are interleaved. `signoff/theda_gm.toml` runs DRC, LVS and extractio
 tie distance (LU.b) and the wide-metal spacing on the GDS; `tests/test_layout_rules.py` runs it on
 the built Gm stage.
 
-In the CI run of commit c14964b (2026-12-25), `signoff run signoff/theda_gm.toml` passed DRC, LVS
+In the CI run of commit dc12608 (2026-12-25), `signoff run signoff/theda_gm.toml` passed DRC, LVS
 (area figure 22,739 um2, which the sign-off command measures itself), extraction and the layout
 faults `quad_well_on_wrong_tail` and `pair_wells_to_vdd`, with verdict SIGNOFF OPEN on the two
 'tool:' rows under "Results".
@@ -181,7 +181,7 @@ against transistors), `bw_khz`, `thd_db` (1 Vpp at 50 Hz, gain 50), and the mode
 
 `make long-records` runs the records that CI does not, with the model's defaults
 (`model/long_records.py`, into `build/long/results.txt`). Its run of 2026-12-25 on the tree of
-commit 46e4443 (model, RTL and cells unchanged since, up to c14964b) took about 34 min and had no
+commit 46e4443 (model, RTL and cells unchanged since, up to dc12608) took about 34 min and had no
 failure:
 
 | Record | Figure |
