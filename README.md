@@ -180,9 +180,8 @@ against transistors), `bw_khz`, `thd_db` (1 Vpp at 50 Hz, gain 50), and the mode
 10 kHz beside the transistors'. It exits non-zero when a simulation or a fit fails.
 
 `make long-records` runs the records that CI does not, with the model's defaults
-(`model/long_records.py`, into `build/long/results.txt`). Its run of 2026-12-25 on the tree of
-commit 46e4443 (model, RTL and cells unchanged since, up to dc12608) took about 34 min and had no
-failure:
+(`model/long_records.py`, into `build/long/results.txt`). Its run of 2026-12-25 on a fresh clone of
+commit dc12608 (the tree of the CI run above) took 21 min 57 s and had no failure:
 
 | Record | Figure |
 |---|---|
