@@ -20,6 +20,8 @@ def read_table(path, columns):
         lines = [line.split() for line in open(path) if line.strip()]
     except OSError as error:
         raise FitError(f"cannot read {path}: {error.strerror}")
+    except UnicodeDecodeError:
+        raise FitError(f"cannot read {path}: it is not text")
     if len(lines) < 3:
         raise FitError(f"{path} has {len(lines)} lines, too few for a table")
     header = lines[0]
@@ -29,7 +31,7 @@ def read_table(path, columns):
     rows = []
     for number, fields in enumerate(lines[1:], start=2):
         if len(fields) != len(header) or not all(re.fullmatch(NUMBER, field) for field in fields):
-            raise FitError(f"{path}:{number} is not a row of {len(header)} numbers")
+            raise FitError(f"{path} line {number} is not a row of {len(header)} numbers")
         rows.append([float(field) for field in fields])
     data = np.array(rows)
     if not np.all(np.isfinite(data)):
@@ -43,6 +45,8 @@ def read_records(path, tag, fields):
         lines = open(path).read().splitlines()
     except OSError as error:
         raise FitError(f"cannot read {path}: {error.strerror}")
+    except UnicodeDecodeError:
+        raise FitError(f"cannot read {path}: it is not text")
     records = {}
     for line in lines:
         parts = line.split()

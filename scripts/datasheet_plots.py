@@ -18,7 +18,10 @@ import re
 import sys
 from pathlib import Path
 
-NUMBER = re.compile(r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?")
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "model"))
+import fit  # noqa: E402
+
+NUMBER = re.compile(fit.NUMBER)
 SAMPLE = re.compile(r"_sample_\d+$")
 SPREAD_RUN = re.compile(r"(?P<corner>.+)_cm_(?P<cm>[0-9.]+)_sample_(?P<sample>\d+)$")
 ECHO = re.compile(r"^(g10|vos_uv) = (\S+)$")
@@ -31,26 +34,13 @@ class PlotError(Exception):
 
 
 def read_columns(path, names):
-    """A wrdata table whose header holds the given names; returns a dict of float lists."""
+    """A wrdata table whose header holds the given names; returns a dict of float lists.
+    The bench code's reader (model/fit.py) parses it, so both read a table the same way."""
     try:
-        lines = [line.split() for line in Path(path).read_text().splitlines() if line.strip()]
-    except (OSError, UnicodeDecodeError) as error:
-        raise PlotError(f"cannot read {path}: {error}") from None
-    if not lines:
-        raise PlotError(f"{path} is empty")
-    header = lines[0]
-    missing = [name for name in names if name not in header]
-    if missing:
-        raise PlotError(f"{path} has no column {', '.join(missing)} (it has {', '.join(header)})")
-    table = {name: [] for name in names}
-    for number, fields in enumerate(lines[1:], 2):
-        if len(fields) != len(header) or not all(NUMBER.fullmatch(field) for field in fields):
-            raise PlotError(f"{path} line {number} is not {len(header)} numbers")
-        for name in names:
-            table[name].append(float(fields[header.index(name)]))
-    if len(table[names[0]]) < 2:
-        raise PlotError(f"{path} holds fewer than two rows")
-    return table
+        table = fit.read_table(path, names)
+    except fit.FitError as error:
+        raise PlotError(str(error)) from None
+    return {name: table[name].tolist() for name in names}
 
 
 def read_gain_curve(path):

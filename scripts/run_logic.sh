@@ -5,8 +5,8 @@ set -euo pipefail
 # Either run takes well under a second, so this only stops a hung simulation.
 limit_s=600
 
-run="${SIGNOFF_DIR:-${1:-}}"
-[ -n "$run" ] || { echo "run_logic: no run folder (SIGNOFF_DIR or argument)" >&2; exit 1; }
+run="${1:-${SIGNOFF_DIR:-}}"
+[ -n "$run" ] || { echo "run_logic: no run folder (argument or SIGNOFF_DIR)" >&2; exit 1; }
 for tool in iverilog vvp timeout; do
   command -v "$tool" >/dev/null 2>&1 || { echo "run_logic: missing tool $tool" >&2; exit 1; }
 done

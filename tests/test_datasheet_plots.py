@@ -75,3 +75,10 @@ def test_gain_curve_needs_its_line_form(tmp_path):
     path.write_text("gain_cm 0.8 10.001\n")
     with pytest.raises(datasheet_plots.PlotError):
         datasheet_plots.read_gain_curve(path)
+
+
+def test_curve_table_of_one_row_fails(tmp_path):
+    path = tmp_path / "curve.txt"
+    path.write_text("frequency loop_db\n10 33.0\n")
+    with pytest.raises(datasheet_plots.PlotError, match="too few"):
+        datasheet_plots.read_columns(path, ["frequency"])

@@ -203,3 +203,10 @@ def test_bench_fails_without_its_corner(tmp_path):
     assert run.returncode != 0
     assert "SIGNOFF_HEADER" in run.stderr
     assert " = " not in run.stdout
+
+
+def test_table_that_is_not_text_fails(tmp_path):
+    path = tmp_path / "table.txt"
+    path.write_bytes(b"frequency gain\n\xff\xfe\x00\x81\n")
+    with pytest.raises(fit.FitError, match="not text"):
+        fit.read_table(path, ["gain"])
