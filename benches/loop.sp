@@ -8,16 +8,18 @@ Vinj fbg fbt dc 0 ac {ac_v}
 Iinj 0 fbt dc 0 ac {ac_i}
 
 .control
-save fbt fbg vinj#branch
+save fbt fbg ref vinj#branch
 alterparam ac_v=1
 alterparam ac_i=0
 reset
-ac dec 40 10 10meg
-let tv = -v(fbt)/v(fbg)
+ac dec 40 0.1 10meg
+* Port 2 sees FB against REF, and the load current moves REF through its 100 Ohm, so the
+* voltage return ratio is taken from the port-2 difference on both sides of the injection.
+let tv = -(v(fbt)-v(ref))/(v(fbg)-v(ref))
 alterparam ac_v=0
 alterparam ac_i=1
 reset
-ac dec 40 10 10meg
+ac dec 40 0.1 10meg
 * current into the pair side and into the divider side
 let ig = -ac2.vinj#branch
 let id = 1 - ig
@@ -28,7 +30,9 @@ let tph = 180/pi*cph(t)
 meas ac crossover when tdb=0 fall=1
 let ph = 180 + tph
 meas ac margin find ph when tdb=0 fall=1
+meas ac loop_10hz find tdb at=10
 echo "pm_deg = $&margin"
+echo "t10hz_db = $&loop_10hz"
 echo "fc_hz = $&crossover"
 * curve for the datasheet
 set wr_singlescale

@@ -11,11 +11,17 @@ setplot noise2
 let vn_uvrms = inoise_total*1e6
 echo "vn_uvrms = $&vn_uvrms"
 setplot noise1
-let in10 = inoise_spectrum[20]*1e9
-echo "vn_10hz_nv = $&in10"
 * curve for the datasheet
 set wr_singlescale
 set wr_vecnames
 wrdata noise_curve.txt inoise_spectrum
+
+* density at 10 Hz from a one-point run, since no point of the sweep lies there
+noise v(out,ref) vdm lin 1 10 10
+setplot noise3
+let in10 = inoise_spectrum*1e9
+let f10 = frequency
+echo "vn_10hz_nv = $&in10"
+echo "vn_density_hz = $&f10"
 .endc
 .end
