@@ -5,6 +5,7 @@ import argparse
 import glob
 import math
 import os
+import re
 import shutil
 import subprocess
 import sys
@@ -25,10 +26,14 @@ REJECTION_HZ = (50.0, 10000.0)
 REJECTION_INPUT = 1.0e-3
 REJECTION_RIPPLE = 10.0e-3
 NOISE_TOP_HZ = 1000.0
-DISTORTION_HZ = 50.0
-DISTORTION_CYCLES = 10
+# the specification's load, as in the bench fixture
+LOAD_CAP = 10.0e-12
+DISTORTION_HZ = (50.0, 10.0)
+DISTORTION_CYCLES = 5
 DISTORTION_PER_CYCLE = 400
 DISTORTION_SETTLE_S = 0.1
+# a slow sine needs no finer drive than the model's own step
+DISTORTION_UPDATE_NS = 500.0
 NGSPICE_TIMEOUT_S = 1200
 ICARUS_TIMEOUT_S = 1200
 
@@ -55,9 +60,14 @@ def simulate(work, name, outputs, values):
         text = text.replace(f"@{key}@", str(value))
     if "@" in text:
         raise BenchError(f"{name}.sp keeps a placeholder after filling in")
+    (work / f"{name}.sp").write_text(text)
+    run_deck(work, name, outputs)
+
+
+def run_deck(work, name, outputs):
+    """Run work/NAME.sp in ngspice and check that it wrote its outputs."""
     for output in outputs:
         (work / output).unlink(missing_ok=True)
-    (work / f"{name}.sp").write_text(text)
     log = work / f"{name}.log"
     with open(log, "w") as handle:
         try:
@@ -95,35 +105,64 @@ def read_op(path):
 
 # fits
 
+def miller_capacitors(netlist):
+    """The cap_cmim instances of theda_out that touch OUT, as lines for miller.sp."""
+    try:
+        text = Path(netlist).read_text()
+    except OSError as error:
+        raise BenchError(f"cannot read the netlist {netlist}: {error.strerror}")
+    lines = []
+    for line in text.splitlines():
+        if line.startswith("+") and lines:
+            lines[-1] += " " + line[1:]
+        else:
+            lines.append(line)
+    inside, found = False, []
+    for line in lines:
+        fields = line.split()
+        if not fields:
+            continue
+        if fields[0].lower() == ".subckt":
+            inside = len(fields) > 1 and fields[1].lower() == "theda_out"
+        elif fields[0].lower() == ".ends":
+            inside = False
+        elif inside and "cap_cmim" in (field.lower() for field in fields):
+            model = [field.lower() for field in fields].index("cap_cmim")
+            if model != 3:
+                raise BenchError(f"a cap_cmim line of theda_out does not read 'name plus minus cap_cmim': {line}")
+            if "out" in (fields[1].lower(), fields[2].lower()):
+                sizes = " ".join(fields[4:])
+                found.append(f"{fields[0]} miller 0 cap_cmim {sizes}")
+    if not found:
+        raise BenchError(f"the netlist {netlist} has no cap_cmim on OUT inside theda_out")
+    return "\n".join(found)
+
+
 def fit_blocks(work, vdd):
     deck = {"HEADER": os.environ["SIGNOFF_HEADER"], "NETLIST": os.environ["SIGNOFF_NETLIST"], "ROOT": ROOT}
-    simulate(work, "closed", ["op.txt", "closed_ac.txt", "divider.txt", "rejection.txt", "swing.txt"], deck)
+    simulate(work, "closed", ["op.txt", "output.txt", "closed_ac.txt", "divider.txt", "rejection.txt",
+                              "swing.txt"], deck)
     op = read_op(work / "op.txt")
     simulate(work, "ports", ["port1.txt", "port2.txt"], dict(deck, GP=op["v(xdut.gp)"], GN=op["v(xdut.gn)"]))
     simulate(work, "open", ["open_ac.txt"], deck)
     simulate(work, "noise", ["noise.txt"], deck)
+    simulate(work, "miller", ["miller.txt"],
+             {"HEADER": deck["HEADER"], "CAPACITORS": miller_capacitors(deck["NETLIST"])})
 
     parameters = {}
 
-    # The port currents leave the Gm stage at GP and GN, and their sum is the signal current.
-    # Port 1 pulls the sum down as its input rises and port 2 pushes it up.
+    # The port currents leave the Gm stage at GP and GN, and their sum is the current into the gates.
+    # Port 1 pulls it down as its input rises and port 2 pushes it up.
     port1 = fit.read_table(work / "port1.txt", ["v-sweep", "igp", "ign"])
-    amp1, scale1, offset1, base1 = fit.fit_tanh(port1["v-sweep"], -(port1["igp"] + port1["ign"]))
     port2 = fit.read_table(work / "port2.txt", ["v-sweep", "igp", "ign"])
-    amp2, scale2, _, _ = fit.fit_tanh(port2["v-sweep"], port2["igp"] + port2["ign"])
-    # port 1 is swept with port 2 at zero, so its zero crossing holds the whole stage's offset
-    if abs(base1) >= amp1:
-        raise fit.FitError("port 1's middle current lies outside its swing")
-    parameters.update(PORT1_AMP=amp1, PORT1_SCALE=scale1,
-                      PORT1_OFFSET=offset1 - scale1 * math.atanh(base1 / amp1),
-                      PORT2_AMP=amp2, PORT2_SCALE=scale2, PORT2_OFFSET=0.0)
-
-    # summing node and output stage
-    open_loop = fit.read_table(work / "open_ac.txt", ["gain_re", "gain_im"])
-    a0, pole1, pole2 = fit.fit_two_poles(open_loop["frequency"], open_loop["gain_re"] + 1j * open_loop["gain_im"],
-                                         at_gain=10.0)
-    slope1 = amp1 / scale1 * (1.0 - math.tanh(-parameters["PORT1_OFFSET"] / scale1) ** 2)
-    parameters.update(TRANSRES=a0 / slope1, POLE1_HZ=pole1, POLE2_HZ=pole2)
+    # A lone port's sweep moves the common current of the X and Y mirrors, whose even-order response
+    # the loop cancels, since the two ports' currents balance there. Only the odd part is kept.
+    curves = {name: fit.swept_curve(*fit.odd_part(table["v-sweep"], table["igp"] + table["ign"], name), name)
+              for name, table in (("port1", port1), ("port2", port2))}
+    gm1 = -fit.value_at(curves["port1"][0], curves["port1"][2], 0.0)
+    gm2 = fit.value_at(curves["port2"][0], curves["port2"][2], 0.0)
+    if gm1 <= 0 or gm2 <= 0:
+        raise fit.FitError("a port's current does not move the gates the way the loop needs")
 
     # divider in the loop
     divider = fit.read_records(work / "divider.txt", "divider", 1)
@@ -131,6 +170,34 @@ def fit_blocks(work, vdd):
         if setting not in divider:
             raise fit.FitError(f"divider.txt has no setting {setting:.0f}")
     parameters.update(RATIO10=divider[0.0][0], RATIO50=divider[1.0][0])
+
+    # output stage under the load, about the gates' bias at gain 50
+    output = fit.read_table(work / "output.txt", ["vg", "iout", "vo"])
+    curves["output"] = fit.swept_curve(output["vg"], output["iout"], "output")
+    gate_bias = 0.5 * (op["v(xdut.gp)"] + op["v(xdut.gn)"])
+    output_gm = fit.value_at(curves["output"][0], curves["output"][2], gate_bias)
+    if output_gm >= 0:
+        raise fit.FitError("the output current does not fall as the gates rise")
+    load_res = float(np.polyfit(output["iout"], output["vo"], 1)[0])
+    if load_res <= 0:
+        raise fit.FitError("the output's load is not a positive resistance")
+    # at the bias the ports' current balances the gates' own, with port 2 at the offset
+    offset = op["v(out)-v(ref)"] / parameters["RATIO50"]
+    gate_current = fit.value_at(curves["port1"][0], curves["port1"][1], 0.0) \
+        + fit.value_at(curves["port2"][0], curves["port2"][1], offset)
+
+    # gates' conductance from the open-loop gain, their capacitance from its crossover at gain 10
+    miller = fit.read_records(work / "miller.txt", "miller", 0)
+    miller_cap = next(iter(miller))
+    open_loop = fit.read_table(work / "open_ac.txt", ["gain_re", "gain_im"])
+    magnitude = np.hypot(open_loop["gain_re"], open_loop["gain_im"])
+    a0 = magnitude[0]
+    gate_conductance = gm1 * -output_gm * load_res / a0
+    crossover = fit.crossing(open_loop["frequency"], magnitude, 10.0)
+    gate_cap = fit.gate_capacitance(crossover, 10.0, gm1, gate_conductance, miller_cap, output_gm, load_res,
+                                    LOAD_CAP)
+    parameters.update(MILLER_CAP=miller_cap, GATE_CAP=gate_cap, GATE_CONDUCTANCE=gate_conductance,
+                      GATE_BIAS=gate_bias, GATE_CURRENT=gate_current, LOAD_RES=load_res, LOAD_CAP=LOAD_CAP)
 
     # rejection, input-referred at gain 50
     rejection = {}
@@ -169,15 +236,24 @@ def fit_blocks(work, vdd):
                                          REFERENCE_HZ)
     transistor_psrr = {source: -20.0 * math.log10(abs(referred[source][REJECTION_HZ[1]]))
                        for source in ("vdd", "vss")}
-    return parameters, transistor_bandwidth, transistor_psrr
+    gain50 = parameters["RATIO50"] * gm1 / gm2
+    return parameters, curves, gain50, transistor_bandwidth, transistor_psrr
 
 
-def write_parameters(path, parameters, corner):
+def write_parameters(path, parameters, curves, corner):
     # The tones and the distortion record measure the noise-free response, so the noise is left out.
     quiet = dict(parameters, NOISE_WHITE=0.0, NOISE_FLICKER=0.0)
-    overrides = ", ".join(f".{name}({value:.9g})" for name, value in quiet.items())
+    overrides = ", ".join([f".{name}({value:.9g})" for name, value in quiet.items()] + [f'.CURVES("{curves}")'])
     path.write_text(f"// generated by model/characterise.py at corner {corner}\n"
                     f"`define THEDA_FIT {overrides}\n")
+
+
+def write_model_curves(path, curves, corner, vdd):
+    fit.write_curves(path, curves, [f"THEDA model curves, generated by model/characterise.py at corner {corner}, "
+                                    f"{vdd:g} V",
+                                    "port1, port2: current into the output gates (A) against the port's input (V)",
+                                    "output: output current under the load (A) against the gates' mean voltage (V)",
+                                    "columns: curve x y dy/dx"])
 
 
 # the model in Icarus
@@ -238,12 +314,11 @@ def model_psrr(work, vdd):
             for segment, source in ((1, "vdd"), (2, "vss"))}
 
 
-def model_distortion(work, parameters, vdd):
-    gain = parameters["RATIO50"] * (parameters["PORT1_AMP"] / parameters["PORT1_SCALE"]) \
-        / (parameters["PORT2_AMP"] / parameters["PORT2_SCALE"])
-    table = run_model(work, "distortion", "distortion.txt",
-                      {"freq": DISTORTION_HZ, "amplitude": 0.5 / gain, "settle_s": DISTORTION_SETTLE_S,
-                       "cycles": DISTORTION_CYCLES, "per_cycle": DISTORTION_PER_CYCLE, "vdd": vdd})
+def model_distortion(work, gain, freq, vdd):
+    table = run_model(work, "distortion", f"distortion_{freq:g}hz.txt",
+                      {"freq": freq, "amplitude": 0.5 / gain, "settle_s": DISTORTION_SETTLE_S,
+                       "cycles": DISTORTION_CYCLES, "per_cycle": DISTORTION_PER_CYCLE, "vdd": vdd,
+                       "update_ns": DISTORTION_UPDATE_NS})
     if table["out"].size != DISTORTION_CYCLES * DISTORTION_PER_CYCLE:
         raise fit.FitError(f"the distortion record holds {table['out'].size} samples, "
                            f"not {DISTORTION_CYCLES * DISTORTION_PER_CYCLE}")
@@ -251,6 +326,26 @@ def model_distortion(work, parameters, vdd):
     if abs(swing - 1.0) > 0.05:
         raise fit.FitError(f"the distortion record swings {swing:.3f} Vpp, not 1 Vpp")
     return fit.thd(table["out"], DISTORTION_CYCLES)
+
+
+def transistor_distortion(work):
+    """THD of the transistors at each distortion frequency, from the thd bench's own deck."""
+    lines = (ROOT / "benches" / "thd.sp").read_text().splitlines()
+    (work / "thd.sp").write_text("\n".join(["THEDA model bench: the thd deck on the corner's netlist",
+                                            f".include {os.environ['SIGNOFF_HEADER']}",
+                                            f".include {os.environ['SIGNOFF_NETLIST']}"] + lines[1:]) + "\n")
+    run_deck(work, "thd", [])
+    figures = {}
+    for line in (work / "thd.log").read_text(errors="replace").splitlines():
+        match = re.fullmatch(rf"\s*(thd_db|thd10_db)\s*=\s*({fit.NUMBER})\s*", line)
+        if match:
+            if match.group(1) in figures:
+                raise fit.FitError(f"the thd deck printed {match.group(1)} twice")
+            figures[match.group(1)] = float(match.group(2))
+    missing = [name for name in ("thd_db", "thd10_db") if name not in figures]
+    if missing:
+        raise fit.FitError(f"the thd deck printed no {' or '.join(missing)}, see {work / 'thd.log'}")
+    return {50.0: figures["thd_db"], 10.0: figures["thd10_db"]}
 
 
 def main():
@@ -269,13 +364,15 @@ def main():
     corner = os.environ["SIGNOFF_CORNER"]
 
     spiceinit(work)
-    parameters, transistor_bandwidth, transistor_psrr = fit_blocks(work, vdd)
-    write_parameters(work / "theda_fit.svh", parameters, corner)
+    parameters, curves, gain50, transistor_bandwidth, transistor_psrr = fit_blocks(work, vdd)
+    write_model_curves(work / "theda_curves.txt", curves, corner, vdd)
+    write_parameters(work / "theda_fit.svh", parameters, work / "theda_curves.txt", corner)
     compile_model(work)
 
     bandwidth = model_bandwidth(work, parameters, transistor_bandwidth, vdd)
     psrr = model_psrr(work, vdd)
-    distortion = model_distortion(work, parameters, vdd)
+    distortion = {freq: model_distortion(work, gain50, freq, vdd) for freq in DISTORTION_HZ}
+    transistor = transistor_distortion(work)
 
     with open(work / "parameters.txt", "w") as handle:
         for name, value in parameters.items():
@@ -284,7 +381,13 @@ def main():
     print(f"bw_err_pct = {100.0 * abs(bandwidth - transistor_bandwidth) / transistor_bandwidth:.4g}")
     print(f"bw_khz = {bandwidth / 1e3:.5g}")
     print(f"bw_transistor_khz = {transistor_bandwidth / 1e3:.5g}")
-    print(f"thd_db = {distortion:.4g}")
+    print(f"thd_db = {distortion[50.0]:.4g}")
+    print(f"thd_transistor_db = {transistor[50.0]:.4g}")
+    print(f"thd_gap_db = {abs(distortion[50.0] - transistor[50.0]):.4g}")
+    print(f"thd10_db = {distortion[10.0]:.4g}")
+    print(f"thd10_transistor_db = {transistor[10.0]:.4g}")
+    print(f"thd10_gap_db = {abs(distortion[10.0] - transistor[10.0]):.4g}")
+    print(f"gate_cap_pf = {parameters['GATE_CAP'] * 1e12:.4g}")
     print(f"psrr10k_model_db = {fit.worst(psrr)[1]:.4g}")
     print(f"psrr10k_transistor_db = {fit.worst(transistor_psrr)[1]:.4g}")
 

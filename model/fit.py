@@ -60,73 +60,96 @@ def read_records(path, tag, fields):
     return records
 
 
-# port transfer curve
+# swept curves of the Gm stage and the output stage
 
-def fit_tanh(voltage, current):
-    """Fit current = amp tanh((voltage - offset) / scale) + base; return (amp, scale, offset, base).
+def swept_curve(x, y, name):
+    """Sort a swept curve by x and give each point its slope; return (x, y, slope)."""
+    x = np.asarray(x, dtype=float)
+    y = np.asarray(y, dtype=float)
+    if x.size < 4 or x.size != y.size:
+        raise FitError(f"the curve {name} has too few points")
+    if not (np.all(np.isfinite(x)) and np.all(np.isfinite(y))):
+        raise FitError(f"the curve {name} holds a value that is not finite")
+    order = np.argsort(x)
+    x, y = x[order], y[order]
+    if np.any(np.diff(x) <= 0):
+        raise FitError(f"the curve {name} takes one x twice, so it is not a function of x")
+    return x, y, np.gradient(y, x)
 
-    The amplitude is half the swing between the ends, the base its middle, and scale and offset
-    follow from a straight-line fit of atanh over the part of the curve that is not saturated.
+
+def odd_part(x, y, name):
+    """The odd part of a curve about x = 0, kept at its value there; the sweep must be symmetric."""
+    x = np.asarray(x, dtype=float)
+    y = np.asarray(y, dtype=float)
+    if x.size < 3 or x.size != y.size or x.size % 2 == 0:
+        raise FitError(f"the curve {name} is not an odd number of points about zero")
+    order = np.argsort(x)
+    x, y = x[order], y[order]
+    middle = x.size // 2
+    if abs(x[middle]) > 1e-9 * np.max(np.abs(x)) or not np.allclose(x, -x[::-1], rtol=0, atol=1e-9 * np.max(np.abs(x))):
+        raise FitError(f"the sweep of {name} is not symmetric about zero")
+    return x, 0.5 * (y - y[::-1]) + y[middle]
+
+
+def value_at(x, y, at):
+    """Linear value of a sorted curve at one point inside it."""
+    if not x[0] <= at <= x[-1]:
+        raise FitError(f"{at:.4g} lies outside the curve's range {x[0]:.4g} to {x[-1]:.4g}")
+    return float(np.interp(at, x, y))
+
+
+def write_curves(path, curves, heading):
+    """Write the model's curves file: comment lines, then 'name x y slope' for every point."""
+    with open(path, "w") as handle:
+        for line in heading:
+            handle.write(f"# {line}\n")
+        for name, (x, y, slope) in curves.items():
+            for row in zip(x, y, slope):
+                handle.write(f"{name} {row[0]:.9e} {row[1]:.9e} {row[2]:.9e}\n")
+
+
+# output gates and the Miller capacitors
+
+def miller_response(freq, gm, gate_cap, gate_conductance, miller_cap, output_gm, load_res, load_cap):
+    """Open-loop gain of the model's two nodes: the gates, driven by gm, tied to OUT by miller_cap.
+
+    output_gm is the output stage's current against gate voltage, negative for THEDA (gates up, OUT
+    down); the ports' current into the gates falls as the input rises, so the gain comes out positive.
     """
-    voltage = np.asarray(voltage, dtype=float)
-    current = np.asarray(current, dtype=float)
-    if voltage.size < 8 or voltage.size != current.size:
-        raise FitError("the transfer curve has too few points")
-    order = np.argsort(voltage)
-    voltage, current = voltage[order], current[order]
-    low, high = np.mean(current[:3]), np.mean(current[-3:])
-    amp = 0.5 * (high - low)
-    base = 0.5 * (high + low)
-    if amp <= 0:
-        raise FitError("the port's current does not rise with its input")
-    slope = np.gradient(current, voltage)
-    if np.max(np.abs(slope[:3])) > 0.1 * np.max(slope) or np.max(np.abs(slope[-3:])) > 0.1 * np.max(slope):
-        raise FitError("the sweep does not reach the port's saturation at both ends")
-    normalised = (current - base) / amp
-    inner = np.abs(normalised) < 0.8
-    if np.count_nonzero(inner) < 4:
-        raise FitError("too few points in the port's linear range")
-    x = np.arctanh(normalised[inner])
-    gain, intercept = np.polyfit(voltage[inner], x, 1)
-    if gain <= 0:
-        raise FitError("the port's fitted slope is not positive")
-    scale = 1.0 / gain
-    offset = -intercept * scale
-    return amp, scale, offset, base
+    s = 2j * math.pi * np.asarray(freq, dtype=float)
+    a11 = (gate_cap + miller_cap) * s + gate_conductance
+    a12 = -miller_cap * s
+    a21 = -(miller_cap * s + output_gm)
+    a22 = (load_cap + miller_cap) * s + 1.0 / load_res
+    return gm * a21 / (a11 * a22 - a12 * a21)
 
 
-# open loop
+def gate_capacitance(crossover_hz, at_gain, gm, gate_conductance, miller_cap, output_gm, load_res, load_cap,
+                     largest=20e-12):
+    """Gate capacitance that puts the model's open-loop crossover at at_gain on the transistors'.
 
-def unwrap_degrees(values):
-    return np.degrees(np.unwrap(np.radians(values)))
-
-
-def fit_two_poles(freq, response, at_gain):
-    """Fit response = a0 / ((1 + j f/f1)(1 + j f/f2)) to an open-loop sweep.
-
-    a0 is the lowest-frequency magnitude, f1 the -3 dB point, and f2 is set by the phase in excess
-    of the first pole where the magnitude falls to at_gain, the loop's crossover at that gain.
+    Zero when the model without it already crosses lower, since a capacitance cannot be negative.
     """
-    freq = np.asarray(freq, dtype=float)
-    response = np.asarray(response, dtype=complex)
-    magnitude = np.abs(response)
-    a0 = magnitude[0]
-    if a0 <= at_gain:
-        raise FitError(f"the open-loop gain {a0:.4g} does not exceed {at_gain:.4g}")
-    f1 = crossing(freq, magnitude, a0 / math.sqrt(2))
-    if f1 <= freq[0] * 1.5:
-        raise FitError("the sweep starts too close to the first pole")
-    fc = crossing(freq, magnitude, at_gain)
-    phase = unwrap_degrees(np.degrees(np.angle(response)))
-    phase = phase - phase[0]
-    phase_at = float(np.interp(math.log(fc), np.log(freq), phase))
-    excess = -phase_at - math.degrees(math.atan(fc / f1))
-    if excess <= 0.05:
-        f2 = fc * 1e4
-    else:
-        f2 = fc / math.tan(math.radians(min(excess, 89.0)))
-    return a0, f1, f2
+    def excess(cap):
+        return abs(miller_response(crossover_hz, gm, cap, gate_conductance, miller_cap, output_gm, load_res,
+                                   load_cap)) - at_gain
 
+    if excess(0.0) <= 0:
+        return 0.0
+    if excess(largest) > 0:
+        raise FitError(f"even {largest * 1e12:.0f} pF on the gates leaves the crossover above "
+                       f"{crossover_hz:.4g} Hz")
+    low, high = 0.0, largest
+    for _ in range(60):
+        middle = 0.5 * (low + high)
+        if excess(middle) > 0:
+            low = middle
+        else:
+            high = middle
+    return 0.5 * (low + high)
+
+
+# responses
 
 def crossing(freq, magnitude, level):
     """First frequency where the magnitude falls through level, interpolated in dB over log f."""

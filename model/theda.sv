@@ -1,25 +1,28 @@
 `timescale 1ns / 1ps
 
-// THEDA real-number model. Each input port is a tanh transconductor, their currents sum into a
-// transimpedance with two poles, and the output is limited at the measured swing and fed back through
-// the divider to port 2, as in the transistors. Common-mode and supply ripple and the input noise are
-// added to port 1 as input-referred sources. The parameters come from the model bench's fits at one
-// corner, and the defaults are its fits at tt (3.3 V, 27 C), rounded.
+// THEDA real-number model. The two input ports are the Gm stage's swept transfer curves, and their
+// currents drive the output gates, which are tied to OUT by the Miller capacitors. The output stage is
+// its swept output current against gate voltage under the load, so the distortion comes from the same
+// curve and the same Miller current as in the transistors. Common-mode and supply ripple and the input
+// noise are added to port 1 as input-referred sources. The curves and the other parameters come from
+// the model bench at one corner; the scalar defaults are its fits at tt (3.3 V, 27 C), rounded.
 module theda #(
   parameter real STEP_NS = 500.0,
 
-  // port 1 (INP - INN) and port 2 (FB - REF): i = amp tanh((v - offset) / scale)
-  parameter real PORT1_AMP = 2.062e-6,
-  parameter real PORT1_SCALE = 0.08546,
-  parameter real PORT1_OFFSET = -37.0e-6,
-  parameter real PORT2_AMP = 2.061e-6,
-  parameter real PORT2_SCALE = 0.08545,
-  parameter real PORT2_OFFSET = 0.0,
+  // port curves and the output stage's curve: lines "port1|port2|output x y slope"
+  parameter string CURVES = "model/theda_curves_tt.txt",
 
-  // summing node and output stage: OUT - REF = transres H(s) i, two real poles
-  parameter real TRANSRES = 1.708e10,
-  parameter real POLE1_HZ = 0.996,
-  parameter real POLE2_HZ = 1.498e5,
+  // output gates, as one node: total Miller capacitance to OUT, own capacitance and conductance,
+  // bias voltage and the ports' current into it at the operating point
+  parameter real MILLER_CAP = 6.014e-12,
+  parameter real GATE_CAP = 4.794e-13,
+  parameter real GATE_CONDUCTANCE = 1.141e-10,
+  parameter real GATE_BIAS = 1.62933,
+  parameter real GATE_CURRENT = -1.952e-9,
+
+  // load seen by the output stage, divider included
+  parameter real LOAD_RES = 4.412e4,
+  parameter real LOAD_CAP = 1e-11,
 
   // divider, (OUT - REF) / (FB - REF)
   parameter real RATIO10 = 10.0001,
@@ -28,13 +31,13 @@ module theda #(
   // rejection, input-referred: gain (1 + s / 2 pi zero) on the deviation from nominal; a negative
   // zero lies in the right half plane
   parameter real CM_NOM = 1.2,
-  parameter real CM_GAIN = -5.33e-8,
-  parameter real CM_ZERO_HZ = -9.74,
+  parameter real CM_GAIN = -5.328e-8,
+  parameter real CM_ZERO_HZ = -9.741,
   parameter real VDD_NOM = 3.3,
-  parameter real VDD_GAIN = -6.85e-5,
-  parameter real VDD_ZERO_HZ = -87.6,
-  parameter real VSS_GAIN = 6.74e-5,
-  parameter real VSS_ZERO_HZ = 87.3,
+  parameter real VDD_GAIN = -6.853e-5,
+  parameter real VDD_ZERO_HZ = -87.61,
+  parameter real VSS_GAIN = 6.741e-5,
+  parameter real VSS_ZERO_HZ = 87.31,
 
   // input noise: white floor and flicker at 1 Hz, both in V/sqrt(Hz)
   parameter real NOISE_WHITE = 82.2e-9,
@@ -43,7 +46,7 @@ module theda #(
   parameter real NOISE_STEP_NS = 10000.0,
 
   // output swing
-  parameter real OUT_LOW = 0.054,
+  parameter real OUT_LOW = 0.05378,
   parameter real OUT_HIGH = 3.238
 ) (
   input  real  INP,
@@ -60,8 +63,10 @@ module theda #(
   localparam real STEP = STEP_NS * 1.0e-9;
   localparam real NOISE_STEP = NOISE_STEP_NS * 1.0e-9;
   localparam integer NOISE_EVERY = (NOISE_STEP_NS / STEP_NS < 1.0) ? 1 : $rtoi(NOISE_STEP_NS / STEP_NS + 0.5);
-  localparam real POLE1_SHARE = 1.0 - $exp(-2.0 * PI * POLE1_HZ * STEP);
-  localparam real POLE2_SHARE = 1.0 - $exp(-2.0 * PI * POLE2_HZ * STEP);
+  localparam integer POINTS = 1024;
+  localparam integer PORT1 = 0;
+  localparam integer PORT2 = 1;
+  localparam integer OUTPUT = 2;
 
   // flicker: Ornstein-Uhlenbeck processes two a decade from 0.01 Hz to 100 kHz, each with the
   // variance flicker^2 ln(ratio), sum to flicker^2 / f between the outer corners
@@ -70,8 +75,15 @@ module theda #(
   localparam real FLICKER_RATIO = 3.16227766;
   localparam real FLICKER_VARIANCE = NOISE_FLICKER * NOISE_FLICKER * $ln(FLICKER_RATIO);
 
+  // curves, each sorted by x
+  real curve_x [3 * POINTS];
+  real curve_y [3 * POINTS];
+  real curve_slope [3 * POINTS];
+  integer curve_size [3];
+  integer curve_last [3];
+
   real out_value;
-  real pole1_state, pole2_state;
+  real gate, out_rel;
   real cm_last, vdd_last, vss_last;
   real flicker_state [FLICKER_TERMS];
   real flicker_decay [FLICKER_TERMS];
@@ -81,36 +93,92 @@ module theda #(
   integer seed;
   bit warned_supply, warned_pin, started, held;
 
+  // one step's working values, kept at module level since Icarus runs them several times faster there
+  real cm, error, ratio, current, output_current, output_slope;
+  real a11, a12, a21, a22, b1, b2, determinant, gate_step, out_step;
+
   assign OUT = out_value;
 
-  function automatic real tanh_port(input real amp, input real scale, input real offset, input real v);
-    real x;
-    x = (v - offset) / scale;
-    if (x > 20.0) x = 20.0;
-    if (x < -20.0) x = -20.0;
-    return amp * (1.0 - 2.0 / ($exp(2.0 * x) + 1.0));
+  task automatic read_curves();
+    integer file, line_number, got, index;
+    string line, name;
+    real x, y, slope;
+    file = $fopen(CURVES, "r");
+    if (file == 0) $fatal(1, "theda: cannot read the curves file '%s' (parameter CURVES)", CURVES);
+    for (int c = 0; c < 3; c++) curve_size[c] = 0;
+    line_number = 0;
+    while ($fgets(line, file)) begin
+      line_number++;
+      if (line.len() < 2 || line.substr(0, 0) == "#") continue;
+      got = $sscanf(line, "%s %f %f %f", name, x, y, slope);
+      if (got != 4) $fatal(1, "theda: %s line %0d is not 'curve x y slope'", CURVES, line_number);
+      if (name == "port1") index = PORT1;
+      else if (name == "port2") index = PORT2;
+      else if (name == "output") index = OUTPUT;
+      else $fatal(1, "theda: %s line %0d names no curve of the model ('%s')", CURVES, line_number, name);
+      if (curve_size[index] == POINTS) $fatal(1, "theda: %s holds more than %0d points of %s", CURVES, POINTS, name);
+      if (curve_size[index] > 0 && !(x > curve_x[index * POINTS + curve_size[index] - 1]))
+        $fatal(1, "theda: %s line %0d: x of %s does not rise", CURVES, line_number, name);
+      curve_x[index * POINTS + curve_size[index]] = x;
+      curve_y[index * POINTS + curve_size[index]] = y;
+      curve_slope[index * POINTS + curve_size[index]] = slope;
+      curve_size[index]++;
+    end
+    $fclose(file);
+    for (int c = 0; c < 3; c++) begin
+      if (curve_size[c] < 4) $fatal(1, "theda: %s holds fewer than 4 points of curve %0d", CURVES, c);
+      curve_last[c] = c * POINTS + curve_size[c] / 2;
+    end
+  endtask
+
+  // cubic Hermite between the swept points; straight on from the end points with their slope. The
+  // search starts from the last interval, since the signal moves little in one step. The slope at x
+  // is left in curve_slope_at.
+  real curve_slope_at;
+
+  function real curve(input integer c, input real x);
+    integer first, last, k;
+    real h, t, y0, y1, m0, m1;
+    first = c * POINTS;
+    last = first + curve_size[c] - 1;
+    if (x <= curve_x[first]) begin
+      curve_slope_at = curve_slope[first];
+      return curve_y[first] + curve_slope_at * (x - curve_x[first]);
+    end
+    if (x >= curve_x[last]) begin
+      curve_slope_at = curve_slope[last];
+      return curve_y[last] + curve_slope_at * (x - curve_x[last]);
+    end
+    k = curve_last[c];
+    while (curve_x[k] > x) k = k - 1;
+    while (curve_x[k + 1] <= x) k = k + 1;
+    curve_last[c] = k;
+    h = curve_x[k + 1] - curve_x[k];
+    t = (x - curve_x[k]) / h;
+    y0 = curve_y[k];
+    y1 = curve_y[k + 1];
+    m0 = h * curve_slope[k];
+    m1 = h * curve_slope[k + 1];
+    curve_slope_at = ((6.0 * t - 6.0) * t * (y0 - y1) + ((3.0 * t - 4.0) * t + 1.0) * m0 + (3.0 * t - 2.0) * t * m1) / h;
+    return y0 + t * (m0 + t * (3.0 * (y1 - y0) - 2.0 * m0 - m1 + t * (2.0 * (y0 - y1) + m0 + m1)));
   endfunction
 
-  function automatic real limit(input real value, input real low, input real high);
+  function real limit(input real value, input real low, input real high);
     if (value < low) return low;
     if (value > high) return high;
     return value;
   endfunction
 
   // Box-Muller from the seeded generator, so a run repeats exactly
-  function automatic real normal();
+  function real normal();
     real u1, u2;
     u1 = ($unsigned($random(seed)) + 1.0) / 4294967297.0;
     u2 = ($unsigned($random(seed)) + 1.0) / 4294967297.0;
     return $sqrt(-2.0 * $ln(u1)) * $cos(2.0 * PI * u2);
   endfunction
 
-  function automatic real pole_step(input real state, input real target, input real share);
-    return state + (target - state) * share;
-  endfunction
-
   // input-referred noise, a new sample every noise step and held in between
-  function automatic real noise_step();
+  function real noise_step();
     real total;
     total = white_sigma * normal();
     for (int k = 0; k < FLICKER_TERMS; k++) begin
@@ -120,15 +188,16 @@ module theda #(
     return total;
   endfunction
 
-  function automatic void reset_states();
-    pole1_state = 0.0;
-    pole2_state = 0.0;
+  function void reset_states();
+    gate = 0.0;
+    out_rel = 0.0;
     noise_count = 0;
     for (int k = 0; k < FLICKER_TERMS; k++) flicker_state[k] = $sqrt(FLICKER_VARIANCE) * normal();
   endfunction
 
   initial begin
     real fk;
+    read_curves();
     seed = NOISE_SEED;
     white_sigma = NOISE_WHITE * $sqrt(1.0 / (2.0 * NOISE_STEP));
     fk = FLICKER_LOW_HZ;
@@ -150,7 +219,6 @@ module theda #(
   end
 
   always begin
-    real cm, error, port1, port2, current, ratio, high, low;
 
     #(STEP_NS);
 
@@ -190,17 +258,30 @@ module theda #(
       noise_count = (noise_count + 1) % NOISE_EVERY;
       error += noise_value;
 
+      // ports' current into the gates, beyond what the gates' own conductance takes at the bias
       ratio = (G50 === 1'b1) ? RATIO50 : RATIO10;
-      port1 = tanh_port(PORT1_AMP, PORT1_SCALE, PORT1_OFFSET, INP - INN + error);
-      port2 = tanh_port(PORT2_AMP, PORT2_SCALE, PORT2_OFFSET, (out_value - REF) / ratio);
-      current = port1 - port2;
+      current = curve(PORT1, INP - INN + error) + curve(PORT2, out_rel / ratio) - GATE_CURRENT;
 
-      // both states are held inside the swing, as the summing node saturates with the output
-      high = OUT_HIGH - REF;
-      low = OUT_LOW - REF;
-      pole1_state = limit(pole_step(pole1_state, TRANSRES * current, POLE1_SHARE), low, high);
-      pole2_state = limit(pole_step(pole2_state, pole1_state, POLE2_SHARE), low, high);
-      out_value = REF + pole2_state;
+      // gate node and OUT, tied by the Miller capacitors, one backward-Euler step with the output
+      // stage's curve taken about the present gate voltage
+      output_current = curve(OUTPUT, GATE_BIAS + gate);
+      output_slope = curve_slope_at;
+      a11 = (GATE_CAP + MILLER_CAP) / STEP + GATE_CONDUCTANCE;
+      a12 = -MILLER_CAP / STEP;
+      a21 = -MILLER_CAP / STEP - output_slope;
+      a22 = (LOAD_CAP + MILLER_CAP) / STEP + 1.0 / LOAD_RES;
+      b1 = current - GATE_CONDUCTANCE * gate;
+      b2 = output_current - out_rel / LOAD_RES;
+      determinant = a11 * a22 - a12 * a21;
+      gate_step = (b1 * a22 - a12 * b2) / determinant;
+      out_step = (a11 * b2 - a21 * b1) / determinant;
+      gate += gate_step;
+      out_rel += out_step;
+
+      // the output saturates at its swing, and the gates at the rails
+      out_rel = limit(out_rel, OUT_LOW - REF, OUT_HIGH - REF);
+      gate = limit(gate, VSS - GATE_BIAS, VDD - GATE_BIAS);
+      out_value = REF + out_rel;
     end
 
     cm_last = cm;

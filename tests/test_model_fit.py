@@ -50,49 +50,85 @@ def test_records_read_and_refuse(tmp_path):
         fit.read_records(path, "divider", 1)
 
 
-# port transfer curve
+# swept curves
 
-def test_tanh_fit_known_answer():
-    voltage = np.linspace(-0.3, 0.3, 121)
-    current = 2.0e-6 * np.tanh((voltage - 0.004) / 0.085) + 1.0e-8
-    amp, scale, offset, base = fit.fit_tanh(voltage, current)
-    assert amp == pytest.approx(2.0e-6, rel=0.01)
-    assert scale == pytest.approx(0.085, rel=0.01)
-    assert offset == pytest.approx(0.004, abs=2e-4)
-    assert base == pytest.approx(1.0e-8, abs=2e-9)
+def test_swept_curve_sorts_and_gives_slopes():
+    x = np.array([0.2, -0.1, 0.0, 0.1, -0.2])
+    x_sorted, y, slope = fit.swept_curve(x, 3.0 * x ** 2 - 2.0 * x, "test")
+    assert list(x_sorted) == [-0.2, -0.1, 0.0, 0.1, 0.2]
+    assert y[0] == pytest.approx(3.0 * 0.04 + 0.4)
+    # central differences are exact for a quadratic inside the curve
+    assert slope[1:4] == pytest.approx(6.0 * x_sorted[1:4] - 2.0)
 
 
-def test_tanh_fit_refuses_a_falling_curve():
-    voltage = np.linspace(-0.3, 0.3, 121)
+@pytest.mark.parametrize("x, y", [([0.0, 0.1, 0.1, 0.2], [0.0, 1.0, 2.0, 3.0]),
+                                  ([0.0, 0.1, 0.2], [0.0, 1.0, 2.0]),
+                                  ([0.0, 0.1, 0.2, 0.3], [0.0, 1.0, float("nan"), 3.0])])
+def test_swept_curve_refuses_bad_input(x, y):
     with pytest.raises(fit.FitError):
-        fit.fit_tanh(voltage, -2.0e-6 * np.tanh(voltage / 0.085))
+        fit.swept_curve(x, y, "test")
 
 
-def test_tanh_fit_refuses_a_sweep_short_of_saturation():
-    voltage = np.linspace(-0.05, 0.05, 41)
+def test_odd_part_keeps_odd_terms_and_the_middle():
+    x = np.linspace(-0.3, 0.3, 121)
+    y = 1.0e-6 + 2.0e-5 * x + 8.0e-7 * x ** 2 - 3.0e-5 * x ** 3
+    x_odd, y_odd = fit.odd_part(x[::-1], y[::-1], "test")
+    assert y_odd == pytest.approx(1.0e-6 + 2.0e-5 * x_odd - 3.0e-5 * x_odd ** 3, rel=1e-9, abs=1e-18)
+
+
+@pytest.mark.parametrize("x", [np.linspace(-0.3, 0.2, 11), np.linspace(-0.3, 0.3, 12), np.linspace(0.0, 0.3, 11)])
+def test_odd_part_refuses_a_sweep_not_symmetric_about_zero(x):
     with pytest.raises(fit.FitError):
-        fit.fit_tanh(voltage, 2.0e-6 * np.tanh(voltage / 0.085))
+        fit.odd_part(x, x ** 2, "test")
 
 
-# open loop
-
-def two_poles(freq, a0, f1, f2):
-    return a0 / ((1 + 1j * freq / f1) * (1 + 1j * freq / f2))
-
-
-def test_two_pole_fit_known_answer():
-    freq = np.logspace(-3, 7, 201)
-    a0, f1, f2 = fit.fit_two_poles(freq, two_poles(freq, 1.6e5, 2.5, 1.5e5), at_gain=10)
-    assert a0 == pytest.approx(1.6e5, rel=1e-3)
-    assert f1 == pytest.approx(2.5, rel=0.02)
-    assert f2 == pytest.approx(1.5e5, rel=0.05)
-
-
-def test_two_pole_fit_refuses_too_little_gain():
-    freq = np.logspace(-3, 7, 201)
+def test_value_at_inside_and_outside():
+    x = np.array([-1.0, 0.0, 1.0, 2.0])
+    assert fit.value_at(x, 2.0 * x, 0.5) == pytest.approx(1.0)
     with pytest.raises(fit.FitError):
-        fit.fit_two_poles(freq, two_poles(freq, 5.0, 2.5, 1.5e5), at_gain=10)
+        fit.value_at(x, 2.0 * x, 2.5)
 
+
+def test_curves_file_lines(tmp_path):
+    path = tmp_path / "curves.txt"
+    x = np.array([-1.0, 0.0, 1.0])
+    fit.write_curves(path, {"port1": (x, 2 * x, 2 + 0 * x), "output": (x, -x, -1 + 0 * x)}, ["heading"])
+    lines = path.read_text().splitlines()
+    assert lines[0] == "# heading"
+    assert len(lines) == 7
+    name, *numbers = lines[4].split()
+    assert name == "output" and [float(n) for n in numbers] == [-1.0, 1.0, -1.0]
+
+
+# gates and Miller capacitors
+
+STAGE = dict(gm=24e-6, gate_conductance=1.1e-10, miller_cap=6e-12, output_gm=-45e-6, load_res=44e3, load_cap=10e-12)
+
+
+def test_miller_response_at_dc_and_far_above_the_first_pole():
+    dc = fit.miller_response(1e-6, gate_cap=0.5e-12, **STAGE)
+    assert dc.real == pytest.approx(24e-6 * 45e-6 * 44e3 / 1.1e-10, rel=1e-6)
+    assert abs(dc.imag) < 1e-3 * dc.real
+    # where the Miller capacitors carry the gates' current the gain is gm over the charge that moves
+    # OUT by one volt: miller_cap (1 + 1 / A2) with A2 = 45 uS x 44 kOhm
+    freq = 1.0e3
+    expected = 24e-6 / (2 * math.pi * freq * (6e-12 * (1 + 1 / (45e-6 * 44e3)) + 0.5e-12 / (45e-6 * 44e3)))
+    assert abs(fit.miller_response(freq, gate_cap=0.5e-12, **STAGE)) == pytest.approx(expected, rel=0.01)
+
+
+def test_gate_capacitance_known_answer():
+    freq = np.logspace(2, 6, 400)
+    magnitude = np.abs(fit.miller_response(freq, gate_cap=0.8e-12, **STAGE))
+    crossover = fit.crossing(freq, magnitude, 10.0)
+    assert fit.gate_capacitance(crossover, 10.0, **STAGE) == pytest.approx(0.8e-12, rel=0.02)
+
+
+def test_gate_capacitance_is_never_negative():
+    magnitude = abs(fit.miller_response(4.0e4, gate_cap=0.0, **STAGE))
+    assert fit.gate_capacitance(4.0e4 * 1.2 * magnitude / 10.0, 10.0, **STAGE) == 0.0
+
+
+# responses
 
 def test_bandwidth_of_one_pole():
     freq = np.logspace(1, 6, 201)
@@ -210,3 +246,19 @@ def test_table_that_is_not_text_fails(tmp_path):
     path.write_bytes(b"frequency gain\n\xff\xfe\x00\x81\n")
     with pytest.raises(fit.FitError, match="not text"):
         fit.read_table(path, ["gain"])
+
+
+def test_miller_capacitors_read_from_theda_out(tmp_path):
+    sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "model"))
+    import characterise
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(".subckt theda_ls VDD A Y\nXC1 Y VDD cap_cmim w=5u l=5u\n.ends\n"
+                       ".subckt theda_out VDD VSS GP GN OUT\nXCC1 OUT c1 cap_cmim w=50u\n+ l=40u\n"
+                       "XCC2 c2 out cap_cmim w=50u l=40u\nXCX GP VSS cap_cmim w=9u l=9u\n.ends theda_out\n")
+    lines = characterise.miller_capacitors(netlist).splitlines()
+    assert lines == ["XCC1 miller 0 cap_cmim w=50u l=40u", "XCC2 miller 0 cap_cmim w=50u l=40u"]
+    netlist.write_text(".subckt theda_out VDD VSS GP GN OUT\nXCX GP VSS cap_cmim w=9u l=9u\n.ends\n")
+    with pytest.raises(characterise.BenchError, match="no cap_cmim on OUT"):
+        characterise.miller_capacitors(netlist)
+    with pytest.raises(characterise.BenchError, match="cannot read"):
+        characterise.miller_capacitors(tmp_path / "missing.spice")

@@ -8,7 +8,7 @@ Vdm vdm 0 dc {vdm_dc} ac {ac_dm}
 XDUT vdd vss vddd ibias inp inn ref out en g50 theda
 
 .control
-save out ref inps inns xdut.gp xdut.gn xdut.fb
+save out ref inps inns xdut.gp xdut.gn xdut.fb vref#branch
 
 * operating point at gain 50: output gates for the port sweeps, and the offset
 alterparam g50_0=1
@@ -16,6 +16,16 @@ alterparam g50_1=1
 reset
 op
 print v(xdut.gp) v(xdut.gn) v(out)-v(ref) > op.txt
+
+* output stage: output current against the gates' mean voltage under the load, at gain 50 from
+* 0.4 to 2.6 V at OUT; the REF pin returns all of the output current at DC
+dc vdm -0.022 0.022 0.0001
+let vg = (v(xdut.gp)+v(xdut.gn))/2
+let iout = vref#branch
+let vo = v(out)-v(ref)
+set wr_singlescale
+set wr_vecnames
+wrdata output.txt vg iout vo
 
 * closed-loop response at gain 50
 alterparam ac_dm=1
