@@ -1,11 +1,12 @@
 // THEDA controller. It passes the asynchronous enable and gain requests through two-flop
 // synchronisers into the registered EN and G50 pins of the amplifier, and raises ready once the
-// amplifier has had time to settle. Any change of en or g50 drops ready and restarts a settle count,
-// and ready stays low in reset and while the amplifier is powered down.
+// amplifier has had time to settle. A change of en or g50 drops ready on the same clock edge, and
+// ready rises exactly SETTLE cycles later if en is high. ready is low in reset and while the
+// amplifier is powered down.
 module theda_ctrl #(
   parameter int CLK_HZ = 32768,
-  // twice the worst wake-up or gain-change settling measured on the transistors (106.9 us)
-  parameter int SETTLE_US = 214
+  // twice the worst wake-up or gain-change settling on the transistors, with margin
+  parameter int SETTLE_US = 480
 ) (
   input  logic clk,
   input  logic rst_n,
@@ -16,8 +17,15 @@ module theda_ctrl #(
   output logic ready
 );
 
-  localparam int SETTLE = (CLK_HZ * SETTLE_US + 999_999) / 1_000_000;
-  localparam int COUNT_WIDTH = $clog2(SETTLE + 1);
+  // The product is formed in 64 bits because CLK_HZ x SETTLE_US passes 2^31 above about 10 MHz.
+  localparam longint SETTLE_CYCLES = (longint'(CLK_HZ) * longint'(SETTLE_US) + 64'd999_999) / 64'd1_000_000;
+  localparam int SETTLE = int'(SETTLE_CYCLES);
+  localparam int COUNT_WIDTH = (SETTLE > 1) ? $clog2(SETTLE) : 1;
+
+  // Icarus takes a single string in an elaboration task, so the message cannot print CLK_HZ.
+  if (CLK_HZ != 32768) begin : clock_check
+    $error("theda_ctrl: CLK_HZ must be 32768, the clock for which SETTLE and the flow's constraints hold");
+  end
 
   // reset release
   logic [1:0] reset_sync;
@@ -45,6 +53,9 @@ module theda_ctrl #(
   end
 
   // pins, settle count and ready
+  // ready stays a plain register output, because the host samples it from another clock domain
+  // and a combinational term could glitch there. It therefore describes a new request only from
+  // the third clk edge after the write, which the datasheet gives as a rule for the host.
   logic [COUNT_WIDTH-1:0] count;
   logic change;
 
@@ -60,7 +71,7 @@ module theda_ctrl #(
       en  <= en_sync[1];
       g50 <= g50_sync[1];
 
-      if (change)          count <= COUNT_WIDTH'(SETTLE);
+      if (change)          count <= COUNT_WIDTH'(SETTLE - 1);
       else if (count != 0) count <= count - 1'b1;
 
       ready <= en_sync[1] && !change && (count == 0);

@@ -4,8 +4,10 @@
 module theda_ctrl_tb;
 
   localparam real PERIOD_NS = 1.0e9 / 32768.0;
-  // 214 us at 32.768 kHz, rounded up to whole cycles
-  localparam int SETTLE = 8;
+  // SETTLE_US of 480 us at 32.768 kHz, rounded up to whole cycles
+  localparam int SETTLE = 16;
+  // A request reaches its pin, and ready falls, on the third clk edge after the write.
+  localparam int HOST_WAIT_EDGES = 3;
   localparam int WATCHDOG_CYCLES = 2000;
 
   localparam real CM = 1.2;
@@ -74,6 +76,12 @@ module theda_ctrl_tb;
     end
   end
 
+  // clk edges since the host last wrote a request
+  int request_edges = 0;
+
+  always @(en_req or g50_req) request_edges = 0;
+  always @(posedge clk) if (request_edges < WATCHDOG_CYCLES) request_edges <= request_edges + 1;
+
   // checks in the middle of every cycle
   logic en_last = 1'b0;
   logic g50_last = 1'b0;
@@ -110,8 +118,12 @@ module theda_ctrl_tb;
     if (ready === 1'b1 && quiet < SETTLE)
       fail($sformatf("ready is high %0d cycles after the last change of en or g50, before the settle count of %0d",
                      quiet, SETTLE));
-    if (ready !== 1'b1 && en === 1'b1 && quiet > SETTLE)
-      fail($sformatf("ready is still low %0d cycles after the last change of en or g50", quiet));
+    if (ready !== 1'b1 && en === 1'b1 && quiet >= SETTLE)
+      fail($sformatf("ready is still low %0d cycles after the last change of en or g50, past the settle count of %0d",
+                     quiet, SETTLE));
+    if (ready === 1'b1 && request_edges >= HOST_WAIT_EDGES && (en !== en_req || g50 !== g50_req))
+      fail($sformatf("ready is high %0d edges after a request, but en %b and g50 %b are not the requested %b and %b",
+                     request_edges, en, g50, en_req, g50_req));
 
     if (ready === 1'b1 && ready_last !== 1'b1) ready_rises++;
 
