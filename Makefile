@@ -31,11 +31,11 @@ signoff: cases layout cosim
 # controller for the whole-circuit benches, compiled for ngspice's d_cosim (ivlng loads it through libvvp)
 IVERILOG ?= iverilog
 
-cosim: build/cosim/theda_ctrl_cosim.vvp
+cosim: build/cosim/theda_ctrl_cosim.vvp build/cosim/theda_ctrl_ready_cosim.vvp
 
-build/cosim/theda_ctrl_cosim.vvp: benches/theda_ctrl_cosim.sv rtl/theda_ctrl.sv
+build/cosim/%.vvp: benches/%.sv rtl/theda_ctrl.sv
 	mkdir -p $(@D)
-	$(IVERILOG) -g2012 -Wall -Wno-timescale -s theda_ctrl_cosim -o $@ $^
+	$(IVERILOG) -g2012 -Wall -Wno-timescale -s $* -o $@ $^
 
 # controller: Icarus bench and reset test, then the OpenROAD flow and its slack
 logic:

@@ -1,4 +1,4 @@
-# Worst slack of the routed theda_ctrl at each Liberty corner, with the extracted parasitics
+# Worst slack of the routed theda_ctrl at each Liberty corner, each with its own extracted parasitics
 set results $::env(RESULTS_DIR)
 
 define_corners slow fast
@@ -7,7 +7,8 @@ read_liberty -corner fast $::env(FAST_LIB)
 read_db $results/6_final.odb
 read_sdc $::env(THEDA_SDC)
 set_propagated_clock [all_clocks]
-read_spef $results/6_final.spef
+read_spef -corner slow $::env(SLOW_SPEF)
+read_spef -corner fast $::env(FAST_SPEF)
 
 report_units
 

@@ -7,6 +7,11 @@ run="${1:-${SIGNOFF_DIR:-}}"
 [ -n "$run" ] || { echo "run_flow: no run folder (argument or SIGNOFF_DIR)" >&2; exit 1; }
 [ -n "${FLOW_HOME:-}" ] && [ -f "$FLOW_HOME/Makefile" ] \
   || { echo "run_flow: no OpenROAD flow under FLOW_HOME=${FLOW_HOME:-unset}" >&2; exit 1; }
+rules="${PDK_ROOT:-}/ihp-sg13g2/libs.tech/librelane/openrcx"
+for corner in max min; do
+  [ -f "$rules/ihp-sg13g2.$corner.magic.rules" ] \
+    || { echo "run_flow: no OpenRCX rules ihp-sg13g2.$corner.magic.rules under $rules" >&2; exit 1; }
+done
 for tool in make yosys openroad klayout python3; do
   command -v "$tool" >/dev/null 2>&1 || { echo "run_flow: missing tool $tool" >&2; exit 1; }
 done
@@ -29,8 +34,21 @@ results="$work/results/ihp-sg13g2/theda_ctrl/base"
 logs="$work/logs/ihp-sg13g2/theda_ctrl/base"
 platform="$FLOW_HOME/platforms/ihp-sg13g2"
 
+# The platform has one set of OpenRCX rules, at nominal RC. The kit's minimum and maximum rules
+# give each Liberty corner its own parasitics: worst-case RC with the slow cells, best-case RC
+# with the fast ones.
+for pair in slow:max fast:min; do
+  corner="${pair%%:*}"
+  RESULTS_DIR="$results" RCX_RULES="$rules/ihp-sg13g2.${pair##*:}.magic.rules" SPEF_FILE="$run/$corner.spef" \
+    openroad -no_init -no_splash -exit -threads 1 "$root/flow/extract.tcl" \
+    > "$run/extract_$corner.log" 2>&1 && [ -s "$run/$corner.spef" ] \
+    || { tail -n 20 "$run/extract_$corner.log" >&2; echo "run_flow: extraction for the $corner corner failed, see $run/extract_$corner.log" >&2; exit 1; }
+done
+echo "parasitics: slow corner from ihp-sg13g2.max.magic.rules, fast corner from ihp-sg13g2.min.magic.rules"
+
 # timing of the routed block
 RESULTS_DIR="$results" THEDA_SDC="$root/flow/constraint.sdc" \
+SLOW_SPEF="$run/slow.spef" FAST_SPEF="$run/fast.spef" \
 SLOW_LIB="$platform/lib/sg13g2_stdcell_slow_1p08V_125C.lib" \
 FAST_LIB="$platform/lib/sg13g2_stdcell_fast_1p32V_m40C.lib" \
   openroad -no_init -no_splash -exit -threads 1 "$root/flow/slack.tcl" \
