@@ -168,16 +168,85 @@ common mode, with the Gm stage extracted:
 Wake-up, gain change and the controller
 ---------------------------------------
 
-The ``settle`` bench feeds a known differential DC input (5 mV at gain 10 for the wake-up, 2 mV
-for the change to gain 50) and takes the last time OUT - REF leaves 1% of its step: rows
-``wake_up`` and ``gain_settle`` above. ``theda_ctrl`` holds ``ready`` low for SETTLE clock cycles
-after any change of EN or G50, with SETTLE computed from its clock (32.768 kHz) and a settle time
-of 214 us, twice the worst wake-up or gain-change settling measured on the transistors (106.9 us
-at the crossing ss, 70 C, 3.0 V, in ``crossings/results.md``): 8 cycles, 244 us. A request
-reaches its pin on the third clock edge after it is raised (two synchroniser flops and the pin
-register). In the ``scenario`` run, ``ready`` rose 274.7 us after each change of EN or G50 (the
-count and the clock edges around it), as the wrapper's log of that run shows. The controller runs at
-32.768 kHz only: its flow constrains that period, and another clock would need another SETTLE.
+``theda_ctrl`` runs from the SoC's always-on 32.768 kHz clock. It synchronises the host's
+requests onto EN and G50 and tells the host when OUT has settled.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Direction
+     - Function
+   * - clk, rst_n
+     - in
+     - 32.768 kHz clock; reset asserted asynchronously and released through a synchroniser
+   * - en_req, g50_req
+     - in
+     - enable and gain-50 requests, asynchronous to clk
+   * - en, g50
+     - out
+     - registered, to EN and G50
+   * - ready
+     - out
+     - registered, high when OUT has settled for the present en and g50
+
+A request reaches its pin on the third rising clk edge after it is written (two synchroniser
+flops and the pin register). ``ready`` falls on that edge and rises exactly SETTLE = 16 cycles
+(488.3 us) later if EN is high, and it is low in reset and while EN is low. SETTLE is computed
+from the clock and a settle time of 480 us, and the RTL does not elaborate for any clock other
+than 32.768 kHz.
+
+``ready`` is a plain register output, because the host samples it from another clock domain,
+where a combinational term could glitch. Until the third edge after a write it can still show the
+settled state of the previous setting, so after writing ``en_req`` or ``g50_req`` the host waits
+four clk periods (122.1 us) before it trusts ``ready``. The fourth period covers a write that
+lands on a clk edge.
+
+The wait is twice the worst settling. The ``settle`` bench feeds a known differential DC input
+(5 mV at gain 10, 2 mV wherever gain 50 is involved) and takes the last time OUT - REF leaves 1%
+of its step. Each of its rows allows half the wait, 244.1 us, at every corner and at CM 0.8 and
+1.6 V. These figures are from ``signoff sim signoff/theda.toml settle --corner CORNER`` on the tree
+of commit 7507deb, newer than the run of the tables above, whose ``wake_up`` and ``gain_settle``
+rows still carry the old 2 ms limit:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Transition
+     - Worst
+     - Where
+     - Limit
+   * - ``wake_up``
+     - EN rise at gain 10
+     - 49.2 us
+     - ss_cold, CM 1.6 V
+     - 244.1 us
+   * - ``wake_up_g50``
+     - EN rise at gain 50
+     - 160.4 us
+     - ff_hot, CM 1.6 V
+     - 244.1 us
+   * - ``gain_settle``
+     - gain 10 to 50
+     - 83.0 us
+     - ff_hot, CM 0.8 V
+     - 244.1 us
+   * - ``gain_settle_down``
+     - gain 50 to 10
+     - 11.8 us
+     - ss_cold and ff_hot
+     - 244.1 us
+
+Outside the sign-off corners, the wake-up at gain 50 takes 199.1 us at ss, 70 C and 3.0 V
+(``signoff sim crossings/theda_crossings.toml settle --corner ss_hot_low``, same tree).
+
+The ``ready`` bench runs the controller by d_cosim on the transistors with READY brought out. It
+enables the amplifier at gain 50 with 5 mV in, changes to gain 10 and back to gain 50, and takes
+OUT - REF at each rise of READY. In ``signoff sim signoff/theda.toml ready`` on the same tree,
+READY rose 488.28 us after each pin change at tt, ss_cold and ff_hot, and OUT - REF was then at
+most 1.04e-6 % of its step away from its settled value (rows ``ready_wake``, ``ready_gain_down``
+and ``ready_gain_up``, limit 1%).
 
 Power sequencing
 ----------------

@@ -326,3 +326,99 @@ The bench fixture was split into a common part and the control pins, and the com
 included through ``$ROOT``, which signoff sets for its own decks. The model bench runs ngspice
 itself, and its first run stopped at once with "Cannot read environmental variable ROOT".
 ``model/characterise.py`` now sets ROOT for its ngspice runs.
+
+Ready one clock after the settle count
+--------------------------------------
+
+Runs: ``bash scripts/run_logic.sh`` on the tree of commit 229899b, clean and on patched copies.
+
+The controller loaded its count with SETTLE and registered ``ready`` one edge after the count
+reached zero, so ``ready`` rose SETTLE + 1 cycles after EN or G50 moved (9 cycles, 274.7 us,
+where the documents said 8). The bench accepted both counts, so a controller that raised
+``ready`` one clock early passed it. The count is now loaded with SETTLE - 1, and the bench fails
+when ``ready`` is high before SETTLE quiet cycles or still low after them. The planted fault
+``ready_one_clock_early`` gives ``bench_fail = 9`` and ``ready_ignores_gain_change`` 67, against 0
+on the RTL.
+
+Wake-up at gain 50 and the settle time
+--------------------------------------
+
+Runs: ``signoff sim signoff/theda.toml settle --corner tt``, ``ss_cold`` and ``ff_hot``, and
+``signoff sim crossings/theda_crossings.toml settle --corner ss_hot_low``, on the tree of commit
+7507deb.
+
+The ``settle`` bench first measured only the wake-up at gain 10 and the change to gain 50. With
+the wake-up at gain 50 and the change back to gain 10 added, the wake-up at gain 50 turned out to
+be the slowest: 157.2 to 160.4 us over the three corners and both common modes (worst at ff_hot,
+CM 1.6 V), and 199.1 us at the crossing ss, 70 C, 3.0 V. The feedback factor at gain 50 is a
+fifth of that at gain 10, so once the bias is up the loop settles five times more slowly. That
+was more than half of the old wait of 8 cycles (122.1 us), so SETTLE_US went from 214 to 480 us,
+which gives 16 cycles or 488.3 us, and every settling row now allows half of that, 244.1 us. The
+worst corner then uses 66% of the limit and that crossing 82%. We kept this margin because the
+output stage is being changed for distortion, which can move the settling. The change to gain
+10 settles in 11.4 to 11.8 us.
+
+Failed measures in the settle bench
+-----------------------------------
+
+Runs: small decks kept outside the project, ngspice 45, on the tree of commit 3c809b1.
+
+The old ``settle`` deck used the names ``before``, ``final`` and ``settled`` in both of its runs.
+Within one plot, a ``meas`` that fails leaves a name as it was, so a value set earlier stays.
+Across runs the second ``tran`` opens a new plot, and ngspice 45 then reports the first run's name
+as not available, so that deck would have printed an empty figure rather than the first run's.
+The deck now gives each of its four runs its own names, presets each measure to 1e9 before it is
+taken, checks every one and the size of the step, prints no figure for a run that failed, and
+ends with ``quit 1``.
+
+SETTLE overflowed above 10 MHz
+------------------------------
+
+Runs: ``python3 -m pytest tests/test_ctrl_clock.py`` on the tree of commit 229899b.
+
+CLK_HZ times SETTLE_US was formed in 32 bits, which passes 2^31 above about 10 MHz: at 12 MHz
+SETTLE came out as -1725. The product is now formed in 64 bits, and elaboration stops unless
+CLK_HZ is 32768, the clock that ``flow/constraint.sdc`` constrains. Icarus takes only a single
+string in an elaboration task, so the message cannot print the value. Icarus and Yosys with
+``read_slang`` both stop at 12 MHz with that message, and both read the RTL at 32768 Hz.
+
+READY through d_cosim
+---------------------
+
+Runs: ``signoff sim signoff/theda.toml ready`` at tt, ss_cold and ff_hot on the tree of commit
+7507deb; the d_cosim trials in decks kept outside the project on the tree of commit 3c809b1.
+
+To see ``ready`` on the transistors, a second wrapper (``benches/theda_ctrl_ready_cosim.sv``)
+brings READY out of d_cosim. A deck like ``scenario`` (ECG input, supply ripple, 50 us steps)
+with READY brought out gave "time reversal (0.001266479487->0.001255641257) in Icarus Shim VPI"
+at the first rise of READY at tt, as noted in "d_cosim: lower-case strings and a step back in
+time". d_cosim's ``irreversible`` parameter did not help. At 0 Icarus never ran (no pin change in
+the log), and 1 (the default) and 2 gave the same time reversal. What helped is d_cosim's
+``delay``. When an output changes less than ``delay`` before the time that ngspice is trying,
+d_cosim schedules it ``delay`` after the change, and otherwise it cuts the step back to the change.
+The time reversal fits a cut step that ngspice then shortened again, to a time before the one
+that Icarus had already reached. With ``delay=60u`` and 50 us steps the same deck ran through with no time reversal.
+``benches/ready.sp`` takes 2 us steps and ``delay=10u``, so every output of the controller arrives
+10 us late, EN, G50 and READY alike.
+
+With 20 us steps (tt) and then 5 us steps (ss_cold), the ready bench stopped a few microseconds
+after EN with "timestep too small" at the SoC mirror node ``irefd`` of the fixture, as the
+``function`` and ``scenario`` decks once did. With 2 us steps it ran at all three corners in
+12 to 15 s each. At every corner READY rose 488.28 us after EN or G50 moved, and OUT - REF there
+was at most 1.04e-6 % of its step away from its settled value.
+
+Parasitics for each flow corner
+-------------------------------
+
+Runs: ``make flow`` on the tree of commit 7507deb.
+
+``flow/slack.tcl`` read one SPEF, extracted with the platform's only OpenRCX rules, for both
+Liberty corners. The platform has no corner rules, but the kit has minimum, nominal and maximum
+OpenRCX rules under ``$PDK_ROOT/ihp-sg13g2/libs.tech/librelane/openrcx``. ``scripts/run_flow.sh``
+now extracts the routed block twice, with the maximum rules for the slow corner and the minimum
+rules for the fast one, and ``flow/slack.tcl`` reads each SPEF for its own corner. The kit's
+rules give far more capacitance than the platform's. On this block the total net capacitance is
+95 fF with the platform's rules, 159 fF with the kit's minimum rules and 204 fF with its maximum
+rules, while the total resistance stays within 1.5% of the platform's 5.49 kOhm. So the hold slack at the fast corner is
+slightly larger with the kit's minimum rules (0.1557 ns) than with the platform's SPEF (0.1466
+ns), and both are met. The flow itself still repairs timing on the platform's own estimates.

@@ -195,19 +195,65 @@ of the `model` bench at each corner's own fit is under "Results".
 ## Controller
 
 `rtl/theda_ctrl.sv` passes the SoC's asynchronous enable and gain requests through two-flop
-synchronisers into registered EN and G50, and holds `ready` low in reset, while EN is low and for
-SETTLE cycles after any change of EN or G50. SETTLE comes from CLK_HZ (32.768 kHz only) and a
-settle time of 214 us, twice the worst wake-up or gain-change settling on the transistors
-(106.9 us at the crossing ss, 70 C, 3.0 V in the `make crossings` run of 2026-12-24).
+synchronisers into registered EN and G50. A request reaches its pin on the third rising clock
+edge after it is written. `ready` falls on that edge and rises exactly SETTLE cycles later if EN
+is high, so it is low in reset, while EN is low and while the amplifier settles. SETTLE is
+CLK_HZ x SETTLE_US rounded up to whole cycles, formed in 64 bits, and elaboration stops unless
+CLK_HZ is 32768, the clock that the flow constrains. With SETTLE_US = 480, SETTLE is 16 cycles
+(488.3 us). The Results table above is the CI run of dc12608, from before the settling rows were
+bound to this wait and the `ready` rows were added.
+
+`ready` is a plain register output, so a host that reads it right after writing a request can
+still see the settled state of the previous setting. The host waits four clock periods (122.1 us)
+after writing `en_req` or `g50_req` before it trusts `ready`. Three edges are enough in
+simulation, and the fourth period covers a write that lands on an edge.
+
+The settle time is twice the worst settling, and CI holds that: each settling row of the `settle`
+bench allows half of the wait (244.1 us), at every corner and at CM 0.8 and 1.6 V, with a known
+differential DC input, until OUT - REF stays within 1% of its step. `tests/test_settle_binding.py`
+reads CLK_HZ and SETTLE_US from the RTL and fails if a row is missing or allows more. Figures from
+`signoff sim signoff/theda.toml settle --corner CORNER` at tt, ss_cold and ff_hot on the tree of
+commit 7507deb (2026-12-25):
+
+| Row | Transition | Input | tt | ss_cold | ff_hot | Limit |
+|---|---|---|---|---|---|---|
+| wake_up | EN rise at gain 10 | 5 mV | 46.9 to 47.3 us | 48.7 to 49.2 us | 44.0 to 44.3 us | 244.1 us |
+| wake_up_g50 | EN rise at gain 50 | 2 mV | 157.2 to 158.2 us | 159.0 to 160.0 us | 159.7 to 160.4 us | 244.1 us |
+| gain_settle | gain 10 to 50 | 2 mV | 80.2 us | 81.2 us | 83.0 us | 244.1 us |
+| gain_settle_down | gain 50 to 10 | 2 mV | 11.4 us | 11.8 us | 11.8 us | 244.1 us |
+
+Outside CI, `signoff sim crossings/theda_crossings.toml settle --corner ss_hot_low` on the same
+tree gave 199.1 us for the wake-up at gain 50 (ss, 70 C, 3.0 V). The margin is kept for the
+output-stage changes for distortion, which can move the settling.
+
+`benches/ready.sp` runs the controller by d_cosim with READY brought out through a bridge at
+{vddd} (wrapper `benches/theda_ctrl_ready_cosim.sv`). It enables the amplifier at gain 50 with
+5 mV in, changes to gain 10, then back to gain 50, and prints OUT - REF at each rise of READY as
+its distance from the settled value in percent of the step. In `signoff sim signoff/theda.toml
+ready --corner CORNER` on the tree of commit 7507deb, READY rose 488.28 us after each pin change
+at tt, ss_cold and ff_hot, and the rows `ready_wake`, `ready_gain_down` and `ready_gain_up` read at
+most 1.04e-6 % (limit 1%). The deck gives d_cosim an output delay of 10 us, longer than its
+largest step, because READY otherwise made Icarus report a time reversal (`doc/design_notes.rst`).
 
 - `make logic` (bench `logic`): `tests/logic/theda_ctrl_tb.sv`, a self-checking bench around the
   model (reset, enable, gain change while enabled, a request toggling inside the synchroniser
   window, disable during settle, OUT within the gain window once ready rises), printing
-  `bench_fail`; and `tests/logic/theda_ctrl_reset_tb.sv`, which fails on any unknown output from the
-  first clock edge after reset, printing `reset_fail`.
+  `bench_fail`. It checks that `ready` rises on exactly the SETTLE-th cycle after EN or G50 moves
+  and that from the third edge after a write a high `ready` belongs to the requested setting.
+  `tests/logic/theda_ctrl_reset_tb.sv` fails on any unknown output from the first clock edge after
+  reset, printing `reset_fail`. On the tree of commit 7507deb, `bash scripts/run_logic.sh
+  build/logic` printed `bench_fail = 0` and `reset_fail = 0`; on patched copies, the planted fault
+  `ready_one_clock_early` gave `bench_fail = 9` and `ready_ignores_gain_change` 67.
 - `make flow` (bench `flow`): the kit's stock OpenROAD flow under `$FLOW_HOME` by
   `scripts/run_flow.sh`, constraints in `flow/`, slow and fast Liberty with a 5% derate, printing
-  `setup_slack_ns`, `hold_slack_ns` and `route_violations`.
+  `setup_slack_ns`, `hold_slack_ns` and `route_violations`. The routed block is extracted twice
+  with the kit's OpenRCX rules (`$PDK_ROOT/ihp-sg13g2/libs.tech/librelane/openrcx`): the slow
+  corner is timed with the maximum rules and the fast corner with the minimum rules, since the
+  platform has one nominal set only. `make flow` on the tree of commit 7507deb (2026-12-25, 62 s
+  for the flow) printed `setup_slack_ns = 4.6505` (slow corner, the 5 ns bound on the asynchronous
+  inputs), `hold_slack_ns = 0.1557` (fast corner, clk) and `route_violations = 0`.
+- `tests/test_ctrl_clock.py` checks that Icarus and Yosys with `read_slang` stop at CLK_HZ =
+  12 MHz with the RTL's message and read it at 32768 Hz, where SETTLE is 16 in 4 bits.
 - In the `scenario` and `function` decks, EN and G50 come from `theda_ctrl` run by ngspice's
   d_cosim in Icarus (`benches/theda_ctrl_cosim.sv`, built by `make cosim`): the clock, reset and
   requests stay inside Icarus, and EN and G50 cross through bridges at {vddd} with 10 ns edges.
