@@ -22,8 +22,11 @@ set well_over 0.62
 # reaches 0.62 um past its fingers.
 set quad_gap 3.2
 set quad_half_gap 3.2
-set quad_to_vdd 4.1
 set nmos_to_quad 1.8
+# A p-tie sits 0.62 um outside a well (NW.f1), which reaches 0.62 um past its fingers or
+# its n-tap ring, and wells on different nets stay 1.8 um apart (NW.b1).
+set quad_to_tie 1.6
+set tie_to_tap 1.8
 
 drc off
 undo disable
@@ -42,7 +45,9 @@ proc paint_box {layer x1 y1 x2 y2} {
 
 # unit fingers
 # The kit's procedures always draw at the origin, so every finger type is a cell of
-# its own, placed by instance and flattened before the wiring is painted.
+# its own, placed by instance and flattened before the wiring is painted. Source and
+# drain get no Metal2 strip, because a 10 um strip beside the gate strap coupled every
+# drain to its own gate; each contact column reaches its track through one via.
 array set unit_name {}
 array set unit_bottom {}
 
@@ -61,7 +66,7 @@ proc unit_cell {kind l} {
     load $name -silent
     box values 0 0 0 0
     set params [dict merge [sg13g2::[string map {_draw _defaults} $draw]] \
-        [list w $finger_w l $l nf 1 m 1 guard 0 topc 1 botc 0 doports 0]]
+        [list w $finger_w l $l nf 1 m 1 guard 0 topc 1 botc 0 doports 0 viasrc 0 viadrn 0]]
     sg13g2::$draw $params
     box values -100 -100 100 100
     select area $diff
@@ -74,7 +79,7 @@ proc unit_cell {kind l} {
 
 # rows
 # A finger is {L drain gate source}. Left and right contacts alternate between drain
-# and source along a row, so neighbours are mirror images.
+# and source along a row, so neighbours are mirror images. A dummy's gate is a tie.
 proc finger_width {l} {return [expr {$l + 0.68}]}
 
 proc segment_width {fingers} {
@@ -119,7 +124,11 @@ proc place_row {row kind y segments} {
                 set right $source
             }
             lappend row_points($row) [list $left [expr {$x + 0.15}] sd]
-            lappend row_points($row) [list $gate $centre gate]
+            if {$drain eq $gate && $gate eq $source} {
+                lappend row_points($row) [list $gate $centre tie]
+            } else {
+                lappend row_points($row) [list $gate $centre gate]
+            }
             lappend finger_places [list $drain $gate $source $centre [expr {$y + $finger_w / 2.0}]]
             lappend row_points($row) [list $right [expr {$x + $width - 0.15}] sd]
             set flip [expr {1 - $flip}]
@@ -148,10 +157,10 @@ proc repeat {count finger} {
     return $out
 }
 
-proc pattern {string a b} {
+proc pattern {string a b {c {}}} {
     set out {}
     foreach letter [split $string ""] {
-        if {$letter eq "A"} {lappend out $a} else {lappend out $b}
+        lappend out [dict get [list A $a B $b C $c] $letter]
     }
     return $out
 }
@@ -164,22 +173,17 @@ set p1 [concat [list $dvdd] [pattern ABBAABBAABBA "$long_l t1 VBP t1s1" "$long_l
 set p2 [concat [list $dvdd] [pattern ABBAABBAABBA "$long_l t1s1 VBP t1s2" "$long_l t2s1 VBP t2s2"] [list $dvdd]]
 set p3 [concat [list $dvdd] [pattern ABBAABBAABBA "$long_l t1s2 VBP VDD" "$long_l t2s2 VBP VDD"] [list $dvdd]]
 
-# tail cascodes in the middle of the turn-round row
-set tr1 [list $long_l trs TR tr1]
-set tr2 [list $long_l tr1 TR VDD]
-set trc [list $long_l TR VBPC trs]
-set p4 [concat [list $dvdd] [list $tr1 $tr1 $trc $trc] \
-    [pattern ABBA "$long_l S1 VBPC t1" "$long_l S2 VBPC t2"] \
-    [list $trc $trc $tr2 $tr2] [list $dvdd]]
+# tail cascodes with their own dummies
+set p4 [concat [list $dvdd] \
+    [pattern ABBA "$long_l S1 VBPC t1" "$long_l S2 VBPC t2"] [list $dvdd]]
 
-# GP source and its cascode
-set gpa1 [list $long_l gps TR gpa]
-set gpa2 [list $long_l gpa TR VDD]
-set gpb1 [list $long_l gps TR gpb]
-set gpb2 [list $long_l gpb TR VDD]
+# turn-round diode between GP source halves A and B, one stack level at a time
+set trc [list $long_l TR VBPC trs]
 set gpc [list $cascode_l GP VBPO gps]
-set p5 [concat [list $dvdd $gpa1 $gpa2 $gpa2 $gpa1] [repeat 8 $gpc] \
-    [list $gpb1 $gpb2 $gpb2 $gpb1 $dvdd]]
+set pg [concat [repeat 4 $trc] [list $dvdd] \
+    [pattern ACBBCA "$long_l gps TR gpa" "$long_l gps TR gpb" "$long_l trs TR tr1"] \
+    [pattern ACBBCA "$long_l gpa TR VDD" "$long_l gpb TR VDD" "$long_l tr1 TR VDD"] \
+    [list $dvdd] [repeat 8 $gpc]]
 
 # quad: sub-rows a and b of each half well give M?A and M?B one centroid
 proc quad_row {rowpattern a b well} {
@@ -196,20 +200,18 @@ set w1b [quad_row BAABBAABBA $m1a $m1b S1]
 set w2a [quad_row ABBAABBAAB $m2a $m2b S2]
 set w2b [quad_row BAABBAABBA $m2a $m2b S2]
 
-# X and Y mirrors
-set n1 [concat [list $dvss] \
-    [pattern ABBA "$long_l xs X xd1" "$long_l ys Y yd1"] \
-    [pattern ABBA "$long_l xd1 X xd2" "$long_l yd1 Y yd2"] \
-    [pattern ABBA "$long_l xd2 X VSS" "$long_l yd2 Y VSS"] [list $dvss]]
-set n2 [concat [list $dvss] \
-    [pattern ABBA "$long_l gns Y yoa1" "$long_l gns Y yob1"] \
-    [pattern ABBA "$long_l yoa1 Y yoa2" "$long_l yob1 Y yob2"] \
-    [pattern ABBA "$long_l yoa2 Y VSS" "$long_l yob2 Y VSS"] [list $dvss]]
-set n3 [concat [list $dvss [list $long_l X VBNC xs]] \
-    [repeat 2 [list $long_l xo X xo1]] [repeat 2 [list $long_l xo1 X xo2]] \
-    [repeat 2 [list $long_l xo2 X VSS]] \
-    [list [list $long_l TR VBNC xo] [list $long_l Y VBNC ys]] \
-    [repeat 2 [list $cascode_l GN VBNO gns]] [list [list $cascode_l VSS VSS VSS]]]
+# X mirror: diode and output interleaved, cascodes at the row ends
+set nx [concat [list [list $long_l TR VBNC xo] [list $long_l X VBNC xs] $dvss] \
+    [pattern ABBA "$long_l xs X xd1" "$long_l xo X xo1"] \
+    [pattern ABBA "$long_l xd1 X xd2" "$long_l xo1 X xo2"] \
+    [pattern ABBA "$long_l xd2 X VSS" "$long_l xo2 X VSS"] \
+    [list $dvss [list $long_l Y VBNC ys]] [repeat 2 [list $cascode_l GN VBNO gns]]]
+
+# Y mirror: diode between output halves A and B
+set ny [concat [list $dvss] \
+    [pattern ACBBCA "$long_l gns Y yoa1" "$long_l gns Y yob1" "$long_l ys Y yd1"] \
+    [pattern ACBBCA "$long_l yoa1 Y yoa2" "$long_l yob1 Y yob2" "$long_l yd1 Y yd2"] \
+    [pattern ACBBCA "$long_l yoa2 Y VSS" "$long_l yob2 Y VSS" "$long_l yd2 Y VSS"] [list $dvss]]
 
 # vertical plan, bottom to top
 set strips {}
@@ -224,10 +226,19 @@ foreach {kind l} [list p $quad_l p $long_l p $cascode_l n $long_l n $cascode_l] 
 
 load theda_gm_devices -silent
 set y 0
+set pg_bottom_strip $y
+strip VDD n $y
+set y [expr {$y + $strip_to_row}]
+place_row PG p $y [centred $pg]
+set y [expr {$y + $finger_w + $row_to_strip}]
+set pg_top_strip $y
+strip VDD n $y
+
+set y [expr {$pg_top_strip + $tie_to_tap}]
 set nmos_bottom_strip $y
 strip VSS p $y
 set y [expr {$y + $strip_to_row}]
-foreach {row fingers} [list N3 $n3 N2 $n2 N1 $n1] {
+foreach {row fingers} [list NX $nx NY $ny] {
     place_row $row n $y [centred $fingers]
     set y [expr {$y + $finger_w + $row_to_strip}]
     strip VSS p $y
@@ -248,11 +259,12 @@ set quad_strip_high $y
 set y [expr {$y + $strip_to_row}]
 place_row Q1 p $y [quad_halves $w1a $w2a]
 set quad_top [expr {$y + $finger_w}]
+set quad_tie_top [expr {$quad_top + $quad_to_tie}]
 
-set y [expr {$quad_top + $quad_to_vdd}]
-set vdd_bottom_strip [expr {$y - $strip_to_row}]
+set vdd_bottom_strip [expr {$quad_tie_top + $tie_to_tap}]
 strip VDD n $vdd_bottom_strip
-foreach {row fingers} [list P4 $p4 P1 $p1 P2 $p2 P3 $p3 P5 $p5] {
+set y [expr {$vdd_bottom_strip + $strip_to_row}]
+foreach {row fingers} [list P4 $p4 P1 $p1 P2 $p2 P3 $p3] {
     place_row $row p $y [centred $fingers]
     set y [expr {$y + $finger_w + $row_to_strip}]
     strip VDD n $y
@@ -261,7 +273,7 @@ foreach {row fingers} [list P4 $p4 P1 $p1 P2 $p2 P3 $p3 P5 $p5] {
 }
 
 # centroids of the matched groups, printed for the log
-proc centroid {test} {
+proc centroid {group member test} {
     global finger_places
     set count 0
     set sx 0
@@ -274,14 +286,28 @@ proc centroid {test} {
             set sy [expr {$sy + $y}]
         }
     }
-    return [format "%2d fingers at %7.3f %7.3f" $count [expr {$sx / $count}] [expr {$sy / $count}]]
+    puts [format "centroid %s %s: %d fingers at %.3f %.3f" $group $member $count \
+        [expr {$sx / $count}] [expr {$sy / $count}]]
 }
+
+proc stack_test {gate pattern} {
+    return [list expr "\$gate eq \"$gate\" && (\[string match $pattern \$drain\] || \[string match $pattern \$source\])"]
+}
+
 foreach net {INP INN FB REF} {
-    puts "centroid $net: [centroid [list expr "\$gate eq \"$net\""]]"
+    centroid quad $net [list expr "\$gate eq \"$net\""]
 }
 foreach tail {t1 t2} {
-    puts "centroid tail $tail: [centroid [list expr "\[string match $tail* \$drain\] || \[string match $tail* \$source\]"]]"
+    centroid tail $tail [list expr "\[string match $tail* \$drain\] || \[string match $tail* \$source\]"]
 }
+centroid X-mirror diode [stack_test X xd*]
+centroid X-mirror output [stack_test X xo*]
+centroid Y-mirror diode [stack_test Y yd*]
+centroid Y-mirror output-A [stack_test Y yoa*]
+centroid Y-mirror output-B [stack_test Y yob*]
+centroid turn-round diode [stack_test TR tr1]
+centroid turn-round GP-A [stack_test TR gpa]
+centroid turn-round GP-B [stack_test TR gpb]
 
 # flatten so that implants and the thick-oxide marker merge across fingers
 select top cell
@@ -341,11 +367,25 @@ proc tap_ladder {kind rows ybottom ytop} {
                  [expr {$right + $half}] [expr {$ytop + $half}]]
 }
 
-set vdd_ring [tap_ladder n {P1 P2 P3 P4 P5} $vdd_bottom_strip $vdd_top_strip]
-lassign $vdd_ring x1 y1 x2 y2
-paint_box nwell [expr {$x1 - $well_over}] [expr {$y1 - $well_over}] \
-    [expr {$x2 + $well_over}] [expr {$y2 + $well_over}]
-tap_ladder p {N1 N2 N3} $nmos_bottom_strip $nmos_top_strip
+foreach {rows ybottom ytop} [list {P1 P2 P3 P4} $vdd_bottom_strip $vdd_top_strip \
+                                  PG $pg_bottom_strip $pg_top_strip] {
+    lassign [tap_ladder n $rows $ybottom $ytop] x1 y1 x2 y2
+    paint_box nwell [expr {$x1 - $well_over}] [expr {$y1 - $well_over}] \
+        [expr {$x2 + $well_over}] [expr {$y2 + $well_over}]
+}
+tap_ladder p {NX NY} $nmos_bottom_strip $nmos_top_strip
+
+# substrate ring around the quad, on the top strip of the NMOS ladder
+lassign [row_span {Q1 Q2 Q3 Q4}] xmin xmax
+set half [expr {$tap_w / 2.0}]
+set left [expr {$xmin - $quad_to_tie}]
+set right [expr {$xmax + $quad_to_tie}]
+foreach x [list $left $right] {
+    tap_line p [expr {$x - $half}] [expr {$nmos_top_strip - $half}] \
+        [expr {$x + $half}] [expr {$quad_tie_top + $half}]
+}
+tap_line p [expr {$left - $half}] [expr {$quad_tie_top - $half}] \
+    [expr {$right + $half}] [expr {$quad_tie_top + $half}]
 
 # quad half wells, each with its own tap strip between its two sub-rows
 foreach {upper lower strip_y} [list Q1 Q2 $quad_strip_high Q3 Q4 $quad_strip_low] {
@@ -367,16 +407,16 @@ set column_list [list \
     [list S1 {Q1 Q2 P4} [list $quad_strip_high]] \
     [list S2 {Q3 Q4 P4} [list $quad_strip_low]] \
     [list X {} {}] \
-    [list VDD {P1 P2 P3 P4 P5} {}] \
+    [list VDD {P1 P2 P3 P4 PG} {}] \
     [list INP {} {}] \
     [list t1 {} {}] [list t1s1 {} {}] [list t1s2 {} {}] \
     [list INN {} {}] \
-    [list TR {} {}] [list xs {} {}] [list ys {} {}] \
+    [list TR {} {}] [list VBPC {} {}] [list ys {} {}] \
     [list FB {} {}] \
     [list gns {} {}] [list VBP {} {}] [list t2 {} {}] \
     [list REF {} {}] \
     [list t2s1 {} {}] [list t2s2 {} {}] \
-    [list VSS {N1 N2 N3} {}] \
+    [list VSS {NX NY} {}] \
     [list Y {} {}] \
     [list S2 {Q1 Q2 P4} [list $quad_strip_high]] \
     [list S1 {Q3 Q4 P4} [list $quad_strip_low]]]
@@ -405,37 +445,48 @@ foreach i [list 0 1 [expr {$column_count - 2}] [expr {$column_count - 1}]] {
 }
 
 # tracks on Metal3
-# Tracks spread over the whole finger width and the summing nodes X and Y sit at opposite
-# ends of the stack, to keep their coupling to each other and to the inputs low.
-set track_order {X INP S1 INN VBP VDD t1 t1s1 t1s2 t2 t2s1 t2s2 FB S2 REF Y}
+# Gate tracks sit at the top of each row, beside the gate contacts, and the others fill
+# the row from the bottom, so a gate strap crosses few tracks. Within each group the nets
+# go in the order below, gates from the top down: X, Y and TR get the shortest straps, and
+# in the quad the tail node runs between X and Y with the inputs 5.5 um above them.
+set track_order {X S1 S2 TR INP INN FB REF VBP VDD t1 t1s1 t1s2 t2 t2s1 t2s2 Y}
 array set track_y {}
 foreach row $row_order {
-    set nets {}
+    array unset kinds
     foreach point $row_points($row) {
-        set net [lindex $point 0]
-        if {[lsearch -exact $nets $net] < 0} {lappend nets $net}
+        lassign $point net x type
+        lappend kinds($net) $type
     }
     set ranked {}
-    foreach net $nets {
+    foreach net [array names kinds] {
         set rank [lsearch -exact $track_order $net]
         if {$rank < 0} {set rank [expr {[llength $track_order] / 2}]}
-        lappend ranked [list $rank $net]
+        set top [expr {[lsearch -exact $kinds($net) gate] >= 0}]
+        lappend ranked [list $top $rank $net]
     }
-    set nets {}
-    foreach item [lsort -integer -index 0 $ranked] {lappend nets [lindex $item 1]}
+    set ranked [lsort -index 1 -integer [lsort -index 2 $ranked]]
+    set nets [llength $ranked]
     set room [expr {$finger_w - 0.4 - $track_first}]
     set pitch $track_pitch_min
-    if {[llength $nets] > 1} {
-        set pitch [expr {max($track_pitch_min, min($track_pitch_max, $room / ([llength $nets] - 1)))}]
+    if {$nets > 1} {
+        set pitch [expr {max($track_pitch_min, min($track_pitch_max, $room / ($nets - 1)))}]
         set pitch [expr {floor($pitch / 0.01) * 0.01}]
     }
-    if {([llength $nets] - 1) * $pitch > $room} {
-        error "row $row needs [llength $nets] tracks"
+    if {($nets - 1) * $pitch > $room} {
+        error "row $row needs $nets tracks"
     }
-    set i 0
-    foreach net $nets {
-        set track_y($row,$net) [expr {$row_bottom($row) + $track_first + $i * $pitch}]
-        incr i
+    set low 0
+    set high 0
+    foreach item $ranked {
+        lassign $item top rank net
+        if {$top} {
+            set offset [expr {$room - $high * $pitch}]
+            incr high
+        } else {
+            set offset [expr {$low * $pitch}]
+            incr low
+        }
+        set track_y($row,$net) [expr {$row_bottom($row) + $track_first + $offset}]
     }
 }
 
@@ -445,7 +496,7 @@ foreach row $row_order {
     set y $row_bottom($row)
     foreach point $row_points($row) {
         lassign $point net x type
-        if {$type eq "gate"} {
+        if {$type ne "sd"} {
             paint_box m2 [expr {$x - 0.15}] [expr {$track_y($row,$net) - 0.15}] \
                 [expr {$x + 0.15}] [expr {$y + $finger_w + 0.1}]
         }
@@ -491,8 +542,13 @@ foreach row $row_order {
     array unset reach
     foreach point $row_points($row) {
         lassign $point net x type
+        set y $track_y($row,$net)
         lappend reach($net) $x
-        via_box via2 $x $track_y($row,$net)
+        via_box via2 $x $y
+        if {$type eq "sd"} {
+            via_box via1 $x $y
+            paint_box m2 [expr {$x - 0.15}] [expr {$y - 0.25}] [expr {$x + 0.15}] [expr {$y + 0.25}]
+        }
     }
     foreach net [array names reach] {
         set xs $reach($net)
@@ -528,15 +584,39 @@ proc label_spot {net} {
     return {}
 }
 
+# GP and GN pins
+# Both leave on the east edge, which faces theda_out, as Metal4 bars 1.2 um apart between
+# the turn-round well and the NMOS ladder: GP at (111.685, 11.95) and GN at (111.685, 13.15),
+# on the edge at x = 111.835 um.
+select top cell
+set pin_x [expr {[lindex [box values] 2] + 0.4}]
+set pin_middle [expr {($pg_top_strip + $nmos_bottom_strip) / 2.0}]
+array set pin_spot [list GP [list $pin_x [expr {$pin_middle - 0.6}] m4] \
+                         GN [list $pin_x [expr {$pin_middle + 0.6}] m4]]
+foreach {net row} {GP PG GN NX} {
+    set xs {}
+    foreach point $row_points($row) {
+        if {[lindex $point 0] eq $net} {lappend xs [lindex $point 1]}
+    }
+    set y $track_y($row,$net)
+    set pin_y [lindex $pin_spot($net) 1]
+    paint_box m3 [expr {[lindex [lsort -real $xs] end] - 0.15}] [expr {$y - $track_w / 2.0}] \
+        [expr {$pin_x + 0.15}] [expr {$y + $track_w / 2.0}]
+    via_box via3 $pin_x $y
+    paint_box m4 [expr {$pin_x - 0.15}] [expr {min($y, $pin_y) - 0.15}] \
+        [expr {$pin_x + 0.15}] [expr {max($y, $pin_y) + 0.15}]
+}
+
 # VBN reaches no device in this stage, so its pin is a short stub beside the column bus.
 set stub_x [expr {[lindex $column_x end] + 2 * $column_pitch}]
 set stub_y [expr {$row_bottom(Q1) + $finger_w / 2.0}]
 paint_box m4 [expr {$stub_x - 0.15}] [expr {$stub_y - 0.5}] [expr {$stub_x + 0.15}] [expr {$stub_y + 0.5}]
+set pin_spot(VBN) [list $stub_x $stub_y m4]
 
 set index 1
 foreach net $ports {
-    if {$net eq "VBN"} {
-        set spot [list $stub_x $stub_y m4]
+    if {[info exists pin_spot($net)]} {
+        set spot $pin_spot($net)
     } else {
         set spot [label_spot $net]
     }
