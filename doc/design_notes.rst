@@ -326,3 +326,27 @@ The bench fixture was split into a common part and the control pins, and the com
 included through ``$ROOT``, which signoff sets for its own decks. The model bench runs ngspice
 itself, and its first run stopped at once with "Cannot read environmental variable ROOT".
 ``model/characterise.py`` now sets ROOT for its ngspice runs.
+
+Inputs coupled to X and Y in the Gm-stage layout
+------------------------------------------------
+
+Runs: ``signoff extract signoff/theda_gm.toml theda_gm`` on copies of the tree of commit 3c809b1
+with the track order and the finger parameters changed, and on commit 3c40ad2, 2026-12-25.
+
+The extraction of commit 3c809b1 coupled each input to the drain node of its own device by 18.5
+to 30.9 fF (INP to X 30.9 fF, REF to X 18.5 fF, INN to Y 22.6 fF, FB to Y 19.3 fF). Reordering
+the quad tracks alone, with X at the bottom and the inputs at the top, took these only to 18.4
+to 20.8 fF. The kit's device procedure covers every source and drain contact column with a
+Metal2 strip over the full 10 um of the finger, beside the gate's Metal2 strap, and that strip
+held most of the rest. The fingers are now drawn without it (``viasrc`` and ``viadrn`` 0), and
+each contact column reaches its track through one Via1 and a small Metal2 pad. With the gate
+tracks at the top of the rows, INP to X is 13.0 fF, REF to X 11.8 fF, INN to Y 15.1 fF and FB
+to Y 11.8 fF. About 8.4 fF of each is inside the fingers: one 10/5 um finger of the kit,
+extracted alone by Magic, has 0.42 fF from its gate to each contact column, and each input has
+20 fingers. The same change took X from 328 to 285 fF, Y from 410 to 364 fF and TR from 240 to
+189 fF.
+
+A first cut put every net with a source or drain in a row on the lower tracks. X is also the
+drain of its own cascode, so in the X-mirror row its track went to the bottom, and the twelve
+X gate straps crossed every track above it. TR to X rose from 1.2 to 14.3 fF. A net with any
+gate in the row now takes an upper track, and the gates of dummies do not count.

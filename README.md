@@ -141,19 +141,28 @@ signals and their harmonics.
 
 The Gm stage is drawn by one Magic Tcl script, `layout/theda_gm.tcl`, with the kit's device
 procedures and plain boxes and wires; `make layout` runs it into `build/layout/theda_gm.gds`
-(155.65 um by 145.82 um, 22,697 um2, as that script printed it in the CI run of commit dc12608). The quad sits in common centroid
-with each pair in its own n-well tied to its tail, halves on a diagonal, fingers A B B A and
-dummies at the row ends; both tails and their cascodes share one axis in common centroid, and
-the mirrors are interleaved. `signoff/theda_gm.toml` runs DRC, LVS and extraction on it, and
-`signoff/theda.toml` reads the extracted Gm stage in every row. The picture is made by
-`scripts/layout_png.py` (KLayout) from that GDS. `layout/own_rules.py` measures the latch-up
-tie distance (LU.b) and the wide-metal spacing on the GDS; `tests/test_layout_rules.py` runs it on
-the built Gm stage.
+(223.12 um by 136.69 um, 30,498 um2, as that script printed it on commit 3c40ad2). The quad
+sits in common centroid with each pair in its own n-well tied to its tail, halves on a diagonal,
+fingers A B B A and dummies at the row ends, inside a p-tap ring at VSS that is joined to the
+NMOS ladder. Both tails and their cascodes share one axis in common centroid. Each mirror's
+diode is interleaved with its outputs in one row, with dummies at the ends: the X diode with the
+X output, the Y diode between the two halves of the GN sink, and the turn-round diode between
+the two halves of the GP source. The turn-round row lies beside the NMOS rows, so GP and GN
+leave together on the east edge, 1.2 um apart, where theda_out is to be placed.
+`signoff/theda_gm.toml` runs DRC, LVS and extraction on it, and `signoff/theda.toml` reads the
+extracted Gm stage in every row. The picture is made by `scripts/layout_png.py` (KLayout) from
+that GDS. `layout/own_rules.py` measures the latch-up tie distance (LU.b) and the wide-metal
+spacing on the GDS; `tests/test_layout_rules.py` runs it on the built Gm stage.
+`tests/test_layout_centroids.py` holds the printed centroids of every matched group within
+1 um of each other, and `tests/test_layout_placement.py` checks the ring around the quad and the
+GP and GN pins on the built GDS.
 
-In the CI run of commit dc12608 (2026-12-25), `signoff run signoff/theda_gm.toml` passed DRC, LVS
-(area figure 22,739 um2, which the sign-off command measures itself), extraction and the layout
-faults `quad_well_on_wrong_tail` and `pair_wells_to_vdd`, with verdict SIGNOFF OPEN on the two
-'tool:' rows under "Results".
+On the tree of commit 69aabfe (2026-12-25), `signoff run signoff/theda_gm.toml` passed DRC, LVS
+(area figure 30,498 um2, which the sign-off command measures itself), extraction, `gm_ratio`
+(0.99992 to 1.0000 over the three corners) and the layout faults `quad_well_on_wrong_tail` and
+`pair_wells_to_vdd`, with verdict SIGNOFF OPEN on the two 'tool:' rows under "Results". The
+`gm_area` figure in the table under "Results" is from the CI run of commit dc12608, before the
+mirrors were interleaved.
 
 ## Schematic views
 
