@@ -447,8 +447,9 @@ foreach i [list 0 1 [expr {$column_count - 2}] [expr {$column_count - 1}]] {
 # tracks on Metal3
 # Gate tracks sit at the top of each row, beside the gate contacts, and the others fill
 # the row from the bottom, so a gate strap crosses few tracks. Within each group the nets
-# go in the order below, gates from the top down: X, Y and TR get the shortest straps, and
-# in the quad the tail node runs between X and Y with the inputs 5.5 um above them.
+# go in the order below, gates from the top down. The mirror gates X, Y and TR then take
+# the top track of their rows, and in the quad the tail node runs between X and Y with the
+# inputs 5.5 um above them.
 set track_order {X S1 S2 TR INP INN FB REF VBP VDD t1 t1s1 t1s2 t2 t2s1 t2s2 Y}
 array set track_y {}
 foreach row $row_order {
