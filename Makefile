@@ -22,11 +22,20 @@ test: unit signoff
 unit:
 	$(PYTHON) -m pytest -q tests
 
+# The configurations share no files, so they run side by side; each log is printed whole when all
+# have ended, and any configuration that fails fails the target.
 signoff: cases layout cosim
 	@test -n "$(CONFIGS)" || { echo "no configuration in signoff/"; exit 1; }
-	@status=0; for config in $(CONFIGS); do \
-	  $(SIGNOFF) run $$config || status=1; \
-	done; exit $$status
+	@mkdir -p build/logs; status=0; pids=""; \
+	for config in $(CONFIGS); do \
+	  name=$$(basename $$config .toml); \
+	  ( start=$$(date +%s); $(SIGNOFF) run $$config > build/logs/$$name.log 2>&1; code=$$?; \
+	    echo "$$config: exit $$code after $$(( $$(date +%s) - start )) s" >> build/logs/$$name.log; exit $$code ) & \
+	  pids="$$pids $$!"; \
+	done; \
+	for pid in $$pids; do wait $$pid || status=1; done; \
+	for config in $(CONFIGS); do cat build/logs/$$(basename $$config .toml).log; done; \
+	exit $$status
 
 # controller for the whole-circuit benches, compiled for ngspice's d_cosim (ivlng loads it through libvvp)
 IVERILOG ?= iverilog
