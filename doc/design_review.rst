@@ -206,3 +206,195 @@ the real-number model and the views. Figures below named "the CI run" are from t
      - The ``model`` bench prints ``psrr10k_model_db`` beside ``psrr10k_transistor_db`` at
        each corner; in the CI run: model 42.13 dB against transistors 42.13 dB at tt, 41.97 against 41.97 at ss_cold, 41.98 against 41.97 at ff_hot (3.6 V) and 41.96 against 41.96 at ff_hot at 3.0 V. Row ``model_bandwidth`` holds the model's
        closed-loop bandwidth within 10% of the transistors' at every corner.
+
+Review of the plan for distortion, the other layouts and the chopped mode
+-------------------------------------------------------------------------
+
+This round covered the plan's sections on distortion, the layout of the other blocks and the
+macro, and the chopped input mode, worked by hand with the built design's figures. The chopped
+mode and the macro are not built yet, so findings 16, 17, 18 and 20 have no test yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 16
+     - A demodulator placed after the turn-round mirror would swap the GP source with the
+       GN sink, and the nearest legal swap leaves the turn-round mirror unchopped, which
+       alone holds the chopped noise above its 2 uVrms budget.
+     - high
+     - Swap only like currents of equal ratio, and chop the turn-round mirror or enlarge it
+       until its unchopped share fits.
+     - Not built yet (chopped mode).
+   * - 17
+     - A chopping clock below the closed-loop bandwidth at gain 50 passes the chopped offset
+       to OUT as a square of 2 G Vos, 50 to 100 mVpp against 20 mVpp.
+     - high
+     - A ripple-reduction loop is part of the mode from the start.
+     - Not built yet (chopped mode).
+   * - 18
+     - A noise transient of 50 ms cannot see the band below 20 Hz, and chopped rows as
+       long as the unchopped ones overrun CI.
+     - medium
+     - Suppression from fixed-seed offsets with the clock held and running, applied to the
+       chopped devices' .noise flicker; chopped CMRR and PSRR in CI at one point a corner.
+     - Not built yet (chopped mode).
+   * - 19
+     - A static output-stage curve cannot give the 50 Hz distortion. The Miller capacitors
+       supply the gate swing there, so H3 is divided by the loop gain at 150 Hz, not at DC,
+       and the model's two equal tanh ports cancelled to -92 dB against the transistors'
+       -67 dB.
+     - medium
+     - The model's output stage is its swept output current against the gates' mean
+       voltage under the load, behind the Miller capacitors read from the netlist, and the
+       ports are their swept curves (odd parts, see ``doc/design_notes.rst``).
+     - Rows ``model_thd_50hz`` and ``model_thd_10hz`` (model within 3 dB of the ``thd``
+       deck run by the model bench at the corner) and ``thd`` (the model at 3.0 V) at every
+       corner; the transistor rows ``thd_transistor`` at 3.0 and 3.6 V. At tt (``signoff sim
+       signoff/theda.toml model --corner tt`` on commit d922924, before the output stage was
+       changed): model -66.82 dB against transistors -67.13 dB at 50 Hz, -77.70 against
+       -79.27 dB at 10 Hz, so H3 of the transistors falls 14 dB from 50 Hz to 10 Hz as the
+       finding says.
+   * - 20
+     - Closed-loop peaking at most 1 dB admits a phase margin of 52.9 deg, since the closed
+       loop at crossover is 1/(2 sin(PM/2)) of its low-frequency value.
+     - medium
+     - The whole macro's peaking at gain 10 is held at most 0.69 dB, which implies 55 deg.
+     - Not built yet (macro).
+
+Review of the drawn Gm stage, the model and the controller
+----------------------------------------------------------
+
+This review reran benches on the landing with the Gm stage drawn and read its cells, decks,
+scripts and curves. Figures named "the review" are the reviewers' runs; the others name the run
+that made them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - The ``loop`` bench broke only the FB path, while the load current through the REF
+       pin's 100 Ohm fed port 2 at M2B's gate. Below 10 kHz its curve showed 33 dB at
+       -180 deg, which reads as a broken loop, and the printed margin was 1.4 deg low.
+     - medium
+     - The voltage return ratio is taken from the port-2 difference, v(fbt) - v(ref) over
+       v(fbg) - v(ref), and the loop gain at 10 Hz is printed. The sweep starts at 0.1 Hz
+       so the dominant pole shows on the datasheet curve.
+     - Row ``loop_gain_10hz`` (at least 60 dB at every corner) beside ``phase_margin``.
+       On commit bf75292 at tt: 72.2 dB at 10 Hz, crossover 39.9 kHz, margin 74.3 deg.
+       At ff_hot that run gave 60.3 dB with a DC phase of -180 deg. Its cause, avalanche
+       current of the floating NMOS into GP at 3.6 V, is in ``doc/design_notes.rst``.
+   * - R2
+     - ``noise`` printed ``vn_10hz_nv`` from the 21st point of a 20-per-decade sweep from
+       0.5 Hz, which is 5 Hz (924 nV/sqrt(Hz) against 640 nV at 10 Hz).
+     - low
+     - A one-point .noise run at exactly 10 Hz, which also prints its frequency.
+     - ``noise`` prints ``vn_10hz_nv`` and ``vn_density_hz = 10``; 639 nV/sqrt(Hz) at tt
+       on commit bf75292.
+   * - R3
+     - ``settle`` reused one set of measure names across two runs, and a failed measure
+       keeps a value set earlier in its plot.
+     - medium
+     - Four runs with their own measure names, each preset, checked and reported, and a
+       run that fails prints no figure and stops the deck.
+     - Rows ``wake_up``, ``wake_up_g50``, ``gain_settle`` and ``gain_settle_down``.
+   * - R4
+     - The controller raised ready SETTLE + 1 cycles after a pin change while its header,
+       the README and the datasheet said SETTLE, and the bench accepted both, so ready one
+       clock early passed.
+     - medium
+     - The count is loaded with SETTLE - 1, so ready rises exactly SETTLE cycles after the
+       change, and the bench fails ready one cycle early or late.
+     - ``logic_bench``; planted fault ``ready_one_clock_early`` must fail it.
+   * - R5
+     - The settling rows allowed 2 ms while ready rose after 244 to 275 us, SETTLE_US was
+       typed in from a run outside CI, and the wake-up at gain 50 and the change from 50
+       to 10 were not measured. The wake-up at gain 50 takes 157 to 160 us, above half of
+       the old wait.
+     - high
+     - SETTLE_US is 480 us (16 cycles, 488.3 us), and each settling row's limit is half of
+       that wait, 244.1 us, at every corner and both common-mode ends.
+     - The four settling rows, and ``tests/test_settle_binding.py``, which reads CLK_HZ
+       and SETTLE_US from the RTL and fails unless every settling row's limit is at most
+       half the wait.
+   * - R6
+     - Ready was never seen on the transistors. Brought out of d_cosim, its changes made
+       Icarus report a time reversal after rejected analog steps.
+     - medium
+     - ``benches/ready.sp``: the controller by d_cosim with an output delay of 10 us, longer
+       than the 2 us largest analog step, and READY through a bridge. OUT - REF is read at
+       each rise of ready after enable and after both gain changes.
+     - Rows ``ready_wake``, ``ready_gain_down`` and ``ready_gain_up`` (within 1% of the step)
+       at every corner.
+   * - R7
+     - CLK_HZ times SETTLE_US overflowed 32 bits above about 10 MHz, and 12 MHz gave a
+       SETTLE of -1725.
+     - low
+     - The product is taken in 64 bits, and elaboration stops unless CLK_HZ is 32768.
+     - ``tests/test_ctrl_clock.py``, in Icarus and in Yosys with read_slang.
+   * - R8
+     - After a request moves, ready stays high for two or three clock edges for the old
+       setting.
+     - medium
+     - Host rule in the datasheet: ready is valid for a new request from the fourth clock
+       period after the write. ready stays a plain register output, since the host samples
+       it in another clock domain.
+     - ``logic_bench`` checks from the third edge after each write that a high ready
+       belongs to the requested setting.
+   * - R9
+     - The flow timed both Liberty corners with one SPEF at nominal RC.
+     - medium
+     - The routed controller is extracted twice with the kit's OpenRCX rules, the maximum
+       set for the slow corner and the minimum set for the fast one, and each SPEF is read
+       for its own corner.
+     - Rows ``flow_setup``, ``flow_hold`` and ``flow_route``.
+   * - R10
+     - In the Gm-stage layout the turn-round diode sat 46.6 um from the GP sources and the
+       X diode 23 um from its output, so every 0.1% of gradient gave about 77 uV of input
+       offset that no mismatch run sees.
+     - high
+     - Each mirror's diode is interleaved with its outputs in one row (X: A B B A; Y: the
+       diode between the two output halves; turn-round diode between GP A and GP B), with
+       dummies at the row ends. The script prints every group's centroids.
+     - ``tests/test_layout_centroids.py`` holds every matched group's centroids within
+       1 um.
+   * - R11
+     - No substrate tie surrounded the quad, and the VDD well edge was about 50 um from one.
+     - medium
+     - A VSS p-tap ring around the quad, joined to the NMOS ring.
+     - ``tests/test_layout_placement.py`` (one tie, all quad wells inside it), DRC, and
+       LU.b held at 0 by ``tests/test_layout_rules.py``.
+   * - R12
+     - The X and Y tracks sat beside INP and REF on every quad row, against the script's own
+       comment (INP to X 30.9 fF, REF to X 18.5 fF, INN to Y 22.6 fF, FB to Y 19.3 fF).
+     - medium
+     - Gate tracks at the top of each row, the tail-node track between X and Y, and the
+       fingers drawn without the kit's full-length Metal2, each contact reaching its track
+       through one via. Read from the extraction of commit 3c40ad2: INP to X 13.0 fF, REF to
+       X 11.8 fF, INN to Y 15.1 fF, FB to Y 11.8 fF.
+     - No automatic check of the couplings. The ``gain``, ``cmrr`` and ``noise`` rows run on
+       the new extraction in every CI run.
+   * - R13
+     - GP left the Gm stage on its west edge and GN on its south edge, so the macro would run
+       one high-impedance net about 130 um.
+     - medium
+     - Both leave on the east edge, which faces theda_out, 1.2 um apart.
+     - ``tests/test_layout_placement.py``.
+   * - R14
+     - The README's ``thd`` row said "met on the schematic (stretch)" beside a figure of the
+       model.
+     - low
+     - The README says under its table that the ``thd`` row is the model's, with the
+       transistors' figure beside it.
+     - README results, from the CI run that they name.
