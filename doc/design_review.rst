@@ -195,8 +195,8 @@ the real-number model and the views. Figures below named "the CI run" are from t
      - medium
      - 32.768 kHz only, with SETTLE computed from CLK_HZ and the settle time and a
        ``$clog2`` width.
-     - ``rtl/theda_ctrl.sv`` computes SETTLE from CLK_HZ and SETTLE_US (214 us: 8 cycles)
-       with a ``$clog2`` width. Rows ``logic_bench`` and ``logic_reset`` on the RTL as built,
+     - ``rtl/theda_ctrl.sv`` computes SETTLE from CLK_HZ and SETTLE_US (480 us: 16 cycles)
+       in 64 bits with a ``$clog2`` width, and stops elaboration on any other clock. Rows ``logic_bench`` and ``logic_reset`` on the RTL as built,
        and ``flow_setup``, ``flow_hold`` and ``flow_route`` on the routed controller at the
        30517.578 ns period (``flow/constraint.sdc``), slow and fast Liberty with a 5% derate.
    * - 15
