@@ -175,18 +175,27 @@ CI. See `xschem/README.md`.
 ## Real-number model
 
 `model/theda.sv` is THEDA in real numbers for the SoC's simulations: real INP, INN, REF, VDD and
-VSS, logic EN and G50, real OUT. Each port is a tanh transconductor, their currents sum into a
-transimpedance with two poles, the output is limited at its measured swing and fed back through
-the divider's ratio, and CMRR, PSRR (each a gain with one zero) and seeded white and flicker
-noise are added at the input. Its defaults are the fits at tt, rounded.
+VSS, logic EN and G50, real OUT. It follows the circuit's own mechanism. Each port is its swept
+DC curve (current into the output gates against the port's input), and the two currents drive the
+output gates as one node, tied to OUT by the Miller capacitors. The output stage is its swept
+output current against the gates' mean voltage under the load. At 50 Hz the Miller capacitors
+carry the gate swing, so the harmonics of that curve come out divided by the loop gain at their
+own frequency, as in the transistors. OUT is limited at its measured swing and fed back through
+the divider's ratio, and CMRR, PSRR (each a gain with one zero) and seeded white and flicker noise
+are added at the input. The curves are read from a text file named by the parameter `CURVES`
+(default `model/theda_curves_tt.txt`, written by the model bench at tt and committed with it);
+the scalar defaults are the fits at tt, rounded.
 
 The `model` bench (`model/characterise.py`, a command bench of `signoff/theda.toml`) characterises
 the blocks at the corner that signoff sets through `$SIGNOFF_HEADER` and `$SIGNOFF_NETLIST`
-(`model/char/`: closed loop, each port's DC sweep, open loop, rejection, .noise, swing), fits the
-parameters (`model/fit.py`, tested by `tests/test_model_fit.py`), runs the fitted model in Icarus
-(`model/theda_char_tb.sv`) and prints `bw_err_pct` (closed-loop bandwidth at gain 50, model
-against transistors), `bw_khz`, `thd_db` (1 Vpp at 50 Hz, gain 50), and the model's PSRR at
-10 kHz beside the transistors'. It exits non-zero when a simulation or a fit fails.
+(`model/char/`: closed loop with the output stage's DC sweep, each port's DC sweep, open loop,
+rejection, .noise, swing, and the Miller capacitors read from theda_out in the netlist). It fits
+the parameters (`model/fit.py`, tested by `tests/test_model_fit.py`), runs the fitted model in
+Icarus (`model/theda_char_tb.sv`), and runs the transistor deck `benches/thd.sp` on the same
+netlist. It prints `bw_err_pct` (closed-loop bandwidth at gain 50, model against transistors),
+`bw_khz`, `thd_db` and `thd10_db` (1 Vpp at 50 Hz and 10 Hz, gain 50, model), the transistors'
+figures beside them and the gaps (`thd_gap_db`, `thd10_gap_db`), and the model's PSRR at 10 kHz
+beside the transistors'. It exits non-zero when a simulation or a fit fails.
 
 `make long-records` runs the records that CI does not, with the model's defaults
 (`model/long_records.py`, into `build/long/results.txt`). Its run of 2026-12-25 on a fresh clone of
