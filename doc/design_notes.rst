@@ -446,3 +446,20 @@ A first cut put every net with a source or drain in a row on the lower tracks. X
 drain of its own cascode, so in the X-mirror row its track went to the bottom, and the twelve
 X gate straps crossed every track above it. TR to X rose from 1.2 to 14.3 fF. A net with any
 gate in the row now takes an upper track, and the gates of dummies do not count.
+
+Second harmonic from the ports' lone sweeps in the model
+--------------------------------------------------------
+
+Runs: ``model/characterise.py`` steps and ngspice decks at tt (3.3 V, 27 C) on the tree of commit
+f191153, with the Gm stage extracted and the output stage of that commit, 2026-12-25.
+
+With each port taken as its whole swept curve, the model gave -63.3 dB THD at 50 Hz and -65.6 dB
+at 10 Hz, against -67.1 and -79.3 dB on the transistors. Harmonic by harmonic, H3, H5 and H7
+agreed within 0.5 dB, but H2 stood at -66 dB at both frequencies where the transistors give
+-84 dB. A static H2 of that size came from the port curves themselves. Each port is swept alone,
+so the common current of the X and Y mirrors moves with it, and their even-order response shows
+in the lone sweep (about 84 pA at 10 mV, taken with reltol 1e-6 since the default 1e-4 leaves
+errors of 100 to 400 pA on 2 uA). In the closed loop the two ports' currents balance at X and Y,
+so that response cancels: a sweep of both ports together moved the gates' current by 5 fA of
+even order at 10 mV. The model now keeps only each port curve's odd part about zero. It then
+gave -66.8 and -77.7 dB (H2 -82.9 dB at 50 Hz), within 0.3 and 1.6 dB of the transistors.
