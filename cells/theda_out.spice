@@ -1,29 +1,35 @@
 * THEDA class-AB output stage
 .subckt theda_out VDD VSS VBP VBPC VBN VBNC GP GN OUT EN_H EN_HB
 
-* common-source push-pull, Iq 2 uA; L=2u keeps abs(Vgs) high enough for the GP and GN branches
-XMP OUT GP VDD VDD sg13_hv_pmos w=16u l=2u ng=2
-XMN OUT GN VSS VSS sg13_hv_nmos w=4u l=2u ng=1
+* common-source push-pull, Iq 3.7 uA
+* Wide devices and Iq near a third of the 11 uA load peak keep the gate swing small, which sets
+* the distortion at 50 Hz. Fingers of 8 um (PMOS) and 2 um (NMOS) match the stack diodes.
+XMP OUT GP VDD VDD sg13_hv_pmos w=56u l=2u ng=7
+XMN OUT GN VSS VSS sg13_hv_nmos w=14u l=2u ng=7
 
 * floating class-AB pair, 1 uA each of the 2 uA that passes from GP to GN
-XMFP GN VFP GP VDD sg13_hv_pmos w=8u l=2u ng=1
-XMFN GP VFN GN VSS sg13_hv_nmos w=2u l=2u ng=1
+XMFP GN VFP GP VDD sg13_hv_pmos w=8u l=2u ng=2
+XMFN fnd VFN GN VSS sg13_hv_nmos w=2u l=2u ng=2
+* cascode for MFN, gate on VBP
+* With its drain on GP, MFN held 2.3 V at ff_hot and 3.6 V, and its avalanche current into GP
+* took 21 dB off the loop gain. The cascode leaves MFN about 1.3 V there.
+XMFNC GP VBP fnd VSS sg13_hv_nmos w=4u l=2u ng=1
 
-* translinear stacks, 0.5 uA each: MP = 4 x MDP1, MFP = 2 x MDP2 (and the same for NMOS)
-XMDP1 pa pa VDD VDD sg13_hv_pmos w=4u l=2u ng=1
+* translinear stacks, 0.5 uA each: MP = 7 x MDP1, MFP = 2 x MDP2 (and the same for NMOS)
+XMDP1 pa pa VDD VDD sg13_hv_pmos w=8u l=2u ng=1
 XMDP2 VFP VFP pa VDD sg13_hv_pmos w=4u l=2u ng=1
 XMSN VFP VBNC sn VSS sg13_hv_nmos w=5u l=10u ng=1
 XMSN0 sn VBN VSS VSS sg13_hv_nmos w=5u l=10u ng=1
-XMDN1 na na VSS VSS sg13_hv_nmos w=1u l=2u ng=1
+XMDN1 na na VSS VSS sg13_hv_nmos w=2u l=2u ng=1
 XMDN2 VFN VFN na VSS sg13_hv_nmos w=1u l=2u ng=1
 XMSP VFN VBPC sp VDD sg13_hv_pmos w=10u l=10u ng=1
 XMSP0 sp VBP VDD VDD sg13_hv_pmos w=10u l=10u ng=1
 
-* Miller compensation from OUT to both gates: 3 pF each puts the gain-10 crossover near 40 kHz,
-* and the 16 kOhm nulling resistors move the RHP zero further out
-XCC1 OUT c1 cap_cmim w=50u l=40u
+* Miller compensation from OUT to both gates: 3.75 pF each puts the gain-10 crossover near
+* 40 kHz, and the 16 kOhm nulling resistors move the RHP zero further out
+XCC1 OUT c1 cap_cmim w=50u l=50u
 XRZ1 c1 GP VSS rppd w=1u l=60u
-XCC2 OUT c2 cap_cmim w=50u l=40u
+XCC2 OUT c2 cap_cmim w=50u l=50u
 XRZ2 c2 GN VSS rppd w=1u l=60u
 
 * power-down: both output devices and the stacks off
@@ -36,4 +42,5 @@ XMOFFFN VFN EN_HB VSS VSS sg13_hv_nmos w=1u l=0.5u ng=1
 CW1 OUT VSS 100f
 CW2 VFP VSS 10f
 CW3 VFN VSS 10f
+CW4 fnd VSS 5f
 .ends theda_out

@@ -6,15 +6,21 @@ S {}
 E {}
 T {theda_out: class-AB output stage} -200 -900 0 0 0.4 0.4 {}
 T {translinear stacks, 0.5 uA each:
-MP = 4 x MDP1, MFP = 2 x MDP2,
+MP = 7 x MDP1, MFP = 2 x MDP2,
 and the same for the NMOS side} -120 -800 0 0 0.25 0.25 {}
 T {floating class-AB pair, 1 uA each
-of the 2 uA that passes from GP to GN} 600 -800 0 0 0.25 0.25 {}
-T {common-source push-pull, Iq 2 uA.
-L = 2 um keeps abs(Vgs) high enough
-for the GP and GN branches.} 1120 -800 0 0 0.25 0.25 {}
+of the 2 uA that passes from GP to GN.
+MFNC on VBP: with its drain on GP,
+MFN held 2.3 V at ff_hot and 3.6 V,
+and its avalanche current into GP
+took 21 dB off the loop gain.} 600 -800 0 0 0.25 0.25 {}
+T {common-source push-pull, Iq 3.7 uA.
+Wide devices and Iq near a third of
+the 11 uA load peak keep the gate
+swing small, which sets the distortion.
+Unit fingers match the stack diodes.} 1120 -800 0 0 0.25 0.25 {}
 T {Miller compensation from OUT to both
-gates: 3 pF each puts the gain-10
+gates: 3.75 pF each puts the gain-10
 crossover near 40 kHz, and the 16 kOhm
 nulling resistors move the RHP zero out.} 1440 -800 0 0 0.25 0.25 {}
 T {power-down: output devices
@@ -23,7 +29,7 @@ T {wire load estimate, OUT
 runs to the pin and the divider} 1720 180 0 0 0.25 0.25 {}
 T {wire load estimates} 2600 180 0 0 0.25 0.25 {}
 N -120 -600 2340 -600 {lab=VDD}
-N -120 120 2760 120 {lab=VSS}
+N -120 120 2880 120 {lab=VSS}
 N 20 -510 20 -600 {lab=VDD}
 N 20 -480 100 -480 {lab=VDD}
 N 20 -450 20 -410 {lab=pa}
@@ -57,7 +63,7 @@ N 1020 -160 1220 -160 {lab=GN}
 N 720 -320 720 -270 {lab=GP}
 N 720 -210 720 -160 {lab=GN}
 N 720 -240 800 -240 {lab=VDD}
-N 1020 -320 1020 -270 {lab=GP}
+N 1020 -290 1020 -270 {lab=fnd}
 N 1020 -210 1020 -160 {lab=GN}
 N 1020 -240 1100 -240 {lab=VSS}
 N 1260 -510 1260 -600 {lab=VDD}
@@ -96,6 +102,9 @@ N 2640 -30 2640 -80 {lab=VFP}
 N 2640 30 2640 120 {lab=VSS}
 N 2760 -30 2760 -80 {lab=VFN}
 N 2760 30 2760 120 {lab=VSS}
+N 1020 -460 1100 -460 {lab=VSS}
+N 2880 -30 2880 -80 {lab=fnd}
+N 2880 30 2880 120 {lab=VSS}
 C {devices/iopin.sym} -120 -600 0 1 {name=l1 lab=VDD}
 C {devices/iopin.sym} -120 120 0 1 {name=l2 lab=VSS}
 C {devices/ipin.sym} -200 -440 0 0 {name=l3 lab=VBP}
@@ -109,7 +118,7 @@ C {devices/ipin.sym} -200 -240 0 0 {name=l10 lab=EN_H}
 C {devices/ipin.sym} -200 -200 0 0 {name=l11 lab=EN_HB}
 C {sg13g2_pr/sg13_hv_pmos.sym} 0 -480 0 0 {name=MDP1
 l=2u
-w=4u
+w=8u
 ng=1
 m=1
 model=sg13_hv_pmos
@@ -185,7 +194,7 @@ C {devices/lab_pin.sym} 420 -140 0 1 {name=l30 lab=VSS}
 C {devices/lab_pin.sym} 340 -70 0 0 {name=l31 lab=na}
 C {sg13g2_pr/sg13_hv_nmos.sym} 320 0 0 0 {name=MDN1
 l=2u
-w=1u
+w=2u
 ng=1
 m=1
 model=sg13_hv_nmos
@@ -196,7 +205,7 @@ C {devices/lab_pin.sym} 420 0 0 1 {name=l33 lab=VSS}
 C {sg13g2_pr/sg13_hv_pmos.sym} 700 -240 0 0 {name=MFP
 l=2u
 w=8u
-ng=1
+ng=2
 m=1
 model=sg13_hv_pmos
 spiceprefix=X
@@ -206,7 +215,7 @@ C {devices/lab_pin.sym} 800 -240 0 1 {name=l35 lab=VDD}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1000 -240 0 0 {name=MFN
 l=2u
 w=2u
-ng=1
+ng=2
 m=1
 model=sg13_hv_nmos
 spiceprefix=X
@@ -215,8 +224,8 @@ C {devices/lab_pin.sym} 980 -240 0 0 {name=l36 lab=VFN}
 C {devices/lab_pin.sym} 1100 -240 0 1 {name=l37 lab=VSS}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1240 -480 0 0 {name=MP
 l=2u
-w=16u
-ng=2
+w=56u
+ng=7
 m=1
 model=sg13_hv_pmos
 spiceprefix=X
@@ -224,8 +233,8 @@ spiceprefix=X
 C {devices/lab_pin.sym} 1340 -480 0 1 {name=l38 lab=VDD}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1240 0 0 0 {name=MN
 l=2u
-w=4u
-ng=1
+w=14u
+ng=7
 m=1
 model=sg13_hv_nmos
 spiceprefix=X
@@ -234,7 +243,7 @@ C {devices/lab_pin.sym} 1340 0 0 1 {name=l39 lab=VSS}
 C {sg13g2_pr/cap_cmim.sym} 1440 -320 2 0 {name=CC1
 model=cap_cmim
 w=50e-6
-l=40e-6
+l=50e-6
 m=1
 spiceprefix=X
 }
@@ -253,7 +262,7 @@ C {devices/lab_pin.sym} 1440 -500 0 1 {name=l41 lab=GP}
 C {sg13g2_pr/cap_cmim.sym} 1600 -160 0 0 {name=CC2
 model=cap_cmim
 w=50e-6
-l=40e-6
+l=50e-6
 m=1
 spiceprefix=X
 }
@@ -327,3 +336,21 @@ m=1
 value=10f
 }
 C {devices/lab_pin.sym} 2760 -80 0 0 {name=l57 lab=VFN}
+C {devices/lab_pin.sym} 1020 -290 0 1 {name=l58 lab=fnd}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1000 -460 0 0 {name=MFNC
+l=2u
+w=4u
+ng=1
+m=1
+model=sg13_hv_nmos
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 980 -460 0 0 {name=l59 lab=VBP}
+C {devices/lab_pin.sym} 1020 -490 0 1 {name=l60 lab=GP}
+C {devices/lab_pin.sym} 1020 -430 0 1 {name=l61 lab=fnd}
+C {devices/lab_pin.sym} 1100 -460 0 1 {name=l62 lab=VSS}
+C {devices/capa.sym} 2880 0 0 0 {name=CW4
+m=1
+value=5f
+}
+C {devices/lab_pin.sym} 2880 -80 0 0 {name=l63 lab=fnd}
