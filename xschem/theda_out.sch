@@ -20,9 +20,11 @@ the 11 uA load peak keep the gate
 swing small, which sets the distortion.
 Unit fingers match the stack diodes.} 1120 -800 0 0 0.25 0.25 {}
 T {Miller compensation from OUT to both
-gates: 3.75 pF each puts the gain-10
-crossover near 40 kHz, and the 16 kOhm
-nulling resistors move the RHP zero out.} 1440 -800 0 0 0.25 0.25 {}
+gates, 3.4 pF each, and 16 kOhm nulling
+resistors. 3.75 pF would hold the gain-10
+crossover at 40 kHz but costs 2 dB of
+PSRR at 10 kHz, so 3.4 pF puts it near
+44 kHz.} 1440 -800 0 0 0.25 0.25 {}
 T {power-down: output devices
 and stacks off} 1960 -800 0 0 0.25 0.25 {}
 T {wire load estimate, OUT
@@ -243,7 +245,7 @@ C {devices/lab_pin.sym} 1340 0 0 1 {name=l39 lab=VSS}
 C {sg13g2_pr/cap_cmim.sym} 1440 -320 2 0 {name=CC1
 model=cap_cmim
 w=50e-6
-l=50e-6
+l=45e-6
 m=1
 spiceprefix=X
 }
@@ -262,7 +264,7 @@ C {devices/lab_pin.sym} 1440 -500 0 1 {name=l41 lab=GP}
 C {sg13g2_pr/cap_cmim.sym} 1600 -160 0 0 {name=CC2
 model=cap_cmim
 w=50e-6
-l=50e-6
+l=45e-6
 m=1
 spiceprefix=X
 }
