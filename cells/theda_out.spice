@@ -12,7 +12,7 @@ XMFP GN VFP GP VDD sg13_hv_pmos w=8u l=2u ng=2
 XMFN fnd VFN GN VSS sg13_hv_nmos w=2u l=2u ng=2
 * cascode for MFN, gate on VBP
 * With its drain on GP, MFN held 2.3 V at ff_hot and 3.6 V, and its avalanche current into GP
-* took 21 dB off the loop gain. The cascode leaves MFN about 1.3 V there.
+* took 21 dB off the loop gain. The cascode leaves MFN about 1.25 V there.
 XMFNC GP VBP fnd VSS sg13_hv_nmos w=4u l=2u ng=1
 
 * translinear stacks, 0.5 uA each: MP = 7 x MDP1, MFP = 2 x MDP2 (and the same for NMOS)
