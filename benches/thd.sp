@@ -9,11 +9,13 @@ XDUT vdd vss vddd ibias inp inn ref out en g50 theda
 .control
 save out ref vdm
 
-* Each run starts from the enabled operating point and repeats itself within 1 nV after 0.5 ms,
-* so 1 ms of settling precedes the five analysed cycles.
+* Each run starts from the enabled operating point, and at tt it repeated itself within 1 nV
+* from 0.5 ms on, so 1 ms of settling precedes the five analysed periods. The drift check
+* below fails a run that has not settled.
 foreach hz 50 10
   alterparam fsig=$hz
   reset
+  * 500 steps a period: at tt the THD moved by 0.006 dB against 5000 steps
   let period = 1/$hz
   let tstep = period/2000
   let tmax = period/500

@@ -326,3 +326,103 @@ The bench fixture was split into a common part and the control pins, and the com
 included through ``$ROOT``, which signoff sets for its own decks. The model bench runs ngspice
 itself, and its first run stopped at once with "Cannot read environmental variable ROOT".
 ``model/characterise.py`` now sets ROOT for its ngspice runs.
+
+Distortion of the class-AB stage into 50 kOhm
+---------------------------------------------
+
+Runs: ``signoff sim signoff/theda.toml thd --corner CORNER`` at tt, ss_cold and ff_hot, each at
+3.0 and 3.6 V (the row's ``at``), 2026-12-25, on the trees of commits cf27866 (first stage) and
+f7a7b4c (present stage), Gm stage extracted. The trials named below ran in decks kept outside the
+project, built on the model, corner and cell lines that signoff writes for the ``thd`` bench.
+
+The ``thd`` bench drives 1 Vpp at OUT - REF at gain 50 and takes harmonics 2 to 9 over five
+periods. The first stage (Iq 2 uA, MP 16/2 um, MN 4/2 um) met the -66 dB row only barely, and
+missed it at ff_hot and 3.6 V:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - VDD
+     - THD, cf27866
+     - THD, f7a7b4c
+   * - tt
+     - 3.0 V
+     - -66.9 dB
+     - -75.2 dB
+   * - tt
+     - 3.6 V
+     - -66.6 dB
+     - -76.2 dB
+   * - ss_cold
+     - 3.0 V
+     - -67.1 dB
+     - -75.6 dB
+   * - ss_cold
+     - 3.6 V
+     - -67.5 dB
+     - -76.6 dB
+   * - ff_hot
+     - 3.0 V
+     - -66.2 dB
+     - -74.1 dB
+   * - ff_hot
+     - 3.6 V
+     - -61.9 dB
+     - -75.0 dB
+
+H3 set the figure everywhere but at ff_hot and 3.6 V (next section). At 50 Hz the Gm stage
+supplies little more than the Miller capacitors' current, so whatever gate voltage the output
+devices need for their current comes back as an input error, divided only by the loop gain at the
+harmonic. The load asks 10 uA at the peak and the divider about 1 uA more, against an Iq of 2 uA,
+so each device ran from 1 to 12.5 uA and the gates swung about 0.3 V. With the load at 50 MOhm
+H3 fell from -68.6 to -103 dBc (trial deck, tt, 3.0 V). Longer output devices made it worse
+(-65.0 dB with L = 4 um and -62.2 dB with L = 8 um at tt and 3.0 V), since strong inversion needs
+more gate swing for the same current. Wider devices and more Iq helped.
+
+The present stage runs MP and MN at 56/2 um and 14/2 um, seven fingers each, at Iq 3.7 uA. Each
+finger is the size of the stack diode that it mirrors (8 um PMOS, 2 um NMOS), so the ratio of 7
+does not depend on width effects. H3 at 10 Hz is 13 to 14 dB under H3 at 50 Hz in every run of
+the present stage, as the Miller current predicts. The ``supply`` bench at tt gives 11.84 uA
+(f7a7b4c) against 10.13 uA (cf27866).
+
+Avalanche in the floating NMOS at 3.6 V
+---------------------------------------
+
+Runs: ``signoff sim signoff/theda.toml thd`` and ``gain`` at ff_hot on the trees of commits
+cf27866 and f7a7b4c, 2026-12-25; operating points and the loop gain at gain 50 in decks kept
+outside the project, as in the section above.
+
+At ff_hot and 3.6 V the first stage gave H2 -67.7 dBc and H3 -64.9 dBc at 50 Hz, and the same
+H2 and H3 at 10 Hz, where 13 dB more loop gain should have acted. The loop gain at gain 50,
+taken from the port-2 difference, read 46.7 dB at 1 Hz against 68.2 dB at ff_hot and 3.0 V. The
+floating NMOS MFN had its drain on GP, 2.3 V above its source, and the model's avalanche current
+from its drain to the substrate was 0.35 nA (5.4 pA at 3.0 V). That current grows steeply with
+the drain voltage, so it acts as a conductance of a few nS on GP, a node of GOhm. It also follows
+the signal, and at 50 Hz the Miller current it competes with is only about 1 nA.
+
+An NMOS cascode with its gate on VBP now takes most of that voltage. With OUT at 1.0 V and at
+2.0 V, MFN keeps 1.24 to 1.27 V at ff_hot and 3.6 V, and 0.33 to 0.36 V at ss_cold and 3.0 V,
+which is 0.17 V above saturation where it carries the whole 2 uA. H2 at ff_hot and 3.6 V is now
+-88.3 dBc. A widened trial stage without the cascode still gave -66.5 dB there.
+
+The loss of loop gain was also the gain-50 error at ff_hot that "Scenario stopped after EN at
+ff_hot" left unexplained: 46.7 dB of loop gain gives about 0.46%. The ``gain`` bench at ff_hot
+now gives g50 from 49.988 to 49.990 (f7a7b4c).
+
+PSRR at 10 kHz and the Miller capacitors
+----------------------------------------
+
+Runs: ``signoff sim signoff/theda.toml psrr loop --corner CORNER`` at tt, ss_cold and ff_hot,
+2026-12-25, on the trees of commits cf27866, f18e8b6 and f7a7b4c; the ripple path and the 3 pF
+crossover in decks kept outside the project.
+
+The wider output devices raise the output stage's gain, and with it the crossover at gain 10,
+from 39.2 to 40.7 kHz with the first stage (cf27866) to 49 kHz at tt with the same 3 pF.
+3.75 pF held the crossover at 39.1 to 40.3 kHz, but ``psrr10k_db`` from VDD fell to 39.97 dB at
+ss_cold and ff_hot (f18e8b6), against 41.97 dB at worst with the first stage. Ripple put on the
+output stage's supply alone gives the same figure. For a gate to follow its rail, its Miller
+capacitor must carry the ripple current, and the Gm stage has to supply it, so that PSRR falls
+as Cc grows. We took 3.4 pF: crossover 43.1 to 44.5 kHz, phase margin 73.2 to 74.5 deg, and
+``psrr10k_db`` at least 40.89 dB (f7a7b4c). A cascode Miller connection into the Gm stage would
+remove this coupling, but it changes the ports of both blocks.
