@@ -54,6 +54,13 @@ that path closed, and it divides the low-frequency return ratio by about 80. At 
 crossover the path is about 2% of the main loop, so the phase margin stands. The closed-loop
 gain, which includes both paths, is the figure that shows their sum (``gain`` rows).
 
+That reading of the plateau was wrong about the bench. Port 2 sees FB against REF, so a loop
+broken only at FB must take its voltage return ratio from the port-2 difference, v(fbt) - v(ref)
+over v(fbg) - v(ref). The bench does so since commit bf75292: at tt the loop gain is 72.2 dB at
+10 Hz with one dominant pole near 1 Hz, the crossover 39.9 kHz and the margin 74.3 deg, 1.4 deg
+above the figure printed before (``signoff sim signoff/theda.toml loop --corner tt`` on that
+commit). The row ``loop_gain_10hz`` now holds the loop gain at 10 Hz at 60 dB or more.
+
 Operating point of mismatch samples at ss_cold
 ----------------------------------------------
 

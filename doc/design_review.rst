@@ -56,7 +56,7 @@ First review
      - Phase-margin budget counted only the output pole: at a GBW of 1 MHz the mirror
        poles, divider lag and Miller zero leave 44 to 51 degrees.
      - medium
-     - Crossover at gain 10 near 40 kHz with two 3 pF Miller capacitors and nulling
+     - Crossover at gain 10 near 44 kHz with two 3.4 pF Miller capacitors and nulling
        resistors, and divider units of 7.5 kOhm, which give a T10 lag of about 3 degrees
        at 50 kHz with the FB gate load.
      - ``phase_margin`` row at every corner; ``divider_lag`` row (T10 phase at 50 kHz
