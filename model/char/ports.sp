@@ -14,6 +14,10 @@ Vfbx fbx refx dc {vfb_dc}
 Vgp gp 0 dc {gp_v}
 Vgn gn 0 dc {gn_v}
 
+* The ports' currents are read to a few pA on 2 uA of bias, so the tolerances are tightened: at
+* the default reltol the sweep's own error of 100 pA reads as a cubic term of the port.
+.options reltol=1e-6 abstol=1e-15
+
 .control
 save vgp#branch vgn#branch
 set wr_singlescale
