@@ -569,3 +569,20 @@ capacitor must carry the ripple current, and the Gm stage has to supply it, so t
 as Cc grows. We took 3.4 pF: crossover 43.1 to 44.5 kHz, phase margin 73.2 to 74.5 deg, and
 ``psrr10k_db`` at least 40.89 dB (f7a7b4c). A cascode Miller connection into the Gm stage would
 remove this coupling, but it changes the ports of both blocks.
+
+False third harmonic from the port sweeps' tolerance
+----------------------------------------------------
+
+Runs: ``signoff sim signoff/theda.toml model --corner ff_hot`` and the same decks by hand, on the
+tree of commit c2d84de (output stage for distortion, schematic), 2026-12-25.
+
+With the new output stage the model gave -63 dB THD at ff_hot at both 50 Hz and 10 Hz, against
+-75 and -86 dB on the transistors, while tt and ss_cold agreed within 2.6 dB. The error was H3,
+and it fell 11 dB for half the input, so it was a static cubic term. With the output stage's
+curve made straight the model still gave it, and with the port curves straight it went away. The
+port sweeps ran at the configuration's reltol of 1e-4, which leaves errors of about 100 pA on the
+2 uA through each holding source; the odd part of port 2's curve then departed from a smooth
+fit by 106 pA rms (31 pA for port 1), and the two ports no longer cancelled to better than 6e-4.
+At reltol 1e-6 and abstol 1e-15 the residue fell to 0.12 pA. ``model/char/ports.sp`` now sets
+those tolerances, and the gaps became 0.5 to 0.6 dB at 50 Hz and 0.7 to 1.8 dB at 10 Hz at the
+three corners (the same command on commit 41783b0 at tt, ss_cold and ff_hot).
