@@ -64,16 +64,20 @@ long-records:
 	$(PYTHON) model/long_records.py --work build/long > build/long/results.txt 2>&1; \
 	  status=$$?; cat build/long/results.txt; exit $$status
 
-# Gm stage layout: build/layout/theda_gm.gds, drawn by Magic in batch
+# drawn blocks: build/layout/CELL.gds, each drawn by its own Magic script in batch
 MAGIC ?= magic
 MAGICRC ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+DRAWN := theda_gm theda_out
 
-# Magic exits 0 even when the script stops on an error, so the GDS is removed first and
+# Magic exits 0 even when the script stops on an error, so each GDS is removed first and
 # looked for afterwards.
 layout:
-	rm -f build/layout/theda_gm.gds
-	$(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) layout/theda_gm.tcl < /dev/null
-	test -f build/layout/theda_gm.gds
+	@for cell in $(DRAWN); do \
+	  rm -f build/layout/$$cell.gds; \
+	  echo "$(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) layout/$$cell.tcl"; \
+	  $(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) layout/$$cell.tcl < /dev/null || exit 1; \
+	  test -f build/layout/$$cell.gds || { echo "layout: no build/layout/$$cell.gds"; exit 1; }; \
+	done
 
 # xschem views of the blocks, netlisted and matched against cells/ with netgen
 views: xschem/theda_fb.sch

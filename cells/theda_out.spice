@@ -39,10 +39,4 @@ XMOFFP GP EN_H VDD VDD sg13_hv_pmos w=1u l=0.5u ng=1
 XMOFFN GN EN_HB VSS VSS sg13_hv_nmos w=1u l=0.5u ng=1
 XMOFFFP VFP EN_H VDD VDD sg13_hv_pmos w=1u l=0.5u ng=1
 XMOFFFN VFN EN_HB VSS VSS sg13_hv_nmos w=1u l=0.5u ng=1
-
-* wire load estimates: output net to the pin and the divider
-CW1 OUT VSS 100f
-CW2 VFP VSS 10f
-CW3 VFN VSS 10f
-CW4 fnd VSS 5f
 .ends theda_out

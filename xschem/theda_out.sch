@@ -27,11 +27,8 @@ PSRR at 10 kHz, so 3.4 pF puts it near
 44 kHz.} 1440 -800 0 0 0.25 0.25 {}
 T {power-down: output devices
 and stacks off} 1960 -800 0 0 0.25 0.25 {}
-T {wire load estimate, OUT
-runs to the pin and the divider} 1720 180 0 0 0.25 0.25 {}
-T {wire load estimates} 2600 180 0 0 0.25 0.25 {}
 N -120 -600 2340 -600 {lab=VDD}
-N -120 120 2880 120 {lab=VSS}
+N -120 120 2340 120 {lab=VSS}
 N 20 -510 20 -600 {lab=VDD}
 N 20 -480 100 -480 {lab=VDD}
 N 20 -450 20 -410 {lab=pa}
@@ -86,8 +83,6 @@ N 1440 -460 1440 -500 {lab=GP}
 N 1600 -190 1600 -240 {lab=OUT}
 N 1600 -130 1600 -90 {lab=c2}
 N 1600 -30 1600 10 {lab=GN}
-N 1760 -190 1760 -240 {lab=OUT}
-N 1760 -130 1760 120 {lab=VSS}
 N 2020 -510 2020 -600 {lab=VDD}
 N 2020 -480 2100 -480 {lab=VDD}
 N 2020 -450 2020 -400 {lab=GP}
@@ -100,13 +95,7 @@ N 2020 30 2020 120 {lab=VSS}
 N 2340 -30 2340 -80 {lab=VFN}
 N 2340 0 2420 0 {lab=VSS}
 N 2340 30 2340 120 {lab=VSS}
-N 2640 -30 2640 -80 {lab=VFP}
-N 2640 30 2640 120 {lab=VSS}
-N 2760 -30 2760 -80 {lab=VFN}
-N 2760 30 2760 120 {lab=VSS}
 N 1020 -460 1100 -460 {lab=VSS}
-N 2880 -30 2880 -80 {lab=fnd}
-N 2880 30 2880 120 {lab=VSS}
 C {devices/iopin.sym} -120 -600 0 1 {name=l1 lab=VDD}
 C {devices/iopin.sym} -120 120 0 1 {name=l2 lab=VSS}
 C {devices/ipin.sym} -200 -440 0 0 {name=l3 lab=VBP}
@@ -280,10 +269,6 @@ value=15.6k
 }
 C {devices/lab_pin.sym} 1600 -90 0 0 {name=l42 lab=c2}
 C {devices/lab_pin.sym} 1600 10 0 1 {name=l43 lab=GN}
-C {devices/capa.sym} 1760 -160 0 0 {name=CW1
-m=1
-value=100f
-}
 C {sg13g2_pr/sg13_hv_pmos.sym} 2000 -480 0 0 {name=MOFFP
 l=0.5u
 w=1u
@@ -328,16 +313,6 @@ spiceprefix=X
 C {devices/lab_pin.sym} 2300 0 0 0 {name=l53 lab=EN_HB}
 C {devices/lab_pin.sym} 2420 0 0 1 {name=l54 lab=VSS}
 C {devices/lab_pin.sym} 2340 -80 0 0 {name=l55 lab=VFN}
-C {devices/capa.sym} 2640 0 0 0 {name=CW2
-m=1
-value=10f
-}
-C {devices/lab_pin.sym} 2640 -80 0 0 {name=l56 lab=VFP}
-C {devices/capa.sym} 2760 0 0 0 {name=CW3
-m=1
-value=10f
-}
-C {devices/lab_pin.sym} 2760 -80 0 0 {name=l57 lab=VFN}
 C {devices/lab_pin.sym} 1020 -290 0 1 {name=l58 lab=fnd}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1000 -460 0 0 {name=MFNC
 l=2u
@@ -351,8 +326,3 @@ C {devices/lab_pin.sym} 980 -460 0 0 {name=l59 lab=VBP}
 C {devices/lab_pin.sym} 1020 -490 0 1 {name=l60 lab=GP}
 C {devices/lab_pin.sym} 1020 -430 0 1 {name=l61 lab=fnd}
 C {devices/lab_pin.sym} 1100 -460 0 1 {name=l62 lab=VSS}
-C {devices/capa.sym} 2880 0 0 0 {name=CW4
-m=1
-value=5f
-}
-C {devices/lab_pin.sym} 2880 -80 0 0 {name=l63 lab=fnd}
