@@ -1,20 +1,27 @@
-"""LU.b and wide-metal spacing on the drawn Gm stage, built from its script."""
+"""LU.b and wide-metal spacing on the drawn blocks, built from their scripts."""
 
 import subprocess
 import sys
 from pathlib import Path
 
+import pytest
+
 ROOT = Path(__file__).resolve().parent.parent
-GDS = ROOT / "build" / "layout" / "theda_gm.gds"
 
 
-def test_drawn_gm_stage_has_no_rule_violation():
+@pytest.fixture(scope="module")
+def built():
+    subprocess.run(["make", "layout"], cwd=ROOT, check=True, capture_output=True, text=True)
+
+
+@pytest.mark.parametrize("cell", ["theda_gm", "theda_out"])
+def test_drawn_block_has_no_rule_violation(built, cell):
     # The sign-off runs the same script as its rules bench; this test holds the figures at 0
     # as well, because that bench cannot be judged there (see signoff/pending).
-    subprocess.run(["make", "layout"], cwd=ROOT, check=True, capture_output=True, text=True)
-    assert GDS.is_file()
+    gds = ROOT / "build" / "layout" / f"{cell}.gds"
+    assert gds.is_file()
 
-    result = subprocess.run([sys.executable, str(ROOT / "layout" / "own_rules.py"), str(GDS), "--cell", "theda_gm"],
+    result = subprocess.run([sys.executable, str(ROOT / "layout" / "own_rules.py"), str(gds), "--cell", cell],
                             cwd=ROOT, capture_output=True, text=True)
     assert result.returncode == 0, result.stderr
     figures = dict(line.split(" = ") for line in result.stdout.splitlines())
