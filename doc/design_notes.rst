@@ -446,3 +446,77 @@ A first cut put every net with a source or drain in a row on the lower tracks. X
 drain of its own cascode, so in the X-mirror row its track went to the bottom, and the twelve
 X gate straps crossed every track above it. TR to X rose from 1.2 to 14.3 fF. A net with any
 gate in the row now takes an upper track, and the gates of dummies do not count.
+
+Nulling resistors lost without EXTBlock
+---------------------------------------
+
+Runs: ``signoff extract signoff/theda_out.toml theda_out`` on the working tree before commit
+771f710, which holds the fix, and small Magic decks kept outside the project, 2026-12-25.
+
+The first extraction of the drawn output stage found no rppd at all: "the resistor at
+(36.02,61.57) has no EXTBlock (111/0), so it is no device", and GP and GN each lacked a resistor
+end. Magic draws rppd with the kit's procedure, but its GDS output writes no EXTBlock for it, and
+a resistor read back from the GDS without EXTBlock is plain poly. Magic does write a layer that
+it cannot make itself from a mask hint, a cell property ``MASKHINTS_EXTBLOCK`` holding a box.
+Two details took trials. The property must be set while Magic's units are internal, since set in
+microns it came out empty. Of a hint with two boxes only the first reached the GDS. So
+``layout/draw.tcl`` sets one box a cell (``mask_hint``), and the nulling resistor is drawn as a
+cell of its own with EXTBlock 0.18 um around its poly (Rppd.d), placed twice after the
+transistors are flattened. LVS then matched both resistors (w 1 um, l 60 um) and the kit's DRC
+deck found nothing.
+
+Rows with the output stage extracted
+------------------------------------
+
+Runs: ``signoff sim signoff/theda.toml BENCH --corner CORNER`` at tt, ss_cold and ff_hot (``thd``
+with ``--at vdd=3.0,3.6``), on the tree of commit d5fef7c (output stage from its schematic with
+the wire-load estimates) and on the tree of commit cb63147 (output stage extracted by Magic, as
+each run's ``cells.spice`` says), 2026-12-25.
+
+The drawn stage carries 51 fF of wiring on OUT (the schematic had 100 fF, which also stood for
+the wire to the pin and the divider), 33 fF on VFP and 36 fF on VFN (10 fF each before) and
+8 fF on fnd (5 fF). Every row stayed met, and the ones that moved moved little:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row, corner
+     - Schematic
+     - Extracted
+   * - ``thd_transistor``, ff_hot, 3.0 V
+     - -74.08 dB
+     - -73.94 dB
+   * - ``thd_transistor``, tt, 3.0 V
+     - -75.20 dB
+     - -75.07 dB
+   * - ``psrr_10k`` (stretch), worst, ff_hot
+     - 40.85 dB
+     - 40.76 dB
+   * - ``phase_margin``, ff_hot
+     - 74.76 deg
+     - 74.83 deg
+   * - ``loop_gain_10hz``, tt
+     - 73.01 dB
+     - 72.96 dB
+
+Distortion and the 10 kHz rejection each lost about 0.1 dB at every corner, which we did not
+trace to a single net. No change was made.
+
+Miller fault stops the model bench
+----------------------------------
+
+Runs: ``signoff sim signoff/theda.toml model --corner tt`` on copies of the trees of commits
+cb63147 and d5fef7c with ``tests/faults/miller_caps_ten_times.patch`` applied and ``make layout``
+run, 2026-12-25.
+
+With both Miller capacitors at ten times their area the model bench exits with 1 before it
+prints a figure, so ``model_closed_loop_bandwidth`` reads no value rather than failing. The bench
+reruns the ``thd`` deck on the corner's netlist, and that deck refuses its own record: OUT drifts
+74.7 uV over the 50 Hz record and 68.0 uV over the 10 Hz one, against its bound of 10 uV (about
+1 uV on the clean tree). The closed-loop bandwidth had been found by then. Read
+from the run's own files with the bench's functions, it is 0.961 kHz for the model and 0.960 kHz
+for the transistors (9.07 and 9.50 kHz on the clean tree), so the row would fail. The
+schematic-only patch on commit d5fef7c stops in the same way (0.963 kHz), so this predates the
+layout. The fault reaches the extracted circuit (both capacitors come out as cap_cmim with
+w 50 um and l 450 um), but it is not yet a catch. The model bench would have to print the
+bandwidth whether or not the transistor THD record is usable.

@@ -243,7 +243,7 @@ foreach {x y} [list $resistor_gp_x $resistor_gp_y $resistor_gn_x $resistor_gn_y]
 
 # rings
 # An n-tap ring at VDD around the PMOS rows and a p-tap ring at VSS around the NMOS rows.
-lassign [tap_ring p $ring_left $sub_bottom $ring_right $sub_top] x1 y1 x2 y2
+tap_ring p $ring_left $sub_bottom $ring_right $sub_top
 lassign [tap_ring n $ring_left $well_bottom $ring_right $well_top] x1 y1 x2 y2
 paint_box nwell [expr {$x1 - $well_over}] [expr {$y1 - $well_over}] \
     [expr {$x2 + $well_over}] [expr {$y2 + $well_over}]
@@ -355,27 +355,29 @@ paint_box m6 [expr {$land_x - 0.82}] [expr {$gap_y - $out_bar_h / 2.0}] \
     $east_edge [expr {$gap_y + $out_bar_h / 2.0}]
 
 # resistor heads on the bottom plates
-foreach {x y cap_y} [list $resistor_gp_x [expr {$resistor_gp_y + $resistor_end}] $cap_gp_y \
-                          $resistor_gn_x [expr {$resistor_gn_y - $resistor_end}] $cap_gn_y] {
+foreach {x y} [list $resistor_gp_x [expr {$resistor_gp_y + $resistor_end}] \
+                    $resistor_gn_x [expr {$resistor_gn_y - $resistor_end}]] {
     via_stack m2 m5 $x $y
     paint_box m5 [expr {$x - 0.5}] [expr {$y - 0.5}] [expr {$cap_x - $cap_half_w + 0.5}] [expr {$y + 0.5}]
 }
 
 # labels
 # Ports are numbered in the subcircuit's order; the inner nets get plain labels for probes.
+# Labels keep 0.3 um off the vias, since Magic moves a label on a via to the via's layer.
 set ports {VDD VSS VBP VBPC VBN VBNC GP GN OUT EN_H EN_HB}
 array set spot {}
 foreach net $west_columns {
-    lassign $column_span($net) low high
-    set spot($net) [list $column_at($net) [expr {($low + $high) / 2.0}] m4]
+    set spot($net) [list $column_at($net) [expr {[lindex $column_span($net) 0] + 0.3}] m4]
 }
 foreach net {VDD VSS} {set spot($net) [list [expr {$west_edge + 1.0}] $strap_y($net) m3]}
 foreach net {GP GN} {set spot($net) [list [expr {$west_edge + 0.2}] $middle_y($net) m3]}
 set spot(OUT) [list [expr {$east_edge - 1.0}] $gap_y m6]
 foreach {net row} {sn N3 sp P3 fnd N2} {
+    set xs {}
     foreach point $row_points($row) {
-        if {[lindex $point 0] eq $net} {set spot($net) [list [lindex $point 1] $track_y($row,$net) m3]}
+        if {[lindex $point 0] eq $net} {lappend xs [lindex $point 1]}
     }
+    set spot($net) [list [expr {[lindex [lsort -real $xs] 0] + 0.3}] $track_y($row,$net) m3]
 }
 set spot(c1) [list $cap_x [expr {$cap_gp_y + $cap_h / 4.0}] m5]
 set spot(c2) [list $cap_x [expr {$cap_gn_y - $cap_h / 4.0}] m5]
