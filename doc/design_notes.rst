@@ -470,6 +470,7 @@ errors of 100 to 400 pA on 2 uA). In the closed loop the two ports' currents bal
 so that response cancels: a sweep of both ports together moved the gates' current by 5 fA of
 even order at 10 mV. The model now keeps only each port curve's odd part about zero. It then
 gave -66.8 and -77.7 dB (H2 -82.9 dB at 50 Hz), within 0.3 and 1.6 dB of the transistors.
+
 Distortion of the class-AB stage into 50 kOhm
 ---------------------------------------------
 
@@ -481,36 +482,6 @@ project, built on the model, corner and cell lines that signoff writes for the `
 The ``thd`` bench drives 1 Vpp at OUT - REF at gain 50 and takes harmonics 2 to 9 over five
 periods. The first stage (Iq 2 uA, MP 16/2 um, MN 4/2 um) met the -66 dB row only barely, and
 missed it at ff_hot and 3.6 V:
-
-Nulling resistors lost without EXTBlock
----------------------------------------
-
-Runs: ``signoff extract signoff/theda_out.toml theda_out`` on the working tree before commit
-771f710, which holds the fix, and small Magic decks kept outside the project, 2026-12-25.
-
-The first extraction of the drawn output stage found no rppd at all: "the resistor at
-(36.02,61.57) has no EXTBlock (111/0), so it is no device", and GP and GN each lacked a resistor
-end. Magic draws rppd with the kit's procedure, but its GDS output writes no EXTBlock for it, and
-a resistor read back from the GDS without EXTBlock is plain poly. Magic does write a layer that
-it cannot make itself from a mask hint, a cell property ``MASKHINTS_EXTBLOCK`` holding a box.
-Two details took trials. The property must be set while Magic's units are internal, since set in
-microns it came out empty. Of a hint with two boxes only the first reached the GDS. So
-``layout/draw.tcl`` sets one box a cell (``mask_hint``), and the nulling resistor is drawn as a
-cell of its own with EXTBlock 0.18 um around its poly (Rppd.d), placed twice after the
-transistors are flattened. LVS then matched both resistors (w 1 um, l 60 um) and the kit's DRC
-deck found nothing.
-
-Rows with the output stage extracted
-------------------------------------
-
-Runs: ``signoff sim signoff/theda.toml BENCH --corner CORNER`` at tt, ss_cold and ff_hot (``thd``
-with ``--at vdd=3.0,3.6``), on the tree of commit d5fef7c (output stage from its schematic with
-the wire-load estimates) and on the tree of commit cb63147 (output stage extracted by Magic, as
-each run's ``cells.spice`` says), 2026-12-25.
-
-The drawn stage carries 51 fF of wiring on OUT (the schematic had 100 fF, which also stood for
-the wire to the pin and the divider), 33 fF on VFP and 36 fF on VFN (10 fF each before) and
-8 fF on fnd (5 fF). Every row stayed met, and the ones that moved moved little:
 
 .. list-table::
    :header-rows: 1
@@ -616,6 +587,39 @@ fit by 106 pA rms (31 pA for port 1), and the two ports no longer cancelled to b
 At reltol 1e-6 and abstol 1e-15 the residue fell to 0.12 pA. ``model/char/ports.sp`` now sets
 those tolerances, and the gaps became 0.5 to 0.6 dB at 50 Hz and 0.7 to 1.8 dB at 10 Hz at the
 three corners (the same command on commit 41783b0 at tt, ss_cold and ff_hot).
+
+Nulling resistors lost without EXTBlock
+---------------------------------------
+
+Runs: ``signoff extract signoff/theda_out.toml theda_out`` on the working tree before commit
+771f710, which holds the fix, and small Magic decks kept outside the project, 2026-12-25.
+
+The first extraction of the drawn output stage found no rppd at all: "the resistor at
+(36.02,61.57) has no EXTBlock (111/0), so it is no device", and GP and GN each lacked a resistor
+end. Magic draws rppd with the kit's procedure, but its GDS output writes no EXTBlock for it, and
+a resistor read back from the GDS without EXTBlock is plain poly. Magic does write a layer that
+it cannot make itself from a mask hint, a cell property ``MASKHINTS_EXTBLOCK`` holding a box.
+Two details took trials. The property must be set while Magic's units are internal, since set in
+microns it came out empty. Of a hint with two boxes only the first reached the GDS. So
+``layout/draw.tcl`` sets one box a cell (``mask_hint``), and the nulling resistor is drawn as a
+cell of its own with EXTBlock 0.18 um around its poly (Rppd.d), placed twice after the
+transistors are flattened. LVS then matched both resistors (w 1 um, l 60 um) and the kit's DRC
+deck found nothing.
+
+Rows with the output stage extracted
+------------------------------------
+
+Runs: ``signoff sim signoff/theda.toml BENCH --corner CORNER`` at tt, ss_cold and ff_hot (``thd``
+with ``--at vdd=3.0,3.6``), on the tree of commit d5fef7c (output stage from its schematic with
+the wire-load estimates) and on the tree of commit cb63147 (output stage extracted by Magic, as
+each run's ``cells.spice`` says), 2026-12-25.
+
+The drawn stage carries 51 fF of wiring on OUT (the schematic had 100 fF, which also stood for
+the wire to the pin and the divider), 33 fF on VFP and 36 fF on VFN (10 fF each before) and
+8 fF on fnd (5 fF). Every row stayed met, and the ones that moved moved little:
+
+.. list-table::
+   :header-rows: 1
 
    * - Row, corner
      - Schematic
