@@ -10,8 +10,9 @@ XDUT vdd vss vddd ibias inp inn ref out en g50 theda
 save out ref vdm
 
 * Each run starts from the enabled operating point, and at tt it repeated itself within 1 nV
-* from 0.5 ms on, so 1 ms of settling precedes the five analysed periods. The drift check
-* below fails a run that has not settled.
+* from 0.5 ms on. 5 ms of settling precede the five analysed periods, so that a loop as slow as
+* the 1 kHz closed-loop bandwidth that the loop budget allows at gain 50 (30 time constants)
+* still gives a usable record. The drift check below fails a run that has not settled.
 foreach hz 50 10
   alterparam fsig=$hz
   reset
@@ -19,12 +20,12 @@ foreach hz 50 10
   let period = 1/$hz
   let tstep = period/2000
   let tmax = period/500
-  let tstop = 1m + 5*period
+  let tstop = 5m + 5*period
   tran $&tstep $&tstop 0 $&tmax
 
-  * resample on a grid of 2000 points a period, then five whole periods from 1 ms
+  * resample on a grid of 2000 points a period, then five whole periods from 5 ms
   linearize v(out) v(ref) v(vdm)
-  let first = 1m/tstep
+  let first = 5m/tstep
   let last = first + 5*2000 - 1
   let tw = time[first,last]
   let wave = v(out)[first,last] - v(ref)[first,last]

@@ -661,3 +661,12 @@ schematic-only patch on commit d5fef7c stops in the same way (0.963 kHz), so thi
 layout. The fault reaches the extracted circuit (both capacitors come out as cap_cmim with
 w 50 um and l 450 um), but it is not yet a catch. The model bench would have to print the
 bandwidth whether or not the transistor THD record is usable.
+
+The ``thd`` deck now lets 5 ms pass before its record instead of 1 ms, so that a loop as slow as
+the 1 kHz closed-loop bandwidth that the loop budget allows at gain 50 settles for about 30 time
+constants. With the fault applied the model bench then ran through and printed 0.961 kHz, so the
+row fails as it should, and the model's THD stayed within 0.12 dB of the transistors' there too
+(``signoff sim signoff/theda.toml model --corner tt`` on a patched copy of commit 407b58f with the
+deck changed). On the clean tree the drift between the first and last analysed periods at ff_hot
+is 5.5 uV at 50 Hz and 1.4 uV at 10 Hz, under the deck's 10 uV bound (``signoff sim
+signoff/theda.toml thd --corner ff_hot``, same tree).
