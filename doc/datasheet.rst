@@ -142,7 +142,8 @@ Electrical characteristics
 Min and max are the least and greatest value over every corner, common mode, setting and
 mismatch sample that the row's bench runs; typ is the value or range at tt. The limit is the
 specification's, or the project's own for rows that the specification does not set. Rows of the
-Gm-stage configuration (gm ratio, area, layout rules) follow the main table.
+Gm-stage and output-stage configurations (gm ratio, quiescent current, area, layout rules) follow
+the main table.
 
 .. include:: datasheet_characteristics.rst
 
@@ -150,11 +151,15 @@ Gm stage as drawn:
 
 .. include:: datasheet_characteristics_gm.rst
 
+Output stage as drawn:
+
+.. include:: datasheet_characteristics_out.rst
+
 The sign-off gives ``latch_up_ties`` and ``wide_metal_spacing`` no value: it refuses the figures of
 a bench that does not read its netlist, and the rule script (``layout/own_rules.py``) measures the
-drawn GDS. Both rows stay open on ``signoff/pending`` for that reason. In the same CI run,
-``tests/test_layout_rules.py`` drew the Gm stage and ran that script on it, and held both counts
-at 0.
+drawn GDS. Both rows of each drawn cell stay open on ``signoff/pending`` for that reason. In the
+same CI run, ``tests/test_layout_rules.py`` drew both stages, ran that script on them and held
+all four counts at 0.
 
 Mismatch
 --------
@@ -284,10 +289,9 @@ All curves are from the same run, at the corners its benches ran.
 
 .. figure:: datasheet_loop.png
 
-   Loop gain and phase margin at gain 10, broken at the FB gate. Below about 1 kHz the return
-   ratio flattens near 33 dB because a small positive path closes through the REF pin when the
-   loop is broken at FB (see ``doc/design_notes.rst``, "Loop gain plateau at low frequency");
-   the closed-loop gain does not show it.
+   Loop gain and phase at gain 10, broken at the FB gate and taken from the port-2 difference
+   (FB against REF on both sides of the injection): one dominant pole near 1 Hz, crossover near
+   43 kHz.
 
 .. figure:: datasheet_noise.png
 
@@ -311,13 +315,23 @@ All curves are from the same run, at the corners its benches ran.
 
    Gm stage layout (``layout/theda_gm.tcl``, drawn by Magic; picture by ``scripts/layout_png.py``).
 
+.. figure:: theda_out_layout.png
+
+   Output stage layout (``layout/theda_out.tcl``, drawn by Magic; picture by
+   ``scripts/layout_png.py``): GP and GN enter on the west edge, OUT leaves on the east edge
+   beside the two Miller capacitors.
+
 Real-number model
 -----------------
 
-``model/theda.sv`` models THEDA for the SoC's simulations: each input port a tanh transfer curve,
-the summing node and output stage as a DC gain and two poles, the divider's ratio, CMRR and PSRR
-each a gain with one zero, seeded white and flicker input noise, and the output limited at its
-measured swing. Its defaults are the ``model`` bench's fits at tt (3.3 V, 27 C), rounded; the
-bench fits it again at each corner (``model/characterise.py``) and compares its closed-loop
-bandwidth at gain 50 with the transistors' (row ``model_bandwidth``). The model does not model
-the bias start-up after EN: its output follows EN at once.
+``model/theda.sv`` models THEDA for the SoC's simulations. Each input port is its swept DC curve,
+the two port currents drive the output gates as one node tied to OUT by the Miller capacitors,
+and the output stage is its swept output current against the gates' mean voltage under the load,
+so its distortion comes from the same mechanism as the transistors'. The divider's ratio, CMRR
+and PSRR (each a gain with one zero), seeded white and flicker input noise and the output swing
+complete it. The curves are read from the file named by the parameter ``CURVES`` (default
+``model/theda_curves_tt.txt``), and the scalar defaults are the ``model`` bench's fits at tt
+(3.3 V, 27 C), rounded. The bench fits it again at each corner (``model/characterise.py``) and
+compares its closed-loop bandwidth at gain 50 (row ``model_bandwidth``) and its THD at 50 Hz and
+10 Hz (rows ``model_thd_50hz`` and ``model_thd_10hz``) with the transistors'. The model does not
+model the bias start-up after EN: its output follows EN at once.

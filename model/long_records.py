@@ -11,6 +11,7 @@ ecg_err_pct, and exits non-zero when a run or a measurement fails.
 
 import argparse
 import os
+from concurrent.futures import ThreadPoolExecutor
 import subprocess
 import sys
 from pathlib import Path
@@ -54,7 +55,7 @@ def corner_fit(work, corner, vdd):
     """Run the model bench at the corner and supply; return its parameters and its curves file."""
     folder = work / f"fit_{corner}_{vdd:.1f}"
     run = subprocess.run([os.environ.get("SIGNOFF", "signoff"), "sim", "signoff/theda.toml", "model",
-                          "--corner", corner, "--at", f"vdd={vdd}", "--out", str(folder)],
+                          "--corner", corner, "--at", f"vdd={vdd}", "-j", "1", "--out", str(folder)],
                          cwd=ROOT, capture_output=True, text=True)
     (work / f"fit_{corner}_{vdd:.1f}.log").write_text(run.stdout + run.stderr)
     if run.returncode != 0:
@@ -120,24 +121,33 @@ def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--work", type=Path, default=ROOT / "build" / "long", help="run folder")
     parser.add_argument("--seconds", type=float, default=10.0, help="length of each record")
+    parser.add_argument("--jobs", type=int, default=3, help="fits and records run side by side")
     arguments = parser.parse_args()
     if not arguments.seconds > 0.5:
         raise characterise.BenchError(f"--seconds must be above 0.5, not {arguments.seconds}")
     work = arguments.work.resolve()
 
-    fits = {}
-    for corner, vdd in DISTORTION_RECORDS + ((ECG_CORNER, ECG_SUPPLY),):
-        fits[corner, vdd] = corner_fit(work, corner, vdd)
+    # Each fit and each record is one simulator process of its own, so they run side by side.
+    records = DISTORTION_RECORDS + ((ECG_CORNER, ECG_SUPPLY),)
+    with ThreadPoolExecutor(max_workers=arguments.jobs) as pool:
+        fits = dict(zip(records, pool.map(lambda record: corner_fit(work, *record), records)))
 
-    for corner, vdd in DISTORTION_RECORDS:
-        quiet = work / f"distortion_{corner}_{vdd:.1f}"
-        prepare(quiet, fits[corner, vdd], noise=False)
-        name = f"thd_db_{corner}_{vdd:.1f}".replace(".", "v")
-        print(f"{name} = {distortion(quiet, vdd, arguments.seconds):.4g}", flush=True)
+        def quiet_record(record):
+            corner, vdd = record
+            folder = work / f"distortion_{corner}_{vdd:.1f}"
+            prepare(folder, fits[record], noise=False)
+            return distortion(folder, vdd, arguments.seconds)
 
-    noisy = work / "ecg"
-    prepare(noisy, fits[ECG_CORNER, ECG_SUPPLY], noise=True)
-    gain, error_pct = ecg_record(noisy, arguments.seconds)
+        def noisy_record():
+            folder = work / "ecg"
+            prepare(folder, fits[ECG_CORNER, ECG_SUPPLY], noise=True)
+            return ecg_record(folder, arguments.seconds)
+
+        ecg = pool.submit(noisy_record)
+        for (corner, vdd), value in zip(DISTORTION_RECORDS, pool.map(quiet_record, DISTORTION_RECORDS)):
+            name = f"thd_db_{corner}_{vdd:.1f}".replace(".", "v")
+            print(f"{name} = {value:.4g}", flush=True)
+        gain, error_pct = ecg.result()
     print(f"ecg_gain = {gain:.6g}")
     print(f"ecg_err_pct = {error_pct:.4g}")
 

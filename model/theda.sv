@@ -14,11 +14,11 @@ module theda #(
 
   // output gates, as one node: total Miller capacitance to OUT, own capacitance and conductance,
   // bias voltage and the ports' current into it at the operating point
-  parameter real MILLER_CAP = 6.014e-12,
-  parameter real GATE_CAP = 4.794e-13,
-  parameter real GATE_CONDUCTANCE = 1.141e-10,
-  parameter real GATE_BIAS = 1.62933,
-  parameter real GATE_CURRENT = -1.952e-9,
+  parameter real MILLER_CAP = 6.765e-12,
+  parameter real GATE_CAP = 1.276e-12,
+  parameter real GATE_CONDUCTANCE = 3.088e-10,
+  parameter real GATE_BIAS = 1.62829,
+  parameter real GATE_CURRENT = -1.98e-9,
 
   // load seen by the output stage, divider included
   parameter real LOAD_RES = 4.412e4,
@@ -31,23 +31,23 @@ module theda #(
   // rejection, input-referred: gain (1 + s / 2 pi zero) on the deviation from nominal; a negative
   // zero lies in the right half plane
   parameter real CM_NOM = 1.2,
-  parameter real CM_GAIN = -5.328e-8,
-  parameter real CM_ZERO_HZ = -9.741,
+  parameter real CM_GAIN = -5.293e-8,
+  parameter real CM_ZERO_HZ = 170.1,
   parameter real VDD_NOM = 3.3,
-  parameter real VDD_GAIN = -6.853e-5,
-  parameter real VDD_ZERO_HZ = -87.61,
-  parameter real VSS_GAIN = 6.741e-5,
-  parameter real VSS_ZERO_HZ = 87.31,
+  parameter real VDD_GAIN = -7.373e-5,
+  parameter real VDD_ZERO_HZ = -82.14,
+  parameter real VSS_GAIN = 7.318e-5,
+  parameter real VSS_ZERO_HZ = 84.2,
 
   // input noise: white floor and flicker at 1 Hz, both in V/sqrt(Hz)
-  parameter real NOISE_WHITE = 82.2e-9,
-  parameter real NOISE_FLICKER = 2.03e-6,
+  parameter real NOISE_WHITE = 8.217e-8,
+  parameter real NOISE_FLICKER = 2.029e-6,
   parameter integer NOISE_SEED = 1,
   parameter real NOISE_STEP_NS = 10000.0,
 
   // output swing
-  parameter real OUT_LOW = 0.05378,
-  parameter real OUT_HIGH = 3.238
+  parameter real OUT_LOW = 0.01622,
+  parameter real OUT_HIGH = 3.282
 ) (
   input  real  INP,
   input  real  INN,

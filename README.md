@@ -3,8 +3,8 @@
 THEDA is a differential-difference instrumentation amplifier for the ECG channel of a wearable
 patch SoC on IHP SG13G2. Two weak-inversion PMOS pairs are cross-coupled so that their currents
 sum at one node, so the common-mode rejection rests on the input devices and their tails and not
-on matched resistors. It runs from 3.0 to 3.6 V over 0 to 70 C, draws about 10 uA (10.13 uA at
-tt in the CI run under "Results"), has a gain of 10 or 50 chosen by a pin, and a
+on matched resistors. It runs from 3.0 to 3.6 V over 0 to 70 C, draws about 12 uA (see the
+`supply_current` row under "Results"), has a gain of 10 or 50 chosen by a pin, and a
 power-down pin.
 
 ## Block diagram
@@ -32,7 +32,7 @@ tail node, so gm1/gm2 does not move with the common mode.
 |---|---|---|
 | theda_bias | cells/theda_bias.spice | PMOS cascode master on the SoC's 0.5 uA sink, NMOS master, cascode-gate generators, power-down switch and pulls |
 | theda_gm | cells/theda_gm.spice | two 1 uA cascode tails, the quad (200/5 um each), low-voltage cascode NMOS mirrors at X and Y, turn-round, 2 uA GP source and GN sink |
-| theda_out | cells/theda_out.spice | common-source push-pull, floating class-AB pair with translinear stacks (Iq 2 uA), Miller capacitors with nulling resistors |
+| theda_out | cells/theda_out.spice | common-source push-pull (Iq 3.7 uA), floating class-AB pair with a cascoded NMOS and translinear stacks, Miller capacitors with nulling resistors |
 | theda_fb | cells/theda_fb.spice | 50 rppd units of 7.5 kOhm, taps T10 and T50, hv transmission gates |
 | theda_ls | cells/theda_ls.spice | 1.2 V to VDD latch level shifter, no static current, powers up with Y low |
 | theda | cells/theda.spice | top level |
@@ -135,7 +135,17 @@ The inputs of the `function` and `scenario` transients carry supply ripple: a 21
 60 mVpp on VDD (the burst rate of a radio) and a 1 kHz sine of 60 mVpp on VSS, both off the test
 signals and their harmonics.
 
-## Gm stage layout
+## Layout
+
+Two of the five blocks are drawn: the Gm stage and the output stage. Each has its own Magic Tcl
+script in `layout/`, drawn with the kit's device procedures and plain boxes and wires, and the
+shared procedures of both later scripts are in `layout/draw.tcl`. `make layout` writes
+`build/layout/theda_gm.gds` and `build/layout/theda_out.gds`. Every row of `signoff/theda.toml`
+simulates both cells as extracted by Magic, and `signoff/theda_gm.toml` and
+`signoff/theda_out.toml` run DRC, LVS, extraction and a row on each block alone. The divider, the
+bias and the level shifters are still simulated from their schematic netlists.
+
+### Gm stage
 
 ![Gm stage layout](doc/theda_gm_layout.png)
 
@@ -163,6 +173,25 @@ On the tree of commit 69aabfe (2026-12-25), `signoff run signoff/theda_gm.toml` 
 `pair_wells_to_vdd`, with verdict SIGNOFF OPEN on the two 'tool:' rows under "Results". The
 `gm_area` figure in the table under "Results" is from the CI run of commit dc12608, before the
 mirrors were interleaved.
+
+### Output stage
+
+![Output stage layout](doc/theda_out_layout.png)
+
+`layout/theda_out.tcl` draws the class-AB stage in 105.67 um by 94.00 um (9,933 um2, as
+`signoff run signoff/theda_out.toml` measured it on commit e09c94d). The NMOS rows sit in a p-tap
+ring at VSS and the PMOS rows in an n-tap ring at VDD. Each translinear diode lies among the
+fingers that it sets, in the same orientation and of the same finger size: MDP1 among the seven
+MP fingers, MDN1 among the seven MN fingers, and each floating device's diode between its two
+fingers, with dummies at the row ends. The two Miller capacitors are equal 50 by 45 um cap_cmim
+blocks stacked on the east side with their nulling rppd resistors beside them, and their top
+plates reach OUT on the east edge. GP and GN enter on the west edge, 1.2 um apart, facing the Gm
+stage's pins. Magic writes no EXTBlock for rppd, so each resistor is a cell of its own that
+carries it as a mask hint (`doc/design_notes.rst`). The row `out_iq` of
+`signoff/theda_out.toml` holds the output devices' quiescent current within its design window,
+3.0 to 4.4 uA (3.7 uA within 20%), at every corner and at 3.0 and 3.6 V, with the stage biased by
+theda_bias and driven by theda_gm. The planted circuit fault `miller_caps_ten_times` patches
+both the schematic and this script and rebuilds the layout, so the extraction carries it.
 
 ## Schematic views
 
@@ -298,7 +327,7 @@ run with `/usr/bin/python3`); CI does not draw them.
 ```
 make            # regenerate the test input, then run the typical main function (scenario at tt)
 make test       # what CI runs: unit tests, then signoff run on each configuration in signoff/
-make layout     # draw the Gm stage into build/layout/theda_gm.gds
+make layout     # draw the Gm and output stages into build/layout/
 make views      # netlist the xschem views and match them against cells/
 make crossings  # outside CI: the crossings of the proof range, into crossings/results.md
 make cosim      # compile the controller for d_cosim (build/cosim)
@@ -319,7 +348,7 @@ crossings; the lowest phase margin was 69.8 degrees (ff, 0 C, 3.6 V) and the hig
 |---|---|
 | cells | one SPICE subcircuit a block, and the top level |
 | benches | ngspice decks, the shared fixture and the gain measurement |
-| layout | Magic Tcl script of the Gm stage, and the own rule script |
+| layout | Magic Tcl scripts of the Gm and output stages, their shared procedures, and the own rule script |
 | xschem | schematic views of the blocks and the top |
 | scripts | test-input generator, results table, datasheet curves, layout picture, views, crossings, logic and flow runners |
 | model | real-number model, its characterisation bench, fits and long records |
@@ -328,4 +357,4 @@ crossings; the lowest phase margin was 69.8 degrees (ff, 0 C, 3.6 V) and the hig
 | signoff | configurations, the locked limits and the pending list |
 | crossings | configuration and results of the crossings |
 | tests | unit tests, test inputs (`cases`) and planted faults (`faults`) |
-| doc | datasheet with its curves, design review, design notes and the layout picture |
+| doc | datasheet with its curves, design review, design notes and the layout pictures |
