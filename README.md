@@ -336,11 +336,14 @@ make flow       # controller through the stock OpenROAD flow, with its slack
 make long-records  # outside CI: 10 s model records, into build/long/results.txt
 ```
 
-`make crossings` runs the shortest bench of each block, and loop, gain and noise, at the crossings
-of the proof range that the signed-off corners do not reach, with the Gm stage extracted, and
-writes `crossings/results.md`, failures too. Its run of 2026-12-24 met every row at all seven
-crossings; the lowest phase margin was 69.8 degrees (ff, 0 C, 3.6 V) and the highest
-`powerdown_enable_held` 0.32 V against its 0.5 V limit (ff, 70 C, 3.0 V).
+`make crossings` runs the shortest bench of each block, and loop, gain, noise and distortion, at
+the crossings of the proof range that the signed-off corners do not reach, with the Gm and output
+stages extracted, and writes `crossings/results.md`, failures too. Its run of 2026-12-25 on the
+tree of commit 072c01a met every row at all seven crossings. The lowest phase margin was
+72.6 degrees (ff, 0 C, 3.6 V), the lowest loop gain at 10 Hz 70.6 dB and the highest THD
+-72.1 dB (both ss, 70 C, 3.0 V), the longest wake-up at gain 50 198.7 us against its 244.1 us
+limit (ss, 70 C, 3.0 V, CM 1.6 V), and the highest `powerdown_enable_held` 0.32 V against its
+0.5 V limit (ff, 70 C, 3.0 V).
 
 ## Layout of the tree
 
