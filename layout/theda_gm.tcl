@@ -33,15 +33,7 @@ undo disable
 set root [pwd]
 file mkdir [file join $root build layout]
 cd [file join $root build layout]
-
-proc snap {value} {
-    return [format %.3f [expr {round($value / 0.005) * 0.005}]]
-}
-
-proc paint_box {layer x1 y1 x2 y2} {
-    box values [snap $x1] [snap $y1] [snap $x2] [snap $y2]
-    paint $layer
-}
+source [file join $root layout draw.tcl]
 
 # unit fingers
 # The kit's procedures always draw at the origin, so every finger type is a cell of
@@ -328,24 +320,6 @@ proc row_span {rows} {
     return [list $xmin $xmax]
 }
 
-proc tap_line {kind x1 y1 x2 y2} {
-    global tap_w tap_metal_w
-    if {$kind eq "n"} {
-        set contact hvnsc
-        set diff hvnsd
-    } else {
-        set contact hvpsc
-        set diff hvpsd
-    }
-    paint_box $diff $x1 $y1 $x2 $y2
-    set inset [expr {($tap_w - $tap_metal_w) / 2.0}]
-    paint_box m1 [expr {$x1 + $inset}] [expr {$y1 + $inset}] \
-        [expr {$x2 - $inset}] [expr {$y2 - $inset}]
-    set inset [expr {($tap_w - 0.16) / 2.0}]
-    paint_box $contact [expr {$x1 + $inset}] [expr {$y1 + $inset}] \
-        [expr {$x2 - $inset}] [expr {$y2 - $inset}]
-}
-
 # ring sides plus a strip between every two rows
 proc tap_ladder {kind rows ybottom ytop} {
     global tap_w ring_to_row strips
@@ -502,10 +476,6 @@ foreach row $row_order {
                 [expr {$x + 0.15}] [expr {$y + $finger_w + 0.1}]
         }
     }
-}
-
-proc via_box {layer x y} {
-    paint_box $layer [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
 }
 
 # columns reaching each row, by net
