@@ -247,8 +247,7 @@ edge after it is written. `ready` falls on that edge and rises exactly SETTLE cy
 is high, so it is low in reset, while EN is low and while the amplifier settles. SETTLE is
 CLK_HZ x SETTLE_US rounded up to whole cycles, formed in 64 bits, and elaboration stops unless
 CLK_HZ is 32768, the clock that the flow constrains. With SETTLE_US = 480, SETTLE is 16 cycles
-(488.3 us). The Results table above is the CI run of dc12608, from before the settling rows were
-bound to this wait and the `ready` rows were added.
+(488.3 us).
 
 `ready` is a plain register output, so a host that reads it right after writing a request can
 still see the settled state of the previous setting. The host waits four clock periods (122.1 us)
@@ -269,9 +268,9 @@ commit 7507deb (2026-12-25):
 | gain_settle | gain 10 to 50 | 2 mV | 80.2 us | 81.2 us | 83.0 us | 244.1 us |
 | gain_settle_down | gain 50 to 10 | 2 mV | 11.4 us | 11.8 us | 11.8 us | 244.1 us |
 
-Outside CI, `signoff sim crossings/theda_crossings.toml settle --corner ss_hot_low` on the same
-tree gave 199.1 us for the wake-up at gain 50 (ss, 70 C, 3.0 V). The margin is kept for the
-output-stage changes for distortion, which can move the settling.
+These figures predate the output stage for distortion; the rows as they stand, with both drawn
+stages extracted, are in the Results table above. Outside CI, the crossings run of commit 072c01a
+gave 198.7 us for the wake-up at gain 50 at ss, 70 C, 3.0 V and CM 1.6 V, 81% of the row's limit.
 
 `benches/ready.sp` runs the controller by d_cosim with READY brought out through a bridge at
 {vddd} (wrapper `benches/theda_ctrl_ready_cosim.sv`). It enables the amplifier at gain 50 with
