@@ -226,18 +226,19 @@ netlist. It prints `bw_err_pct` (closed-loop bandwidth at gain 50, model against
 figures beside them and the gaps (`thd_gap_db`, `thd10_gap_db`), and the model's PSRR at 10 kHz
 beside the transistors'. It exits non-zero when a simulation or a fit fails.
 
-`make long-records` runs the records that CI does not, with the model's defaults
-(`model/long_records.py`, into `build/long/results.txt`). Its run of 2026-12-25 on a fresh clone of
-commit dc12608 (the tree of the CI run above) took 21 min 57 s and had no failure:
+`make long-records` runs the records that CI does not (`model/long_records.py`, into
+`build/long/results.txt`). Each record uses the fit that the `model` bench makes at the record's own
+corner and supply, run through `signoff sim`, so a 3.6 V record never borrows the 3.3 V fit. Its
+run of 2026-12-25 on the tree of commit 9ae56fb took about 27 minutes with three records side by side
+and had no failure:
 
-| Record | Figure |
-|---|---|
-| 10 s, 1 Vpp at 50 Hz output, gain 50, 3.0 V, noise off | THD -93.58 dB |
-| 10 s, the same at 3.6 V | THD -93.58 dB |
-| 10 s gain-50 ECG record of the scenario's input, noise on, window 0.2 s to the end | gain 49.996, error 0.0080% |
-
-The model has no supply-dependent distortion term, so the two THD records agree; the `thd` row
-of the `model` bench at each corner's own fit is under "Results".
+| Record | Fit | Figure |
+|---|---|---|
+| 10 s, 1 Vpp at 50 Hz output, gain 50, noise off | tt, 3.0 V | THD -74.55 dB |
+| 10 s, the same | tt, 3.6 V | THD -75.40 dB |
+| 10 s, the same | ss_cold, 3.0 V | THD -74.99 dB |
+| 10 s, the same | ff_hot, 3.6 V | THD -74.13 dB |
+| 10 s gain-50 ECG record of the scenario's input, noise on, window 0.2 s to the end | tt, 3.3 V | gain 49.973, error 0.054% |
 
 ## Controller
 
