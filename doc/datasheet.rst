@@ -3,12 +3,15 @@ THEDA datasheet
 
 Differential-difference instrumentation amplifier for ECG, IHP SG13G2, 3.0 to 3.6 V
 
-Figures on this page come from one sign-off run: the CI run of commit dc12608, 2026-12-25 (``.ci/run`` on a fresh clone with an empty HOME, both configurations). The electrical characteristics and the
-mismatch table are printed from that run's ``spec/values.csv`` and sample logs by
-``scripts/results_table.py`` and ``scripts/datasheet_plots.py``, and the curves are drawn by the
-latter from the same run's folders. Each figure names its source: the transistors with the Gm
-stage extracted from its layout (``theda_gm extracted, other cells schematic``), the schematic
-alone, the real-number model, the controller RTL or the routed controller.
+The electrical characteristics, the mismatch table and the curves come from one sign-off run: the
+CI run of commit 5ac1d2f, 2026-12-25 (``.ci/run`` on a fresh clone with an empty HOME, all three
+configurations), and other figures name their own runs. The characteristics and the mismatch
+table are printed from that run's ``spec/values.csv`` and sample
+logs by ``scripts/results_table.py`` and ``scripts/datasheet_plots.py``, and the curves are drawn
+by the latter from the same run's folders. Each figure names its source: the transistors with the
+Gm and output stages extracted from their layouts (``theda_gm, theda_out extracted, other cells
+schematic``), the schematic alone, the real-number model, the controller RTL, the routed
+controller or the drawn layout.
 
 Description
 -----------
@@ -166,7 +169,7 @@ Mismatch
 
 Mean and sigma of the gain-10 closed-loop gain at 50 Hz and of the input offset (OUT - REF at
 zero input, over 10) in the ``spread`` bench's 20 fixed-seed mismatch samples at each corner and
-common mode, with the Gm stage extracted:
+common mode, with the Gm and output stages extracted:
 
 .. include:: datasheet_mismatch.rst
 

@@ -259,7 +259,10 @@ mode and the macro are not built yet, so findings 16, 17, 18 and 20 have no test
        signoff/theda.toml model --corner tt`` on commit d922924, before the output stage was
        changed): model -66.82 dB against transistors -67.13 dB at 50 Hz, -77.70 against
        -79.27 dB at 10 Hz, so H3 of the transistors falls 14 dB from 50 Hz to 10 Hz as the
-       finding says.
+       finding says. In the CI run of commit 5ac1d2f (2026-12-25), with the output stage for
+       distortion drawn and extracted, the gaps were 0.49 to 0.67 dB at 50 Hz and 0.69 to
+       1.71 dB at 10 Hz over the three corners, and the transistors' worst THD was -73.9 dB
+       (ff_hot, 3.0 V).
    * - 20
      - Closed-loop peaking at most 1 dB admits a phase margin of 52.9 deg, since the closed
        loop at crossover is 1/(2 sin(PM/2)) of its low-frequency value.

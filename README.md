@@ -54,47 +54,59 @@ Drive EN low before VDDD is removed: the control latches hold their state withou
 
 ## Results
 
-Every row of both configurations, from `.ci/run` on a fresh clone of commit dc12608 with an
-empty HOME, 2026-12-25 (18 min 26 s on 8 cores). `signoff run signoff/theda.toml` ended
-SIGNOFF PASS; `signoff run signoff/theda_gm.toml` ended SIGNOFF OPEN, open only on the two rows
-that `signoff/pending` holds with a reason starting 'tool:' (below). Only SIGNOFF PASS is signed
-off, so the Gm-stage configuration is not signed off. The tables are printed by
+Every row of the three configurations, from `.ci/run` on a fresh clone of commit 5ac1d2f with an
+empty HOME, 2026-12-25. CI runs the unit tests (17 s), then `signoff run` on each configuration
+in `signoff/`, the three side by side; the whole run took 25 min 37 s on 8 cores, of which
+`signoff/theda.toml` took 25 min 16 s (938 s of rows and 578 s of planted faults, which ran
+after them),
+`signoff/theda_gm.toml` 62 s and `signoff/theda_out.toml` 17 s.
+`signoff run signoff/theda.toml` and `signoff run signoff/theda_out.toml` ended SIGNOFF PASS;
+`signoff run signoff/theda_gm.toml` ended SIGNOFF OPEN, open only on the two rows that
+`signoff/pending` holds with a reason starting 'tool:' (below). Only SIGNOFF PASS is signed off,
+so the Gm-stage configuration is not signed off. The tables are printed by
 `scripts/results_table.py VALUES --every --config CONFIG` from each run's `spec/values.csv` and
 the sign-off's own `spec/table.md` beside it. Limit, Worst, Where (corner, with common mode,
 supply or mismatch sample), Least, Greatest and Status are copied from the sign-off's table; the
 script adds tt (the value or range at the typical corner, 3.3 V and 27 C), the number of values
 and the Source, which says what was simulated. The sign-off command itself labels every figure
-"schematic" while any cell is simulated from its SPICE netlist; the Gm stage is read extracted
-from `build/layout/theda_gm.gds` in every bench that contains it.
+"schematic" while any cell is simulated from its SPICE netlist; the Gm and output stages are read
+extracted from `build/layout/` in every bench that contains them, as each run's `cells.spice`
+says.
 
 `signoff/theda.toml` (SIGNOFF PASS):
 
 | Row | Limit | Worst | Where | Least | tt | Greatest | Unit | Values | Status | Source |
 |---|---|---|---|---|---|---|---|---|---|---|
-| gain | at least 9.9, at most 10.1 | 10.009 | ff_hot | 9.9987 | 9.999 to 10 | 10.009 | V/V | 8 | met on the schematic | theda_gm extracted, other cells schematic |
-| cmrr | at least 70 | 126.82 | ff_hot sample 7 | 126.82 | 128 to 132.2 | 133.27 | dB | 359 | met on the schematic | theda_gm extracted, other cells schematic |
-| psrr | at least 60 | 70.257 | ff_hot | 70.257 | 82.06 to 82.53 | 89.613 | dB | 12 | met on the schematic | theda_gm extracted, other cells schematic |
-| noise | at most 10 | 5.4048 | ff_hot | 4.6999 | 4.953 | 5.4048 | uVrms | 3 | met on the schematic | theda_gm extracted, other cells schematic |
-| phase_margin | at least 55 | 72.57 | ff_hot | 72.57 | 72.88 | 73.404 | deg | 3 | met on the schematic | theda_gm extracted, other cells schematic |
-| supply_current | at most 15 | 10.133 | tt | 10.133 | 10.13 | 10.133 | uA | 1 | met on the schematic | theda_gm extracted, other cells schematic |
-| thd | at most -60 | -92.05 | ss_cold vdd=3.0 | -95.34 | -93.53 | -92.05 | dB | 3 | met on the schematic (stretch) | real-number model fitted at the corner to the transistors (theda_gm extracted) |
-| psrr_10k | at least 40 | 41.971 | ff_hot | 41.971 | 42.13 to 43.85 | 43.869 | dB | 12 | met on the schematic (stretch) | theda_gm extracted, other cells schematic |
-| cmrr_divider_mismatch | at most 1 | 0.009412 | ss_cold sample 1 | 0.0041922 | 0.005869 to 0.007522 | 0.009412 | dB | 45 | met on the schematic | theda_gm extracted, other cells schematic |
-| startup_iq | at most 5 | 0.0001014 | tt | 3.2961e-05 | 0.0001014 | 0.0001014 | % | 3 | met on the schematic | theda_gm extracted, other cells schematic |
-| function_typical | at most 1 | 0.012531 | tt | 0.0047456 | 0.004746 to 0.01253 | 0.012531 | % | 2 | met on the schematic | theda_gm extracted, other cells schematic |
-| function | at most 1 | 0.054581 | ff_hot | 0.015576 | 0.01558 | 0.054581 | % | 3 | met on the schematic | theda_gm extracted, other cells schematic |
-| model_bandwidth | at most 10 | 4.141 | ff_hot | 0.3623 | 0.3623 | 4.141 | % | 3 | met on the schematic | real-number model fitted at the corner to the transistors (theda_gm extracted) |
+| gain | at least 9.9, at most 10.1 | 9.999 | ss_cold | 9.999 | 9.999 to 10 | 9.9999 | V/V | 9 | met on the schematic | theda_gm, theda_out extracted, other cells schematic |
+| cmrr | at least 70 | 125 | ff_hot sample 18 | 125 | 126.1 to 174 | 174.01 | dB | 360 | met on the schematic | theda_gm, theda_out extracted, other cells schematic |
+| psrr | at least 60 | 68.145 | ff_hot | 68.145 | 81.28 to 81.72 | 88.4 | dB | 12 | met on the schematic | theda_gm, theda_out extracted, other cells schematic |
+| noise | at most 10 | 5.4049 | ff_hot | 4.6999 | 4.953 | 5.4049 | uVrms | 3 | met on the schematic | theda_gm, theda_out extracted, other cells schematic |
+| phase_margin | at least 55 | 74.827 | ff_hot | 74.827 | 75.32 | 76.001 | deg | 3 | met on the schematic | theda_gm, theda_out extracted, other cells schematic |
+| supply_current | at most 15 | 11.84 | tt | 11.84 | 11.84 | 11.84 | uA | 1 | met on the schematic | theda_gm, theda_out extracted, other cells schematic |
+| thd | at most -60 | -73.4 | ff_hot vdd=3.0 | -74.99 | -74.55 | -73.4 | dB | 3 | met on the schematic (stretch) | real-number model fitted at the corner to the transistors (theda_gm, theda_out extracted) |
+| psrr_10k | at least 40 | 40.76 | ff_hot | 40.76 | 40.94 to 42.61 | 42.609 | dB | 12 | met on the schematic (stretch) | theda_gm, theda_out extracted, other cells schematic |
+| cmrr_divider_mismatch | at most 1 | 0.069909 | ff_hot sample 4 | 8.2269e-05 | 0.000399 to 0.06759 | 0.069909 | dB | 45 | met on the schematic | theda_gm, theda_out extracted, other cells schematic |
+| startup_iq | at most 5 | 0.00010718 | tt | 4.416e-05 | 0.0001072 | 0.00010718 | % | 3 | met on the schematic | theda_gm, theda_out extracted, other cells schematic |
+| function_typical | at most 1 | 0.013588 | tt | 0.0057126 | 0.005713 to 0.01359 | 0.013588 | % | 2 | met on the schematic | theda_gm, theda_out extracted, other cells schematic |
+| function | at most 1 | 0.014708 | ff_hot | 0.010321 | 0.01147 | 0.014708 | % | 3 | met on the schematic | theda_gm, theda_out extracted, other cells schematic |
+| model_bandwidth | at most 10 | 4.838 | ff_hot | 4.163 | 4.537 | 4.838 | % | 3 | met on the schematic | real-number model fitted at the corner to the transistors (theda_gm, theda_out extracted) |
 | logic_bench | at most 0 | 0 | tt | 0 | 0 | 0 | failures | 1 | met | controller RTL with the real-number model, Icarus |
 | logic_reset | at most 0 | 0 | tt | 0 | 0 | 0 | failures | 1 | met | controller RTL with the real-number model, Icarus |
-| flow_setup | at least 0 | 4.652 | tt | 4.652 | 4.652 | 4.652 | ns | 1 | met | routed controller, OpenROAD |
-| flow_hold | at least 0 | 0.0952 | tt | 0.0952 | 0.0952 | 0.0952 | ns | 1 | met | routed controller, OpenROAD |
+| flow_setup | at least 0 | 4.6505 | tt | 4.6505 | 4.651 | 4.6505 | ns | 1 | met | routed controller, OpenROAD |
+| flow_hold | at least 0 | 0.1557 | tt | 0.1557 | 0.1557 | 0.1557 | ns | 1 | met | routed controller, OpenROAD |
 | flow_route | at most 0 | 0 | tt | 0 | 0 | 0 | violations | 1 | met | routed controller, OpenROAD |
-| gain_spread | at least 9.9, at most 10.1 | 10.052 | ff_hot cm=1.6, 3sigma of 20 samples | 9.9589 | 9.961 to 10.05 | 10.052 | V/V | 18 | met on the schematic | theda_gm extracted, other cells schematic |
-| wake_up | at most 2000 | 49.209 | ss_cold cm=1.6 | 43.992 | 46.86 to 47.3 | 49.209 | us | 6 | met on the schematic | theda_gm extracted, other cells schematic |
-| gain_settle | at most 2000 | 82.99 | ff_hot cm=0.8 | 80.152 | 80.15 to 80.16 | 82.99 | us | 6 | met on the schematic | theda_gm extracted, other cells schematic |
-| powerdown_current | at most 0.1 | 0.0028297 | ff_hot | 0.0016029 | 0.001785 | 0.0028297 | uA | 3 | met on the schematic | theda_gm extracted, other cells schematic |
-| powerdown_park | at most 10 | 0.005 | tt | 0.005 | 0.005 | 0.005 | mV | 3 | met on the schematic | theda_gm extracted, other cells schematic |
-| powerdown_enable_held | at most 0.5 | 0.059578 | ss_cold | 0.000234 | 0.004444 | 0.059578 | V | 3 | met on the schematic | theda_gm extracted, other cells schematic |
+| gain_spread | at least 9.9, at most 10.1 | 9.9502 | ss_cold cm=0.8, 3sigma of 20 samples | 9.9502 | 9.952 to 10.04 | 10.043 | V/V | 18 | met on the schematic | theda_gm, theda_out extracted, other cells schematic |
+| loop_gain_10hz | at least 60 | 72.634 | ff_hot | 72.634 | 72.96 | 72.962 | dB | 3 | met on the schematic | theda_gm, theda_out extracted, other cells schematic |
+| wake_up | at most 244.1 | 50.578 | ss_cold cm=1.6 | 45.092 | 48.15 to 48.47 | 50.578 | us | 6 | met on the schematic | theda_gm, theda_out extracted, other cells schematic |
+| wake_up_g50 | at most 244.1 | 161.16 | ff_hot cm=1.6 | 157.82 | 157.8 to 159 | 161.16 | us | 6 | met on the schematic | theda_gm, theda_out extracted, other cells schematic |
+| gain_settle | at most 244.1 | 79.385 | ff_hot cm=0.8 | 76.97 | 76.97 to 76.98 | 79.385 | us | 6 | met on the schematic | theda_gm, theda_out extracted, other cells schematic |
+| gain_settle_down | at most 244.1 | 11.375 | ss_cold cm=1.6 | 11 | 11 to 11 | 11.375 | us | 6 | met on the schematic | theda_gm, theda_out extracted, other cells schematic |
+| ready_wake | at most 1 | 3.9148e-07 | ff_hot | 1.8716e-07 | 3.75e-07 | 3.9148e-07 | % | 3 | met on the schematic | theda_gm, theda_out extracted, other cells schematic |
+| ready_gain_down | at most 1 | 6.6854e-07 | ff_hot | 1.0013e-07 | 2.942e-07 | 6.6854e-07 | % | 3 | met on the schematic | theda_gm, theda_out extracted, other cells schematic |
+| ready_gain_up | at most 1 | 2.8699e-07 | ff_hot | 1.9645e-07 | 1.965e-07 | 2.8699e-07 | % | 3 | met on the schematic | theda_gm, theda_out extracted, other cells schematic |
+| powerdown_current | at most 0.1 | 0.0029432 | ff_hot | 0.0017732 | 0.00197 | 0.0029432 | uA | 3 | met on the schematic | theda_gm, theda_out extracted, other cells schematic |
+| powerdown_park | at most 10 | 0.005 | tt | 0.004 | 0.005 | 0.005 | mV | 3 | met on the schematic | theda_gm, theda_out extracted, other cells schematic |
+| powerdown_enable_held | at most 0.5 | 0.11892 | ss_cold | 0.00017924 | 0.02522 | 0.11892 | V | 3 | met on the schematic | theda_gm, theda_out extracted, other cells schematic |
 | level_shift_delay | at most 1000 | 21.999 | ss_cold | 1.7877 | 3.106 to 17.76 | 21.999 | ns | 6 | met on the schematic | schematic |
 | level_shift_weak_crossing | at most 1000 | 18.584 | ss_cold vdd=3.6 vddd=1.08 | 4.7128 | - | 18.584 | ns | 2 | met on the schematic | schematic |
 | level_shift_static | at most 10 | 0.31991 | ff_hot | 0.079603 | 0.09003 to 0.09118 | 0.31991 | nA | 6 | met on the schematic | schematic |
@@ -103,32 +115,49 @@ from `build/layout/theda_gm.gds` in every bench that contains it.
 | divider_ratio10 | at least 9.99, at most 10.01 | 10 | tt | 10 | 10 | 10 | V/V | 3 | met on the schematic | schematic |
 | divider_ratio50 | at least 49.95, at most 50.05 | 50.001 | tt | 50 | 50 | 50.001 | V/V | 3 | met on the schematic | schematic |
 | divider_lag | at most 5 | 3.1456 | ss_cold | 2.5963 | 2.862 | 3.1456 | deg | 3 | met on the schematic | schematic |
-| branch_saturation | at least 0.03 | 0.054816 | ss_cold | 0.054816 | 0.05632 to 0.5732 | 0.66501 | V | 24 | met on the schematic | theda_gm extracted, other cells schematic |
-| core_saturation | at least 0.03 | 0.035806 | ff_hot | 0.035806 | 0.04102 to 1.431 | 1.7987 | V | 36 | met on the schematic | theda_gm extracted, other cells schematic |
-| model_closed_loop_bandwidth | at least 1 | 8.0349 | ff_hot | 8.0349 | 8.698 | 8.6977 | kHz | 3 | met on the schematic | real-number model fitted at the corner to the transistors (theda_gm extracted) |
+| branch_saturation | at least 0.03 | 0.054798 | ss_cold | 0.054798 | 0.0563 to 0.4122 | 0.51018 | V | 24 | met on the schematic | theda_gm, theda_out extracted, other cells schematic |
+| core_saturation | at least 0.03 | 0.035817 | ff_hot | 0.035817 | 0.04102 to 1.431 | 1.7987 | V | 36 | met on the schematic | theda_gm, theda_out extracted, other cells schematic |
+| model_closed_loop_bandwidth | at least 1 | 8.7626 | ff_hot | 8.7626 | 9.065 | 9.0652 | kHz | 3 | met on the schematic | real-number model fitted at the corner to the transistors (theda_gm, theda_out extracted) |
+| thd_transistor | at most -66 | -73.936 | ff_hot vdd=3.0 | -76.51 | -76.07 to -75.06 | -73.936 | dB | 6 | met on the schematic | theda_gm, theda_out extracted, other cells schematic |
+| model_thd_50hz | at most 3 | 0.6687 | ff_hot | 0.4876 | 0.5469 | 0.6687 | dB | 3 | met on the schematic | real-number model fitted at the corner to the transistors (theda_gm, theda_out extracted) |
+| model_thd_10hz | at most 3 | 1.706 | ff_hot | 0.6944 | 0.9801 | 1.706 | dB | 3 | met on the schematic | real-number model fitted at the corner to the transistors (theda_gm, theda_out extracted) |
+
+The row `thd` is the specification's stretch row, and its figure is the real-number model's
+(1 Vpp at 50 Hz, gain 50, 3.0 V), fitted at each corner. The same distortion on the transistors
+is the row `thd_transistor` (at 3.0 and 3.6 V at every corner), and the rows `model_thd_50hz` and
+`model_thd_10hz` hold the model within 3 dB of the transistors at 50 Hz and 10 Hz.
 
 `signoff/theda_gm.toml` (SIGNOFF OPEN):
 
 | Row | Limit | Worst | Where | Least | tt | Greatest | Unit | Values | Status | Source |
 |---|---|---|---|---|---|---|---|---|---|---|
-| gm_ratio | at least 0.995, at most 1.005 | 0.99992 | ss_cold | 0.99992 | 0.9999 to 1 | 1 | V/V | 9 | met | theda_gm extracted, other cells schematic |
+| gm_ratio | at least 0.995, at most 1.005 | 0.99991 | ss_cold | 0.99991 | 0.9999 to 1 | 1 | V/V | 8 | met | theda_gm extracted, other cells schematic |
 | latch_up_ties | at most 0 | no value | - | - | - | - | violations | 0 | not measured | drawn layout |
 | wide_metal_spacing | at most 0 | no value | - | - | - | - | violations | 0 | not measured | drawn layout |
-| gm_area | at most 40000 | 22739 | the bounding box of theda_gm | 22739 | - | 22739 | um2 | 1 | met | drawn layout |
+| gm_area | at most 40000 | 30498 | the bounding box of theda_gm | 30498 | - | 30498 | um2 | 1 | met | drawn layout |
 
-`latch_up_ties` and `wide_metal_spacing` have no value in the sign-off: it refuses the figures
-of a command bench that does not read `$SIGNOFF_NETLIST`, and the rule script measures the drawn
-GDS. In the same CI run, `tests/test_layout_rules.py` drew the Gm stage, ran that script on it and
-held both counts at 0.
+`signoff/theda_out.toml` (SIGNOFF PASS):
+
+| Row | Limit | Worst | Where | Least | tt | Greatest | Unit | Values | Status | Source |
+|---|---|---|---|---|---|---|---|---|---|---|
+| out_iq | at least 3, at most 4.4 | 3.5113 | ss_cold vdd=3.0 | 3.5113 | 3.585 to 3.694 | 3.7394 | uA | 6 | met | theda_out extracted, other cells schematic |
+| out_area | at most 30000 | 9933 | the bounding box of theda_out | 9933 | - | 9933 | um2 | 1 | met | drawn layout |
+
+`latch_up_ties` and `wide_metal_spacing` of the Gm stage have no value in the sign-off: it
+refuses the figures of a command bench that does not read `$SIGNOFF_NETLIST`, and the rule
+script measures the drawn GDS. The output-stage configuration has no such rows for that reason.
+In the same CI run, `tests/test_layout_rules.py` drew both stages, ran that script on each and
+held all four counts at 0.
 
 Planted faults in that run, each a patch in `tests/faults/` that the sign-off applies to a copy:
 
 | Fault | Row that must fail | What the run gave | Verdict |
 |---|---|---|---|
-| `divider_tap_off_by_one` (the gain-10 tap switches wired one unit above T10) | `gain` | 8.332 V/V at ss_cold, 9 of 9 values outside | caught |
-| `miller_caps_ten_times` (Miller capacitors ten times too large) | `model_closed_loop_bandwidth` | 0.855 kHz at ff_hot, 3 of 3 values below 1 kHz | caught |
-| `ready_ignores_gain_change` (ready does not fall on a gain change) | `logic_bench` | 57 failures | caught |
-| `quad_well_on_wrong_tail` (the tap of one quad-half well joined to the other tail's column) | LVS of `theda_gm` | device and net mismatch | caught |
+| `divider_tap_off_by_one` (the gain-10 tap switches wired one unit above T10) | `gain` | 8.33255 V/V (at least 9.9, at most 10.1) at ss_cold; 9 values from 8.3325 to 8.3333, 9 outside | caught |
+| `miller_caps_ten_times` (both Miller capacitors ten times their area, in the schematic and the layout script) | `model_closed_loop_bandwidth` | 0.93507 kHz (at least 1) at ff_hot; 3 values from 0.93507 to 0.96072, 3 outside | caught |
+| `ready_ignores_gain_change` (ready does not fall on a gain change) | `logic_bench` | 67 failures (at most 0) at tt | caught |
+| `ready_one_clock_early` (ready rises one clock before the settle count ends) | `logic_bench` | 9 failures (at most 0) at tt | caught |
+| `quad_well_on_wrong_tail` (the tap of one quad-half well joined to the other tail's column) | LVS of `theda_gm` | device and net mismatch (22 PMOS in the layout against 20) | caught |
 | `pair_wells_to_vdd` (the schematic ties the pairs' wells to VDD, the layout to their tails) | LVS of `theda_gm` | port VDD lacks 4 bodies | caught |
 
 The inputs of the `function` and `scenario` transients carry supply ripple: a 217 Hz sine of
@@ -167,21 +196,17 @@ spacing on the GDS; `tests/test_layout_rules.py` runs it on the built Gm stage.
 1 um of each other, and `tests/test_layout_placement.py` checks the ring around the quad and the
 GP and GN pins on the built GDS.
 
-On the tree of commit 69aabfe (2026-12-25), `signoff run signoff/theda_gm.toml` passed DRC, LVS
-(area figure 30,498 um2, which the sign-off command measures itself), extraction, `gm_ratio`
-(0.99992 to 1.0000 over the three corners) and the layout faults `quad_well_on_wrong_tail` and
-`pair_wells_to_vdd`, with verdict SIGNOFF OPEN on the two 'tool:' rows under "Results". The
-`gm_area` figure in the table under "Results" is from the CI run of commit dc12608, before the
-mirrors were interleaved.
+In the CI run under "Results", `signoff run signoff/theda_gm.toml` passed DRC, LVS, extraction,
+`gm_ratio` and the layout faults `quad_well_on_wrong_tail` and `pair_wells_to_vdd`, with verdict
+SIGNOFF OPEN on the two 'tool:' rows, and the sign-off measured the cell at 30,498 um2.
 
 ### Output stage
 
 ![Output stage layout](doc/theda_out_layout.png)
 
-`layout/theda_out.tcl` draws the class-AB stage in 105.67 um by 94.00 um (9,933 um2, as
-`signoff run signoff/theda_out.toml` measured it on commit e09c94d). The NMOS rows sit in a p-tap
-ring at VSS and the PMOS rows in an n-tap ring at VDD. Each translinear diode lies among the
-fingers that it sets, in the same orientation and of the same finger size: MDP1 among the seven
+`layout/theda_out.tcl` draws the class-AB stage in 105.67 um by 94.00 um (9,933 um2, the
+`out_area` figure of the CI run under "Results"). The NMOS rows sit in a p-tap ring at VSS and
+the PMOS rows in an n-tap ring at VDD. Each translinear diode lies among the fingers that it sets, in the same orientation and of the same finger size: MDP1 among the seven
 MP fingers, MDN1 among the seven MN fingers, and each floating device's diode between its two
 fingers, with dummies at the row ends. The two Miller capacitors are equal 50 by 45 um cap_cmim
 blocks stacked on the east side with their nulling rppd resistors beside them, and their top
