@@ -40,32 +40,12 @@ source [file join $root layout draw.tcl]
 # its own, placed by instance and flattened before the wiring is painted. Source and
 # drain get no Metal2 strip, because a 10 um strip beside the gate strap coupled every
 # drain to its own gate; each contact column reaches its track through one via.
-array set unit_name {}
 array set unit_bottom {}
 
-proc unit_cell {kind l} {
-    global unit_name unit_bottom finger_w
-    set key $kind$l
-    if {[info exists unit_name($key)]} {return $unit_name($key)}
-    set name theda_gm_${kind}_l[string map {. p} $l]
-    if {$kind eq "p"} {
-        set draw sg13_hv_pmos_draw
-        set diff hvpdiff
-    } else {
-        set draw sg13_hv_nmos_draw
-        set diff hvndiff
-    }
-    load $name -silent
-    box values 0 0 0 0
-    set params [dict merge [sg13g2::[string map {_draw _defaults} $draw]] \
-        [list w $finger_w l $l nf 1 m 1 guard 0 topc 1 botc 0 doports 0 viasrc 0 viadrn 0]]
-    sg13g2::$draw $params
-    box values -100 -100 100 100
-    select area $diff
-    set bbox [select bbox]
-    select clear
-    set unit_name($key) $name
-    set unit_bottom($key) [lindex $bbox 1]
+proc finger_cell {kind l} {
+    global unit_box unit_bottom finger_w
+    set name [unit_cell theda_gm $kind $finger_w $l]
+    set unit_bottom($kind$l) [lindex $unit_box($kind,$finger_w,$l) 1]
     return $name
 }
 
@@ -90,7 +70,7 @@ array set row_extent {}
 set row_order {}
 
 proc place_row {row kind y segments} {
-    global row_bottom row_points row_extent row_order unit_name unit_bottom
+    global row_bottom row_points row_extent row_order unit_bottom
     global finger_space finger_w finger_places
     lappend row_order $row
     set row_bottom($row) $y
@@ -104,7 +84,7 @@ proc place_row {row kind y segments} {
             lassign $finger l drain gate source
             set width [finger_width $l]
             set centre [expr {$x + $width / 2.0}]
-            set cell [unit_cell $kind $l]
+            set cell [finger_cell $kind $l]
             set origin [expr {$y - $unit_bottom($kind$l)}]
             box values 0 0 0 0
             getcell $cell child 0 0 parent [snap $centre] [snap $origin]
@@ -213,7 +193,7 @@ proc strip {net kind y} {
 }
 
 foreach {kind l} [list p $quad_l p $long_l p $cascode_l n $long_l n $cascode_l] {
-    unit_cell $kind $l
+    finger_cell $kind $l
 }
 
 load theda_gm_devices -silent
