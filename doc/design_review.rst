@@ -323,8 +323,9 @@ that made them.
    * - R5
      - The settling rows allowed 2 ms while ready rose after 244 to 275 us, SETTLE_US was
        typed in from a run outside CI, and the wake-up at gain 50 and the change from 50
-       to 10 were not measured. The wake-up at gain 50 takes 157 to 160 us, above half of
-       the old wait.
+       to 10 were not measured. The wake-up at gain 50 takes 157 to 160 us (``signoff sim
+       signoff/theda.toml settle`` at tt, ss_cold and ff_hot on commit 7507deb), above half of
+       the old wait; 157.8 to 161.2 us in the CI run of commit 5ac1d2f.
      - high
      - SETTLE_US is 480 us (16 cycles, 488.3 us), and each settling row's limit is half of
        that wait, 244.1 us, at every corner and both common-mode ends.
