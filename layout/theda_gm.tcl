@@ -514,7 +514,7 @@ foreach row $row_order {
 # labels
 # Ports are numbered in the subcircuit's order; the inner nets get plain labels for probes.
 set ports {VDD VSS VBP VBPC VBN VBNC VBPO VBNO INP INN FB REF GP GN}
-set probes {S1 S2 X Y TR gps gns t1 t1s1 xs xd1 ys yd1 gpa yoa1}
+set probes {S1 S2 X Y TR gps gns t1 t1s1 t1s2 t2 t2s1 t2s2 xs xd1 xd2 xo xo1 xo2 ys yd1 yd2 yoa1 yoa2 yob1 yob2 trs tr1 gpa gpb}
 
 proc label_spot {net} {
     global column_list column_span row_order track_y row_points

@@ -1,131 +1,148 @@
-"""Centroids of the Gm stage's matched groups, as the layout script prints them."""
+"""Centroids of the drawn cells' matched groups, read from Magic's extraction of each GDS."""
 
-import itertools
-import math
-import re
+import shutil
 import subprocess
+import sys
 from pathlib import Path
 
 import pytest
 
 ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "scripts"))
+
+import layout_centroids as centroids  # noqa: E402
+
 LIMIT_UM = 1.0
-
-# fingers of each member, as cells/theda_gm.spice sizes them in 10 um fingers
-GROUPS = {
-    "quad": {"INP": 20, "INN": 20, "FB": 20, "REF": 20},
-    "tail": {"t1": 20, "t2": 20},
-    "X-mirror": {"diode": 6, "output": 6},
-    "Y-mirror": {"diode": 6, "output-A": 6, "output-B": 6},
-    "turn-round": {"diode": 4, "GP-A": 4, "GP-B": 4},
-}
-
-LINE = re.compile(r"centroid (\S+) (\S+): (\d+) fingers at (-?\d+\.\d+) (-?\d+\.\d+)")
+MAGICRC = "ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc"
 
 
-class LogError(Exception):
-    pass
+@pytest.fixture(scope="module")
+def built():
+    subprocess.run(["make", "layout"], cwd=ROOT, check=True, capture_output=True, text=True)
+    return ROOT / "build" / "layout"
 
 
-def read_centroids(log):
-    """{(group, member): (fingers, x, y)} from the log; every member of GROUPS must be there once."""
-    found = {}
-    for line in log.splitlines():
-        if not line.startswith("centroid"):
-            continue
-        match = LINE.fullmatch(line.strip())
-        if not match:
-            raise LogError(f"garbled centroid line: {line!r}")
-        group, member, count, x, y = match.groups()
-        if (group, member) in found:
-            raise LogError(f"centroid of {group} {member} printed twice")
-        found[(group, member)] = (int(count), float(x), float(y))
-
-    missing = [f"{group} {member}" for group, members in GROUPS.items()
-               for member in members if (group, member) not in found]
-    if missing:
-        raise LogError("no centroid for " + ", ".join(missing))
-    return found
+@pytest.mark.parametrize("cell", sorted(centroids.GROUPS))
+def test_drawn_groups_share_their_centroids(built, cell):
+    found, (distance, group) = centroids.measure(built / f"{cell}.gds", cell)
+    assert set(found) == {(name, member) for name, members in centroids.GROUPS[cell].items() for member in members}
+    assert distance <= LIMIT_UM, f"{cell}: {group} centroids {distance:.3f} um apart"
 
 
-def worst_distance(found):
-    """The largest distance between two centroids of one group, and that group."""
-    worst = (0.0, None)
-    for group, members in GROUPS.items():
-        for first, second in itertools.combinations(members, 2):
-            distance = math.dist(found[(group, first)][1:], found[(group, second)][1:])
-            if distance > worst[0]:
-                worst = (distance, group)
-    return worst
+def test_swapped_quad_fingers_fail(tmp_path):
+    """The planted swap of two quad fingers, drawn in a copy, moves INP and INN apart."""
+    for folder in ("layout", "cells"):
+        shutil.copytree(ROOT / folder, tmp_path / folder)
+    patch = ROOT / "tests" / "faults" / "quad_fingers_swapped.patch"
+    subprocess.run(["patch", "-p1", "-i", str(patch)], cwd=tmp_path, check=True, capture_output=True)
+    rcfile = Path(centroids.os.environ["PDK_ROOT"]) / MAGICRC
+    subprocess.run(["magic", "-dnull", "-noconsole", "-rcfile", str(rcfile), "layout/theda_gm.tcl"],
+                   cwd=tmp_path, stdin=subprocess.DEVNULL, check=True, capture_output=True)
+    found, (distance, group) = centroids.measure(tmp_path / "build" / "layout" / "theda_gm.gds", "theda_gm",
+                                                 tmp_path / "cells" / "theda_gm.spice")
+    assert group == "quad"
+    assert distance > 5 * LIMIT_UM
 
 
-def test_drawn_groups_share_their_centroids():
-    built = subprocess.run(["make", "layout"], cwd=ROOT, check=True, capture_output=True, text=True)
-    found = read_centroids(built.stdout)
+# reading the subcircuit and the extraction
 
-    for group, members in GROUPS.items():
-        for member, fingers in members.items():
-            assert found[(group, member)][0] == fingers, f"{group} {member}"
-    distance, group = worst_distance(found)
-    assert distance <= LIMIT_UM, f"{group} centroids {distance:.3f} um apart"
+SUBCIRCUIT = """* two mirror halves
+.subckt pair VDD VSS A B G
+XMA A G VSS VSS sg13_hv_nmos w=4u l=2u ng=2
+XMB B G VSS VSS sg13_hv_nmos w=2u
++ l=2u ng=1
+XMC B G VSS VSS sg13_hv_pmos w=2u l=2u ng=1
+.ends pair
+"""
+
+GROUPS = {"pair": {"A": ["XMA"], "B": ["XMB"]}}
 
 
-# reading the log
+def device(model, gate, drain, source, bulk, x, y, width=2.0, length=2.0):
+    """A device line as Magic writes it, at a length unit of 5 nm."""
+    return (f'device msubckt {model} {round(x / 0.005)} {round(y / 0.005)} {round(x / 0.005) + 1} '
+            f'{round(y / 0.005) + 1} l={round(length / 0.005)} w={round(width / 0.005)} "{bulk}" "{gate}" 800 0 '
+            f'"{drain}" {round(width / 0.005)} 0 "{source}" {round(width / 0.005)} 0')
 
-def log_text(moves=None):
-    """A log with every centroid at (1, 2), some moved by {(group, member): (dx, dy)}."""
-    moves = moves or {}
-    lines = ["Loading \"layout/theda_gm.tcl\" from command line."]
-    for group, members in GROUPS.items():
-        for member, fingers in members.items():
-            dx, dy = moves.get((group, member), (0, 0))
-            lines.append(f"centroid {group} {member}: {fingers} fingers at {1 + dx:.3f} {2 + dy:.3f}")
-    lines.append("theda_gm: 223.12 x 136.69 um, 30498 um2")
+
+def extraction(a_points, b_points):
+    lines = ["timestamp 1", "version 8.3", "tech ihp-sg13g2", "scale 1000 1 0.5"]
+    lines += [device("sg13_hv_nmos", "G", "A", "VSS", "VSS", x, y) for x, y in a_points]
+    lines += [device("sg13_hv_nmos", "G", "VSS", "B", "VSS", x, y) for x, y in b_points]
+    lines.append(device("sg13_hv_nmos", "VSS", "VSS", "VSS", "VSS", 50.0, 0.0))
     return "\n".join(lines) + "\n"
 
 
-def test_known_distances():
-    assert worst_distance(read_centroids(log_text())) == (0.0, None)
-
-    distance, group = worst_distance(read_centroids(log_text({("X-mirror", "output"): (0.6, -0.8)})))
-    assert (distance, group) == (pytest.approx(1.0), "X-mirror")
-
-    # two members moved apart by 0.7 um each way are 1.4 um apart, not 0
-    distance, group = worst_distance(read_centroids(log_text({("quad", "FB"): (-0.7, 0), ("quad", "REF"): (0.7, 0)})))
-    assert (distance, group) == (pytest.approx(1.4), "quad")
+def measure(text):
+    devices = centroids.read_subcircuit(SUBCIRCUIT, "pair")
+    found = centroids.centroids(GROUPS, devices, centroids.read_extraction(text))
+    return found, centroids.worst_distance(GROUPS, found)
 
 
-@pytest.mark.parametrize("first, second", [
-    (("tail", "t2"), ("turn-round", "GP-B")),
-    (("turn-round", "GP-B"), ("tail", "t2")),
-], ids=["tail-first", "turn-round-first"])
-def test_worst_group_in_both_orders(first, second):
-    distance, group = worst_distance(read_centroids(log_text({first: (0, 0.5), second: (0, 1.5)})))
-    assert (distance, group) == (pytest.approx(1.5), second[0])
+def test_subcircuit_counts_and_sizes():
+    devices = centroids.read_subcircuit(SUBCIRCUIT, "pair")
+    assert devices["XMA"] == ("sg13_hv_nmos", "A", "G", "VSS", "VSS", 2.0, 2.0, 2)
+    assert devices["XMB"][5:] == (2.0, 2.0, 1)
 
 
-@pytest.mark.parametrize("change", [
-    lambda text: text.replace("centroid Y-mirror output-B: 6 fingers at 1.000 2.000\n", ""),
-    lambda text: "",
-], ids=["one-line", "empty-log"])
-def test_missing_centroid_fails(change):
-    with pytest.raises(LogError, match="no centroid"):
-        read_centroids(change(log_text()))
+def test_known_centroids():
+    # gate centres sit one half length and one half width above the corner that Magic gives
+    found, (distance, group) = measure(extraction([(0.0, 0.0), (10.0, 0.0)], [(5.0, 0.0)]))
+    assert found[("pair", "A")] == (2, pytest.approx(6.0), pytest.approx(1.0))
+    assert found[("pair", "B")] == (1, pytest.approx(6.0), pytest.approx(1.0))
+    assert (distance, group) == (pytest.approx(0.0), None)
+
+    found, (distance, group) = measure(extraction([(0.0, 0.0), (10.0, 0.0)], [(8.0, 4.0)]))
+    assert (distance, group) == (pytest.approx(5.0), "pair")
 
 
-@pytest.mark.parametrize("line", [
-    "centroid quad INP: 20 fingers at 1.000",
-    "centroid quad INP: 20 fingers at nan nan",
-    "centroid quad INP 20 fingers at 1.000 2.000",
-    "centroid turn-round diode: fingers at 1.000 2.000",
-], ids=["one-coordinate", "not-a-number", "no-colon", "no-count"])
-def test_garbled_centroid_fails(line):
-    text = log_text().replace("centroid quad INP: 20 fingers at 1.000 2.000", line)
-    with pytest.raises(LogError, match="garbled"):
-        read_centroids(text)
+def test_worst_group_in_both_orders():
+    devices = {"XA": ("sg13_hv_nmos", "A", "G", "S", "S", 1.0, 1.0, 1),
+               "XB": ("sg13_hv_nmos", "B", "G", "S", "S", 1.0, 1.0, 1)}
+    fingers = [("sg13_hv_nmos", "G", frozenset(("A", "S")), "S", 1.0, 1.0, 0.0, 0.0),
+               ("sg13_hv_nmos", "G", frozenset(("B", "S")), "S", 1.0, 1.0, 3.0, 0.0)]
+    near = {"near": {"A": ["XA"], "B": ["XA"]}}
+    far = {"far": {"A": ["XA"], "B": ["XB"]}}
+    for groups in ({**near, **far}, {**far, **near}):
+        found = {("near", "A"): (1, 0.0, 0.0), ("near", "B"): (1, 0.5, 0.0),
+                 ("far", "A"): (1, 0.0, 0.0), ("far", "B"): (1, 3.0, 0.0)}
+        assert centroids.worst_distance(groups, found) == (pytest.approx(3.0), "far")
+    assert centroids.centroids(far, devices, fingers)[("far", "B")] == (1, 3.0, 0.0)
 
 
-def test_repeated_centroid_fails():
-    text = log_text() + "centroid tail t1: 20 fingers at 5.000 2.000\n"
-    with pytest.raises(LogError, match="twice"):
-        read_centroids(text)
+def test_missing_finger_fails():
+    with pytest.raises(centroids.CentroidError, match="XMA has 2 fingers in the subcircuit and 1"):
+        measure(extraction([(0.0, 0.0)], [(5.0, 0.0)]))
+
+
+def test_finger_of_another_size_fails():
+    text = extraction([(0.0, 0.0), (10.0, 0.0)], []) + device("sg13_hv_nmos", "G", "VSS", "B", "VSS", 5.0, 0.0,
+                                                                width=4.0) + "\n"
+    with pytest.raises(centroids.CentroidError, match="XMB has 1 fingers in the subcircuit and 0"):
+        measure(text)
+
+
+@pytest.mark.parametrize("change, message", [
+    (lambda text: text.replace("scale 1000 1 0.5\n", ""), "before the scale line"),
+    (lambda text: text.replace(" l=400 ", " l=four ", 1), "garbled device line"),
+    (lambda text: text.replace(' "VSS" 800 0', " 800 0", 1), "garbled device line"),
+    (lambda text: "\n".join(line for line in text.splitlines() if not line.startswith("device")), "no MOS finger"),
+    (lambda text: "", "no scale line"),
+], ids=["no-scale", "length-not-a-number", "missing-field", "no-device", "empty"])
+def test_garbled_extraction_fails(change, message):
+    with pytest.raises(centroids.CentroidError, match=message):
+        measure(change(extraction([(0.0, 0.0), (10.0, 0.0)], [(5.0, 0.0)])))
+
+
+def test_instance_missing_from_subcircuit_fails():
+    devices = centroids.read_subcircuit(SUBCIRCUIT, "pair")
+    with pytest.raises(centroids.CentroidError, match="no XMD in the subcircuit"):
+        centroids.centroids({"pair": {"D": ["XMD"]}}, devices,
+                            centroids.read_extraction(extraction([(0.0, 0.0)], [])))
+
+
+def test_multiplier_and_unknown_cell_fail():
+    with pytest.raises(centroids.CentroidError, match="m="):
+        centroids.read_subcircuit(SUBCIRCUIT.replace("ng=2", "ng=2 m=2"), "pair")
+    with pytest.raises(centroids.CentroidError, match="no subcircuit"):
+        centroids.read_subcircuit(SUBCIRCUIT, "nothing")
