@@ -132,11 +132,15 @@ module theda_ctrl_tb;
       gain = (g50 === 1'b1) ? 50.0 : 10.0;
       expected = gain * vdiff;
       error = (out - ref_v) - expected;
-      if (error > 0.01 * expected || error < -0.01 * expected)
+      // Every comparison with NaN is false, so the window is tested for a pass, and only a
+      // cycle that passed counts as checked.
+      if (error >= -0.01 * expected && error <= 0.01 * expected) begin
+        if (g50 === 1'b1) checked_g50++;
+        else              checked_g10++;
+      end else begin
         fail($sformatf("OUT - REF is %0.3f mV with ready high, expected %0.3f mV (gain %0.0f) within 1%%",
                        (out - ref_v) * 1.0e3, expected * 1.0e3, gain));
-      if (g50 === 1'b1) checked_g50++;
-      else              checked_g10++;
+      end
     end
 
     en_last = en;
