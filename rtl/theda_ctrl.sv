@@ -1,8 +1,9 @@
 // THEDA controller. It passes the asynchronous enable and gain requests through two-flop
 // synchronisers into the registered EN and G50 pins of the amplifier, and raises ready once the
-// amplifier has had time to settle. A change of en or g50 drops ready on the same clock edge, and
-// ready rises exactly SETTLE cycles later if en is high. ready is low in reset and while the
-// amplifier is powered down.
+// amplifier has had time to settle. A request reaches its pin on the third rising clk edge after
+// the write (the fourth if the write lands on an edge), ready falls on that edge and rises exactly
+// SETTLE cycles later if en is high. ready is low in reset and while the amplifier is powered
+// down, and it means nothing while clk is stopped.
 module theda_ctrl #(
   parameter int CLK_HZ = 32768,
   // twice the worst wake-up or gain-change settling on the transistors, with margin
@@ -36,7 +37,9 @@ module theda_ctrl #(
     else        reset_sync <= {reset_sync[0], 1'b1};
   end
 
-  assign core_rst_n = reset_sync[1];
+  // rst_n is ANDed in again so that an unknown on the pin reaches the core at once, as a low
+  // would. In hardware the term is redundant, since a low rst_n has already cleared reset_sync.
+  assign core_rst_n = reset_sync[1] & rst_n;
 
   // request synchronisers
   logic [1:0] en_sync;
@@ -59,7 +62,11 @@ module theda_ctrl #(
   logic [COUNT_WIDTH-1:0] count;
   logic change;
 
-  assign change = (en_sync[1] != en) || (g50_sync[1] != g50);
+  // The count is loaded through a conditional expression and not an if, because an if reads an
+  // unknown change as false and ready would come back without the count. An unknown reset in the
+  // core counts as a change for the same reason. Once the count is unknown, ready stays unknown
+  // until the next known change or reset.
+  assign change = (en_sync[1] != en) || (g50_sync[1] != g50) || !core_rst_n;
 
   always_ff @(posedge clk or negedge core_rst_n) begin
     if (!core_rst_n) begin
@@ -71,8 +78,8 @@ module theda_ctrl #(
       en  <= en_sync[1];
       g50 <= g50_sync[1];
 
-      if (change)          count <= COUNT_WIDTH'(SETTLE - 1);
-      else if (count != 0) count <= count - 1'b1;
+      count <= change     ? COUNT_WIDTH'(SETTLE - 1) :
+               count != 0 ? count - 1'b1 : count;
 
       ready <= en_sync[1] && !change && (count == 0);
     end

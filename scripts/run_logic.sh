@@ -1,8 +1,8 @@
 #!/usr/bin/env bash
-# theda_ctrl in Icarus: the bench around the real-number model and the reset test
+# theda_ctrl in Icarus: the bench around the real-number model, the reset test and the unknown-input check
 set -euo pipefail
 
-# Either run takes well under a second, so this only stops a hung simulation.
+# Each run takes well under a second, so this only stops a hung simulation.
 limit_s=600
 
 run="${1:-${SIGNOFF_DIR:-}}"
@@ -10,7 +10,8 @@ run="${1:-${SIGNOFF_DIR:-}}"
 for tool in iverilog vvp timeout; do
   command -v "$tool" >/dev/null 2>&1 || { echo "run_logic: missing tool $tool" >&2; exit 1; }
 done
-for file in model/theda.sv rtl/theda_ctrl.sv tests/logic/theda_ctrl_tb.sv tests/logic/theda_ctrl_reset_tb.sv; do
+for file in model/theda.sv rtl/theda_ctrl.sv tests/logic/theda_ctrl_tb.sv tests/logic/theda_ctrl_reset_tb.sv \
+    tests/logic/theda_ctrl_unknown_tb.sv; do
   [ -f "$file" ] || { echo "run_logic: missing $file (run from the project's root)" >&2; exit 1; }
 done
 mkdir -p "$run"
@@ -55,6 +56,9 @@ bench="$(simulate bench theda_ctrl_tb bench_fail \
   model/theda.sv rtl/theda_ctrl.sv tests/logic/theda_ctrl_tb.sv)"
 reset="$(simulate reset theda_ctrl_reset_tb reset_fail \
   rtl/theda_ctrl.sv tests/logic/theda_ctrl_reset_tb.sv)"
+unknown="$(simulate unknown theda_ctrl_unknown_tb unknown_fail \
+  rtl/theda_ctrl.sv tests/logic/theda_ctrl_unknown_tb.sv)"
 
 echo "$bench"
 echo "$reset"
+echo "$unknown"
