@@ -205,10 +205,19 @@ from the clock and a settle time of 480 us, and the RTL does not elaborate for a
 than 32.768 kHz.
 
 ``ready`` is a plain register output, because the host samples it from another clock domain,
-where a combinational term could glitch. Until the third edge after a write it can still show the
-settled state of the previous setting, so after writing ``en_req`` or ``g50_req`` the host waits
-four clk periods (122.1 us) before it trusts ``ready``. The fourth period covers a write that
-lands on a clk edge.
+where a combinational term could glitch. Until the third rising clk edge after a write it can
+still show the settled state of the previous setting. A write that lands on an edge may be missed
+by that edge and then reaches its pin one edge later, so after writing ``en_req`` or ``g50_req``
+the host waits for the fourth rising clk edge before it trusts ``ready``. The rule is counted in
+clock edges and not in time. While clk is stopped no request reaches its pin and ``ready`` keeps
+the last value it had, so it means nothing then.
+
+In simulation, an unknown (x or z) on ``en_req`` or ``g50_req`` makes ``ready`` unknown from the
+third edge, and an unknown on ``rst_n`` makes it unknown at once. It stays unknown until the next
+known change of a request or the next reset, so it never reads 1 before a full settle count has
+passed. The ``logic_unknown_inputs`` row holds this with x and z on each of the three inputs in
+turn (``tests/logic/theda_ctrl_unknown_tb.sv``). The clock is left out of that check, because an
+unknown clk is a clock that may or may not have ticked, which is the stopped-clock case above.
 
 The wait is twice the worst settling. The ``settle`` bench feeds a known differential DC input
 (5 mV at gain 10, 2 mV wherever gain 50 is involved) and takes the last time OUT - REF leaves 1%

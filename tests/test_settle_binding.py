@@ -17,6 +17,15 @@ SETTLING_ROWS = {
 }
 COMMON_MODES = [0.8, 1.6]
 
+# ready-time rows, each a window about the wait, and the most that a window may reach on
+# either side (a sixth of a clk period, so a count one clock off always falls outside)
+READY_ROWS = {
+    "ready_wake_time": "ready.ready_wake_us",
+    "ready_gain_down_time": "ready.ready_down_us",
+    "ready_gain_up_time": "ready.ready_up_us",
+}
+READY_SIDE_US = 5.0
+
 
 class BindingError(Exception):
     pass
@@ -63,6 +72,31 @@ def settling_limits(config_text):
     return limits
 
 
+def number(row, key):
+    value = row.get(key)
+    if not isinstance(value, (int, float)) or isinstance(value, bool):
+        raise BindingError(f"row {row.get('name')} has no numeric {key}")
+    return float(value)
+
+
+def ready_windows(config_text):
+    config = tomllib.loads(config_text)
+    rows = {row.get("name"): row for row in config.get("spec", [])}
+    windows = {}
+    for name, figure in READY_ROWS.items():
+        if name not in rows:
+            raise BindingError(f"ready row {name} is missing")
+        row = rows[name]
+        if row.get("figure") != figure:
+            raise BindingError(f"row {name} holds {row.get('figure')}, expected {figure}")
+        if row.get("unit") != "us":
+            raise BindingError(f"row {name} is in {row.get('unit')}, expected us")
+        if "corners" in row or "at" in row:
+            raise BindingError(f"row {name} must run at every corner")
+        windows[name] = (number(row, "min"), number(row, "max"))
+    return windows
+
+
 def check(rtl_text, config_text):
     half = wait_us(rtl_text) / 2
     for name, limit in settling_limits(config_text).items():
@@ -71,10 +105,25 @@ def check(rtl_text, config_text):
     return half
 
 
+def check_ready(rtl_text, config_text):
+    wait = wait_us(rtl_text)
+    for name, (low, high) in ready_windows(config_text).items():
+        if not low < wait < high:
+            raise BindingError(f"row {name} window {low} to {high} us does not hold the wait ({wait:.4f} us)")
+        if wait - low > READY_SIDE_US or high - wait > READY_SIDE_US:
+            raise BindingError(f"row {name} window {low} to {high} us reaches more than {READY_SIDE_US} us "
+                               f"from the wait ({wait:.4f} us)")
+    return wait
+
+
 # the project as it stands
 
 def test_rows_bound_to_the_controller():
     check(RTL.read_text(), CONFIG.read_text())
+
+
+def test_ready_rows_bound_to_the_controller():
+    assert check_ready(RTL.read_text(), CONFIG.read_text()) == pytest.approx(488.28125, abs=1e-9)
 
 
 # known answers
@@ -166,3 +215,56 @@ def test_row_without_max_fails():
     text = config_with(100.0).replace("max = 100.0\n", "", 1)
     with pytest.raises(BindingError, match="no numeric max"):
         check(rtl_with(), text)
+
+
+# ready-time windows
+
+def ready_config(low=485.28, high=491.28, drop=None, **changes):
+    text = ""
+    for name, figure in READY_ROWS.items():
+        if name == drop:
+            continue
+        row = {"figure": f'"{figure}"', "min": low, "max": high, "unit": '"us"'}
+        row.update(changes.get(name, {}))
+        text += f'[[spec]]\nname = "{name}"\n' + "".join(f"{key} = {value}\n" for key, value in row.items())
+    return text
+
+
+def test_ready_window_about_the_wait_passes():
+    assert check_ready(rtl_with(settle="480"), ready_config()) == pytest.approx(488.28125, abs=1e-9)
+
+
+@pytest.mark.parametrize("settle", ["450", "510"])
+def test_ready_window_misses_a_count_one_clock_off(settle):
+    # 450 us gives 15 cycles (457.76 us), 510 us gives 17 (518.80 us)
+    with pytest.raises(BindingError, match="does not hold the wait"):
+        check_ready(rtl_with(settle=settle), ready_config())
+
+
+@pytest.mark.parametrize("low, high", [(470.0, 491.28), (485.28, 500.0)])
+def test_ready_window_too_wide_fails(low, high):
+    with pytest.raises(BindingError, match="reaches more than"):
+        check_ready(rtl_with(settle="480"), ready_config(**{"ready_gain_up_time": {"min": low, "max": high}}))
+
+
+@pytest.mark.parametrize("row", list(READY_ROWS))
+def test_missing_ready_row_fails(row):
+    with pytest.raises(BindingError, match="missing"):
+        check_ready(rtl_with(settle="480"), ready_config(drop=row))
+
+
+@pytest.mark.parametrize("change", [
+    {"figure": '"ready.ready_wake_err_pct"'},
+    {"unit": '"ms"'},
+    {"corners": '["tt"]'},
+    {"min": '"485.28"'},
+])
+def test_garbled_ready_row_fails(change):
+    with pytest.raises(BindingError):
+        check_ready(rtl_with(settle="480"), ready_config(**{"ready_wake_time": change}))
+
+
+def test_ready_row_without_min_fails():
+    text = ready_config().replace("min = 485.28\n", "", 1)
+    with pytest.raises(BindingError, match="no numeric min"):
+        check_ready(rtl_with(settle="480"), text)
