@@ -670,3 +670,30 @@ row fails as it should, and the model's THD stayed within 0.12 dB of the transis
 deck changed). On the clean tree the drift between the first and last analysed periods at ff_hot
 is 5.5 uV at 50 Hz and 1.4 uV at 10 Hz, under the deck's 10 uV bound (``signoff sim
 signoff/theda.toml thd --corner ff_hot``, same tree).
+
+Controller checks passed a NaN output and unknown inputs
+--------------------------------------------------------
+
+Runs: ``bash scripts/run_logic.sh`` on copies of the trees of commits f8fab2f and 76c2b3a, and
+``bash scripts/run_flow.sh build/flow`` on commit 76c2b3a, 2026-12-25.
+
+The logic bench failed OUT only when its error lay outside the 1% window. Every comparison with
+NaN is false, so with the model's output replaced by NaN the bench on commit f8fab2f still printed
+``bench_fail = 0``. The bench now tests that the error lies inside the window and counts a cycle
+as checked only when it passed. The same mutant then gives ``bench_fail = 83``, and it is kept as
+the planted fault ``model_out_nan``.
+
+An unknown on ``en_req`` or ``g50_req`` made ``change`` unknown, and the ``if`` that loaded the
+settle count read it as false. ``ready`` went unknown for a few cycles and came back to 1 one
+clock after the request settled, without the count. An unknown on ``rst_n`` left ``ready`` at 1,
+because the reset flops take the ``else`` branch on an unknown reset. The new check
+``tests/logic/theda_ctrl_unknown_tb.sv`` gave ``unknown_fail = 153`` on the RTL of commit f8fab2f.
+The count is now loaded by a conditional expression, ``rst_n`` is ANDed into the core reset, and
+an unknown core reset counts as a change. The check then reads 0, and ``ready`` stays unknown
+after an unknown input until the next known request or reset. The old ``if`` is kept as the
+planted fault ``ready_count_by_if``.
+
+The reset term puts ``rst_n`` into the data path of the count and ``ready``. The 5 ns bound on
+the asynchronous inputs now covers that path, and it is the worst setup path at 3.80 ns of slack
+at the slow corner, against 4.65 ns in the CI run of commit 5ac1d2f. Hold slack is 0.148 ns and
+the route has no violation.

@@ -126,7 +126,9 @@ module theda_ctrl_unknown_tb;
   initial begin
     #1 rst_n = 1'b0;
 
-    // en_req and rst_n go back to 1, g50_req to its old setting or to the other one
+    // en_req and rst_n go back to 1, g50_req to its old setting or to the other one. clk is left
+    // out, because an unknown clock only ticks or does not, and ready means nothing while the
+    // clock is stopped.
     phase(0, 1'bx, 1'b0, 1'b1, 0.45);
     phase(0, 1'bz, 1'b1, 1'b1, 1.0 - 0.4 / PERIOD_NS);
     phase(1, 1'bx, 1'b1, 1'b1, 0.25);
