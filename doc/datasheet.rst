@@ -260,10 +260,45 @@ Outside the sign-off corners, the wake-up at gain 50 takes 199.1 us at ss, 70 C 
 
 The ``ready`` bench runs the controller by d_cosim on the transistors with READY brought out. It
 enables the amplifier at gain 50 with 5 mV in, changes to gain 10 and back to gain 50, and takes
-OUT - REF at each rise of READY. In ``signoff sim signoff/theda.toml ready`` on the same tree,
-READY rose 488.28 us after each pin change at tt, ss_cold and ff_hot, and OUT - REF was then at
-most 1.04e-6 % of its step away from its settled value (rows ``ready_wake``, ``ready_gain_down``
-and ``ready_gain_up``, limit 1%).
+OUT - REF at each rise of READY. OUT - REF is then within 1% of its step from its settled value
+(rows ``ready_wake``, ``ready_gain_down`` and ``ready_gain_up``). Because the settling is half the
+wait, those rows would also pass a ready one clock early, so the time from each pin change to
+READY is held on its own to the settle count, 488.28 us, within 3 us either way. The figures
+below are from ``signoff sim signoff/theda.toml ready --corner CORNER`` on the tree of commit
+9eaa089, with the Gm and output stages extracted by Magic as each run's ``cells.spice`` says:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Transition
+     - tt
+     - ss_cold
+     - ff_hot
+     - Limit
+   * - ``ready_wake_time``
+     - EN rise to READY rise, gain 50
+     - 488.281 us
+     - 488.281 us
+     - 488.281 us
+     - 485.28 to 491.28 us
+   * - ``ready_gain_down_time``
+     - G50 fall to READY rise
+     - 488.281 us
+     - 488.281 us
+     - 488.281 us
+     - 485.28 to 491.28 us
+   * - ``ready_gain_up_time``
+     - G50 rise to READY rise
+     - 488.282 us
+     - 488.282 us
+     - 488.282 us
+     - 485.28 to 491.28 us
+
+In the same runs OUT - REF was at most 6.7e-7 % of its step away from its settled value at a rise
+of READY (ff_hot, change to gain 10). With the count loaded one short
+(``tests/faults/ready_one_clock_early.patch`` on a copy of the same tree), READY rose after
+457.764 us at tt, so the three time rows missed while the three settling rows still passed.
 
 Power sequencing
 ----------------
