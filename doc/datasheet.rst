@@ -265,7 +265,8 @@ OUT - REF at each rise of READY. OUT - REF is then within 1% of its step from it
 wait, those rows would also pass a ready one clock early, so the time from each pin change to
 READY is held on its own to the settle count, 488.28 us, within 3 us either way. The figures
 below are from ``signoff sim signoff/theda.toml ready --corner CORNER`` on the tree of commit
-9eaa089, with the Gm and output stages extracted by Magic as each run's ``cells.spice`` says:
+9eaa089 (ff_hot on that of 86caa41, which changed only a note and a test comment), with the Gm
+and output stages extracted by Magic as each run's ``cells.spice`` says:
 
 .. list-table::
    :header-rows: 1
@@ -297,8 +298,9 @@ below are from ``signoff sim signoff/theda.toml ready --corner CORNER`` on the t
 
 In the same runs OUT - REF was at most 6.7e-7 % of its step away from its settled value at a rise
 of READY (ff_hot, change to gain 10). With the count loaded one short
-(``tests/faults/ready_one_clock_early.patch`` on a copy of the same tree), READY rose after
-457.764 us at tt, so the three time rows missed while the three settling rows still passed.
+(``tests/faults/ready_one_clock_early.patch`` on a copy of the tree of commit 86caa41), READY
+rose after 457.764 us at tt, so the three time rows missed while the three settling rows still
+passed.
 
 Power sequencing
 ----------------
