@@ -205,10 +205,19 @@ from the clock and a settle time of 480 us, and the RTL does not elaborate for a
 than 32.768 kHz.
 
 ``ready`` is a plain register output, because the host samples it from another clock domain,
-where a combinational term could glitch. Until the third edge after a write it can still show the
-settled state of the previous setting, so after writing ``en_req`` or ``g50_req`` the host waits
-four clk periods (122.1 us) before it trusts ``ready``. The fourth period covers a write that
-lands on a clk edge.
+where a combinational term could glitch. Until the third rising clk edge after a write it can
+still show the settled state of the previous setting. A write that lands on an edge may be missed
+by that edge and then reaches its pin one edge later, so after writing ``en_req`` or ``g50_req``
+the host waits for the fourth rising clk edge before it trusts ``ready``. The rule is counted in
+clock edges and not in time. While clk is stopped no request reaches its pin and ``ready`` keeps
+the last value it had, so it means nothing then.
+
+In simulation, an unknown (x or z) on ``en_req`` or ``g50_req`` makes ``ready`` unknown from the
+third edge, and an unknown on ``rst_n`` makes it unknown at once. It stays unknown until the next
+known change of a request or the next reset, so it never reads 1 before a full settle count has
+passed. The ``logic_unknown_inputs`` row holds this with x and z on each of the three inputs in
+turn (``tests/logic/theda_ctrl_unknown_tb.sv``). The clock is left out of that check, because an
+unknown clk is a clock that may or may not have ticked, which is the stopped-clock case above.
 
 The wait is twice the worst settling. The ``settle`` bench feeds a known differential DC input
 (5 mV at gain 10, 2 mV wherever gain 50 is involved) and takes the last time OUT - REF leaves 1%
@@ -251,10 +260,47 @@ Outside the sign-off corners, the wake-up at gain 50 takes 199.1 us at ss, 70 C 
 
 The ``ready`` bench runs the controller by d_cosim on the transistors with READY brought out. It
 enables the amplifier at gain 50 with 5 mV in, changes to gain 10 and back to gain 50, and takes
-OUT - REF at each rise of READY. In ``signoff sim signoff/theda.toml ready`` on the same tree,
-READY rose 488.28 us after each pin change at tt, ss_cold and ff_hot, and OUT - REF was then at
-most 1.04e-6 % of its step away from its settled value (rows ``ready_wake``, ``ready_gain_down``
-and ``ready_gain_up``, limit 1%).
+OUT - REF at each rise of READY. OUT - REF is then within 1% of its step from its settled value
+(rows ``ready_wake``, ``ready_gain_down`` and ``ready_gain_up``). Because the settling is half the
+wait, those rows would also pass a ready one clock early, so the time from each pin change to
+READY is held on its own to the settle count, 488.28 us, within 3 us either way. The figures
+below are from ``signoff sim signoff/theda.toml ready --corner CORNER`` on the tree of commit
+9eaa089 (ff_hot on that of 86caa41, which changed only a note and a test comment), with the Gm
+and output stages extracted by Magic as each run's ``cells.spice`` says:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Transition
+     - tt
+     - ss_cold
+     - ff_hot
+     - Limit
+   * - ``ready_wake_time``
+     - EN rise to READY rise, gain 50
+     - 488.281 us
+     - 488.281 us
+     - 488.281 us
+     - 485.28 to 491.28 us
+   * - ``ready_gain_down_time``
+     - G50 fall to READY rise
+     - 488.281 us
+     - 488.281 us
+     - 488.281 us
+     - 485.28 to 491.28 us
+   * - ``ready_gain_up_time``
+     - G50 rise to READY rise
+     - 488.282 us
+     - 488.282 us
+     - 488.282 us
+     - 485.28 to 491.28 us
+
+In the same runs OUT - REF was at most 6.7e-7 % of its step away from its settled value at a rise
+of READY (ff_hot, change to gain 10). With the count loaded one short
+(``tests/faults/ready_one_clock_early.patch`` on a copy of the tree of commit 86caa41), READY
+rose after 457.764 us at tt, so the three time rows missed while the three settling rows still
+passed.
 
 Power sequencing
 ----------------
