@@ -5,7 +5,6 @@ import argparse
 import glob
 import math
 import os
-import re
 import shutil
 import subprocess
 import sys
@@ -22,9 +21,21 @@ CM_NOMINAL = 1.2
 REFERENCE_HZ = 200.0
 BANDWIDTH_TONES = 25
 BANDWIDTH_INPUT = 1.0e-3
+# Gain 10 runs the model at a 50 ns step, since at its default 500 ns the backward-Euler step
+# itself moves a 60 kHz corner; its reference tone lies well below that corner and well above
+# the gates' own corner, and the sweep spans half to twice the transistors' bandwidth.
+BANDWIDTH10_STEP_NS = 50.0
+BANDWIDTH10_UPDATE_NS = 50.0
+REFERENCE10_HZ = 2000.0
+BANDWIDTH10_TONES = 13
+GATES_HZ = 10000.0
 REJECTION_HZ = (50.0, 10000.0)
 REJECTION_INPUT = 1.0e-3
 REJECTION_RIPPLE = 10.0e-3
+# the rejection that no fit uses, from the psrr and cmrr decks at gain 50 and common mode 1.2 V
+CHECK_HZ = 1000.0
+CHECK_UPDATE_NS = 500.0
+CHECK_SETTLE_CYCLES = 10
 NOISE_TOP_HZ = 1000.0
 # the specification's load, as in the bench fixture
 LOAD_CAP = 10.0e-12
@@ -34,6 +45,16 @@ DISTORTION_PER_CYCLE = 400
 DISTORTION_SETTLE_S = 0.1
 # a slow sine needs no finer drive than the model's own step
 DISTORTION_UPDATE_NS = 500.0
+# Noise record: the model with its noise on, at a 20 us step (at 50 us the port-2 feedback, one
+# step late, oscillates) and a 100 us noise step, OUT averaged over 250 us samples. The band's
+# lowest octave holds few spectral lines, so the record is long and the Welch segments are 4 s.
+NOISE_STEP_NS = 20000.0
+NOISE_HOLD_NS = 100000.0
+NOISE_SETTLE_S = 0.05
+NOISE_SECONDS = 16.0
+NOISE_SAMPLE_S = 250.0e-6
+NOISE_SEGMENT_S = 4.0
+NOISE_BAND_HZ = (0.5, 150.0)
 NGSPICE_TIMEOUT_S = 1200
 ICARUS_TIMEOUT_S = 1200
 
@@ -97,7 +118,7 @@ def read_op(path):
             values[name.strip()] = float(value)
         except ValueError:
             raise fit.FitError(f"{path}: garbled line {line!r}")
-    for name in ("v(xdut.gp)", "v(xdut.gn)"):
+    for name in ("v(xdut.gp)", "v(xdut.gn)", "v(out)", "v(out)-v(ref)"):
         if name not in values:
             raise fit.FitError(f"{path} has no {name}")
     return values
@@ -140,10 +161,13 @@ def miller_capacitors(netlist):
 
 def fit_blocks(work, vdd):
     deck = {"HEADER": os.environ["SIGNOFF_HEADER"], "NETLIST": os.environ["SIGNOFF_NETLIST"], "ROOT": ROOT}
-    simulate(work, "closed", ["op.txt", "output.txt", "closed_ac.txt", "divider.txt", "rejection.txt",
-                              "swing.txt"], deck)
+    simulate(work, "closed", ["op.txt", "output.txt", "closed_ac.txt", "closed10_ac.txt", "divider.txt",
+                              "rejection.txt", "swing.txt"], deck)
     op = read_op(work / "op.txt")
-    simulate(work, "ports", ["port1.txt", "port2.txt"], dict(deck, GP=op["v(xdut.gp)"], GN=op["v(xdut.gn)"]))
+    simulate(work, "ports", ["port1.txt", "port2.txt", "port1_ac.txt", "port2_ac.txt"],
+             dict(deck, GP=op["v(xdut.gp)"], GN=op["v(xdut.gn)"]))
+    simulate(work, "gates", ["gates.txt"], dict(deck, GP=op["v(xdut.gp)"], GN=op["v(xdut.gn)"], OUT=op["v(out)"],
+                                                HZ=GATES_HZ))
     simulate(work, "open", ["open_ac.txt"], deck)
     simulate(work, "noise", ["noise.txt"], deck)
     simulate(work, "miller", ["miller.txt"],
@@ -186,16 +210,21 @@ def fit_blocks(work, vdd):
     gate_current = fit.value_at(curves["port1"][0], curves["port1"][1], 0.0) \
         + fit.value_at(curves["port2"][0], curves["port2"][1], offset)
 
-    # gates' conductance from the open-loop gain, their capacitance from its crossover at gain 10
+    # gates' conductance from the open-loop gain, their capacitance from their own admittance
     miller = fit.read_records(work / "miller.txt", "miller", 0)
     miller_cap = next(iter(miller))
     open_loop = fit.read_table(work / "open_ac.txt", ["gain_re", "gain_im"])
-    magnitude = np.hypot(open_loop["gain_re"], open_loop["gain_im"])
-    a0 = magnitude[0]
+    a0 = np.hypot(open_loop["gain_re"], open_loop["gain_im"])[0]
     gate_conductance = gm1 * -output_gm * load_res / a0
-    crossover = fit.crossing(open_loop["frequency"], magnitude, 10.0)
-    gate_cap = fit.gate_capacitance(crossover, 10.0, gm1, gate_conductance, miller_cap, output_gm, load_res,
-                                    LOAD_CAP)
+    gate_cap = fit.gate_capacitance(fit.read_records(work / "gates.txt", "gates", 2), GATES_HZ)
+
+    # The mirrors lag each port's current; one pole each, matched at the open loop's gain-10 crossover,
+    # where that lag sets the margin.
+    crossover = fit.crossing(open_loop["frequency"], np.hypot(open_loop["gain_re"], open_loop["gain_im"]), 10.0)
+    for port in ("port1", "port2"):
+        response = fit.read_table(work / f"{port}_ac.txt", ["current_re", "current_im"])
+        parameters[f"{port.upper()}_POLE_HZ"] = fit.lag_pole(response["frequency"], response["current_re"] +
+                                                             1j * response["current_im"], crossover)
     parameters.update(MILLER_CAP=miller_cap, GATE_CAP=gate_cap, GATE_CONDUCTANCE=gate_conductance,
                       GATE_BIAS=gate_bias, GATE_CURRENT=gate_current, LOAD_RES=load_res, LOAD_CAP=LOAD_CAP)
 
@@ -210,11 +239,10 @@ def fit_blocks(work, vdd):
     referred = {}
     for source in ("cm", "vdd", "vss"):
         referred[source] = {hz: rejection[source][hz] / rejection["dm"][hz] for hz in REJECTION_HZ}
-        gain, zero = fit.fit_zero(REJECTION_HZ[0], referred[source][REJECTION_HZ[0]],
-                                  REJECTION_HZ[1], referred[source][REJECTION_HZ[1]])
+        gain, s1, s2 = fit.fit_rejection(REJECTION_HZ[0], referred[source][REJECTION_HZ[0]],
+                                         REJECTION_HZ[1], referred[source][REJECTION_HZ[1]])
         name = source.upper()
-        parameters[f"{name}_GAIN"] = gain
-        parameters[f"{name}_ZERO_HZ"] = zero if math.isfinite(zero) else 1.0e12
+        parameters.update({f"{name}_GAIN": gain, f"{name}_S1": s1, f"{name}_S2": s2})
     parameters.update(CM_NOM=CM_NOMINAL, VDD_NOM=vdd)
 
     # input noise
@@ -231,19 +259,21 @@ def fit_blocks(work, vdd):
         raise fit.FitError(f"the output swing {low:.3f} to {high:.3f} V is not inside the rails")
     parameters.update(OUT_LOW=low, OUT_HIGH=high)
 
-    closed = fit.read_table(work / "closed_ac.txt", ["gain_re", "gain_im"])
-    transistor_bandwidth = fit.bandwidth(closed["frequency"], np.hypot(closed["gain_re"], closed["gain_im"]),
-                                         REFERENCE_HZ)
+    transistor_bandwidth = {}
+    for setting, table, reference_hz in ((50, "closed_ac.txt", REFERENCE_HZ), (10, "closed10_ac.txt", REFERENCE10_HZ)):
+        closed = fit.read_table(work / table, ["gain_re", "gain_im"])
+        transistor_bandwidth[setting] = fit.bandwidth(closed["frequency"],
+                                                      np.hypot(closed["gain_re"], closed["gain_im"]), reference_hz)
     transistor_psrr = {source: -20.0 * math.log10(abs(referred[source][REJECTION_HZ[1]]))
                        for source in ("vdd", "vss")}
     gain50 = parameters["RATIO50"] * gm1 / gm2
     return parameters, curves, gain50, transistor_bandwidth, transistor_psrr
 
 
-def write_parameters(path, parameters, curves, corner):
+def write_parameters(path, parameters, curves, corner, noise=False):
     # The tones and the distortion record measure the noise-free response, so the noise is left out.
-    quiet = dict(parameters, NOISE_WHITE=0.0, NOISE_FLICKER=0.0)
-    overrides = ", ".join([f".{name}({value:.9g})" for name, value in quiet.items()] + [f'.CURVES("{curves}")'])
+    chosen = parameters if noise else dict(parameters, NOISE_WHITE=0.0, NOISE_FLICKER=0.0)
+    overrides = ", ".join([f".{name}({value:.9g})" for name, value in chosen.items()] + [f'.CURVES("{curves}")'])
     path.write_text(f"// generated by model/characterise.py at corner {corner}\n"
                     f"`define THEDA_FIT {overrides}\n")
 
@@ -258,21 +288,24 @@ def write_model_curves(path, curves, corner, vdd):
 
 # the model in Icarus
 
-def compile_model(work):
+def compile_model(work, binary="theda_char_tb.vvp", step_ns=None, noise_step_ns=None):
+    """Compile the model bench with work's theda_fit.svh, at the model's own steps or at step_ns (and
+    noise_step_ns, by default the same)."""
     for tool in ("iverilog", "vvp"):
         if shutil.which(tool) is None:
             raise BenchError(f"{tool} is not on PATH")
-    run = subprocess.run(["iverilog", "-g2012", "-Wall", "-Wno-timescale", "-I", str(work), "-s", "theda_char_tb",
-                          "-o", str(work / "theda_char_tb.vvp"), str(MODEL / "theda.sv"),
+    step = [] if step_ns is None else [f"-DTHEDA_STEP_NS={step_ns}", f"-DTHEDA_NOISE_STEP_NS={noise_step_ns or step_ns}"]
+    run = subprocess.run(["iverilog", "-g2012", "-Wall", "-Wno-timescale", "-I", str(work)] + step +
+                         ["-s", "theda_char_tb", "-o", str(work / binary), str(MODEL / "theda.sv"),
                           str(MODEL / "theda_char_tb.sv")], capture_output=True, text=True)
     if run.returncode != 0:
         raise BenchError(f"iverilog failed:\n{run.stdout}{run.stderr}")
 
 
-def run_model(work, mode, record, arguments):
+def run_model(work, mode, record, arguments, binary="theda_char_tb.vvp"):
     plusargs = [f"+mode={mode}", f"+out={record}"] + [f"+{key}={value}" for key, value in arguments.items()]
     try:
-        run = subprocess.run(["vvp", "-n", "theda_char_tb.vvp"] + plusargs, cwd=work, capture_output=True,
+        run = subprocess.run(["vvp", "-n", binary] + plusargs, cwd=work, capture_output=True,
                              text=True, timeout=ICARUS_TIMEOUT_S)
     except subprocess.TimeoutExpired:
         raise BenchError(f"the model's {mode} run went past {ICARUS_TIMEOUT_S} s")
@@ -294,24 +327,48 @@ def segment_gain(table, segment):
     return freq, out / drive
 
 
-def model_bandwidth(work, parameters, estimate_hz, vdd):
-    table = run_model(work, "bandwidth", "bandwidth.txt",
-                      {"reference_hz": REFERENCE_HZ, "low_hz": estimate_hz / 4.0, "high_hz": estimate_hz * 4.0,
-                       "tones": BANDWIDTH_TONES, "amplitude": BANDWIDTH_INPUT, "vdd": vdd})
+def model_bandwidth(work, estimate_hz, vdd, setting=50):
+    if setting == 50:
+        record, binary = "bandwidth.txt", "theda_char_tb.vvp"
+        sweep = {"reference_hz": REFERENCE_HZ, "low_hz": estimate_hz / 4.0, "high_hz": estimate_hz * 4.0,
+                 "tones": BANDWIDTH_TONES}
+    else:
+        record, binary = "bandwidth10.txt", "theda_char_tb_fine.vvp"
+        sweep = {"reference_hz": REFERENCE10_HZ, "low_hz": estimate_hz / 2.0, "high_hz": estimate_hz * 2.0,
+                 "tones": BANDWIDTH10_TONES, "update_ns": BANDWIDTH10_UPDATE_NS}
+    table = run_model(work, "bandwidth", record,
+                      dict(sweep, amplitude=BANDWIDTH_INPUT, vdd=vdd, g50=int(setting == 50)), binary)
     _, reference = segment_gain(table, 0)
-    freq, gain = zip(*(segment_gain(table, segment) for segment in range(1, BANDWIDTH_TONES + 1)))
+    freq, gain = zip(*(segment_gain(table, segment) for segment in range(1, sweep["tones"] + 1)))
     magnitude = np.abs(np.array(gain))
     if magnitude[0] < abs(reference) / math.sqrt(2):
         raise fit.FitError("the model's response is already 3 dB down at the sweep's first tone")
     return fit.crossing(np.array(freq), magnitude, abs(reference) / math.sqrt(2))
 
 
-def model_psrr(work, vdd):
-    table = run_model(work, "rejection", "rejection_model.txt",
-                      {"freq": REJECTION_HZ[1], "amplitude": REJECTION_INPUT, "ripple": REJECTION_RIPPLE, "vdd": vdd})
+def model_rejection(work, freq, vdd, settle_cycles=40, update_ns=100.0):
+    """The model's input-referred rejection in dB at freq, gain 50: {"vdd", "vss", "cm"}."""
+    table = run_model(work, "rejection", f"rejection_model_{freq:g}hz.txt",
+                      {"freq": freq, "amplitude": REJECTION_INPUT, "ripple": REJECTION_RIPPLE, "vdd": vdd,
+                       "settle_cycles": settle_cycles, "update_ns": update_ns})
     _, signal = segment_gain(table, 0)
     return {source: 20.0 * math.log10(abs(signal) / abs(segment_gain(table, segment)[1]))
-            for segment, source in ((1, "vdd"), (2, "vss"))}
+            for segment, source in ((1, "vdd"), (2, "vss"), (3, "cm"))}
+
+
+def model_noise(work, parameters, curves, corner, gain, vdd):
+    """Input-referred rms noise of a seeded model record in the band, at gain 50."""
+    folder = work / "noise_record"
+    folder.mkdir(exist_ok=True)
+    write_parameters(folder / "theda_fit.svh", parameters, curves, corner, noise=True)
+    compile_model(folder, step_ns=NOISE_STEP_NS, noise_step_ns=NOISE_HOLD_NS)
+    table = run_model(folder, "noise", "noise_record.txt",
+                      {"settle_s": NOISE_SETTLE_S, "seconds": NOISE_SECONDS, "sample_s": NOISE_SAMPLE_S,
+                       "vdd": vdd, "update_ns": NOISE_STEP_NS})
+    expected = round(NOISE_SECONDS / NOISE_SAMPLE_S)
+    if table["out"].size != expected:
+        raise fit.FitError(f"the noise record holds {table['out'].size} samples, not {expected}")
+    return fit.band_noise(table["out"], NOISE_SAMPLE_S, NOISE_SEGMENT_S, *NOISE_BAND_HZ) / gain
 
 
 def model_distortion(work, gain, freq, vdd):
@@ -328,24 +385,63 @@ def model_distortion(work, gain, freq, vdd):
     return fit.thd(table["out"], DISTORTION_CYCLES)
 
 
+def bench_variant(bench, name, replacements=(), curves=True):
+    """A bench deck on the corner's netlist, as text: its title line replaced by the header and netlist,
+    each (old, new, count) replacement made exactly count times, and with curves=False its datasheet
+    curves (from a '* curve' line to .endc) left out."""
+    path = ROOT / "benches" / f"{bench}.sp"
+    try:
+        lines = path.read_text().splitlines()
+    except OSError as error:
+        raise BenchError(f"cannot read {path}: {error.strerror}")
+    if not curves:
+        starts = [index for index, line in enumerate(lines) if line.startswith("* curve")]
+        ends = [index for index, line in enumerate(lines) if line.strip().lower() == ".endc"]
+        if len(starts) != 1 or len(ends) != 1 or starts[0] > ends[0]:
+            raise BenchError(f"{path} has no single curve section before its .endc")
+        lines = lines[:starts[0]] + lines[ends[0]:]
+    text = "\n".join([f"THEDA model bench: the {bench} deck on the corner's netlist ({name})",
+                      f".include {os.environ['SIGNOFF_HEADER']}",
+                      f".include {os.environ['SIGNOFF_NETLIST']}"] + lines[1:]) + "\n"
+    for old, new, count in replacements:
+        if text.count(old) != count:
+            raise BenchError(f"{path} holds '{old}' {text.count(old)} times, not {count}")
+        text = text.replace(old, new)
+    return text
+
+
+def run_variant(work, name, text, figures):
+    """Run a deck variant and read each figure's printed values, in order: {figure: [values]}."""
+    (work / f"{name}.sp").write_text(text)
+    run_deck(work, name, [])
+    return {figure: fit.read_printed(work / f"{name}.log", figure, count) for figure, count in figures.items()}
+
+
 def transistor_distortion(work):
     """THD of the transistors at each distortion frequency, from the thd bench's own deck."""
-    lines = (ROOT / "benches" / "thd.sp").read_text().splitlines()
-    (work / "thd.sp").write_text("\n".join(["THEDA model bench: the thd deck on the corner's netlist",
-                                            f".include {os.environ['SIGNOFF_HEADER']}",
-                                            f".include {os.environ['SIGNOFF_NETLIST']}"] + lines[1:]) + "\n")
-    run_deck(work, "thd", [])
-    figures = {}
-    for line in (work / "thd.log").read_text(errors="replace").splitlines():
-        match = re.fullmatch(rf"\s*(thd_db|thd10_db)\s*=\s*({fit.NUMBER})\s*", line)
-        if match:
-            if match.group(1) in figures:
-                raise fit.FitError(f"the thd deck printed {match.group(1)} twice")
-            figures[match.group(1)] = float(match.group(2))
-    missing = [name for name in ("thd_db", "thd10_db") if name not in figures]
-    if missing:
-        raise fit.FitError(f"the thd deck printed no {' or '.join(missing)}, see {work / 'thd.log'}")
-    return {50.0: figures["thd_db"], 10.0: figures["thd10_db"]}
+    values = run_variant(work, "thd", bench_variant("thd", "whole"), {"thd_db": 1, "thd10_db": 1})
+    return {50.0: values["thd_db"][0], 10.0: values["thd10_db"][0]}
+
+
+def transistor_rejection(work):
+    """Input-referred PSRR from each rail and CMRR at CHECK_HZ, gain 50, CM 1.2 V, from the psrr and cmrr
+    decks cut down to that one setting."""
+    hz = f"{CHECK_HZ:g}"
+    psrr = bench_variant("psrr", f"{hz} Hz, gain 50", [("foreach setting 0 1", "foreach setting 1", 1),
+                                                      ("foreach hz 50 10k", f"foreach hz {hz}", 1),
+                                                      ("if $hz = 50", f"if $hz = {hz}", 1)], curves=False)
+    cmrr = bench_variant("cmrr", f"{hz} Hz, gain 50, CM 1.2 V", [("foreach setting 0 1", "foreach setting 1", 1),
+                                                                ("foreach level 0.8 1.2 1.6", "foreach level 1.2", 1),
+                                                                ("ac lin 1 50 50", f"ac lin 1 {hz} {hz}", 2)],
+                         curves=False)
+    vdd, vss = run_variant(work, "psrr_check", psrr, {"psrr_db": 2})["psrr_db"]
+    (cm,) = run_variant(work, "cmrr_check", cmrr, {"cmrr_db": 1})["cmrr_db"]
+    return {"vdd": vdd, "vss": vss, "cm": cm}
+
+
+def transistor_noise(work):
+    """Input-referred noise in the band at gain 50, from the noise bench's own deck."""
+    return run_variant(work, "noise_check", bench_variant("noise", "whole"), {"vn_uvrms": 1})["vn_uvrms"][0] * 1e-6
 
 
 def main():
@@ -368,19 +464,29 @@ def main():
     write_model_curves(work / "theda_curves.txt", curves, corner, vdd)
     write_parameters(work / "theda_fit.svh", parameters, work / "theda_curves.txt", corner)
     compile_model(work)
+    compile_model(work, "theda_char_tb_fine.vvp", BANDWIDTH10_STEP_NS)
 
-    bandwidth = model_bandwidth(work, parameters, transistor_bandwidth, vdd)
-    psrr = model_psrr(work, vdd)
+    bandwidth = {setting: model_bandwidth(work, transistor_bandwidth[setting], vdd, setting) for setting in (50, 10)}
+    psrr = model_rejection(work, REJECTION_HZ[1], vdd)
+    rejection = model_rejection(work, CHECK_HZ, vdd, CHECK_SETTLE_CYCLES, CHECK_UPDATE_NS)
     distortion = {freq: model_distortion(work, gain50, freq, vdd) for freq in DISTORTION_HZ}
+    noise = model_noise(work, parameters, work / "theda_curves.txt", corner, gain50, vdd)
     transistor = transistor_distortion(work)
+    transistor_check = transistor_rejection(work)
+    transistor_vn = transistor_noise(work)
 
     with open(work / "parameters.txt", "w") as handle:
         for name, value in parameters.items():
             handle.write(f"{name} {value:.9g}\n")
 
-    print(f"bw_err_pct = {100.0 * abs(bandwidth - transistor_bandwidth) / transistor_bandwidth:.4g}")
-    print(f"bw_khz = {bandwidth / 1e3:.5g}")
-    print(f"bw_transistor_khz = {transistor_bandwidth / 1e3:.5g}")
+    print(f"model bench: gate capacitance {parameters['GATE_CAP'] * 1e12:.4g} pF from the admittance of GP and GN "
+          f"at {GATES_HZ:g} Hz with OUT moved alike (model/char/gates.sp on the corner's netlist)")
+    print(f"bw_err_pct = {100.0 * abs(bandwidth[50] - transistor_bandwidth[50]) / transistor_bandwidth[50]:.4g}")
+    print(f"bw_khz = {bandwidth[50] / 1e3:.5g}")
+    print(f"bw_transistor_khz = {transistor_bandwidth[50] / 1e3:.5g}")
+    print(f"bw10_err_pct = {100.0 * abs(bandwidth[10] - transistor_bandwidth[10]) / transistor_bandwidth[10]:.4g}")
+    print(f"bw10_khz = {bandwidth[10] / 1e3:.5g}")
+    print(f"bw10_transistor_khz = {transistor_bandwidth[10] / 1e3:.5g}")
     print(f"thd_db = {distortion[50.0]:.4g}")
     print(f"thd_transistor_db = {transistor[50.0]:.4g}")
     print(f"thd_gap_db = {abs(distortion[50.0] - transistor[50.0]):.4g}")
@@ -388,8 +494,17 @@ def main():
     print(f"thd10_transistor_db = {transistor[10.0]:.4g}")
     print(f"thd10_gap_db = {abs(distortion[10.0] - transistor[10.0]):.4g}")
     print(f"gate_cap_pf = {parameters['GATE_CAP'] * 1e12:.4g}")
-    print(f"psrr10k_model_db = {fit.worst(psrr)[1]:.4g}")
+    print(f"psrr10k_model_db = {fit.worst({rail: psrr[rail] for rail in ('vdd', 'vss')})[1]:.4g}")
     print(f"psrr10k_transistor_db = {fit.worst(transistor_psrr)[1]:.4g}")
+    for rail in ("vdd", "vss", "cm"):
+        print(f"{rail}1k_model_db = {rejection[rail]:.5g}")
+        print(f"{rail}1k_transistor_db = {transistor_check[rail]:.5g}")
+    gaps = {rail: abs(rejection[rail] - transistor_check[rail]) for rail in ("vdd", "vss")}
+    print(f"psrr1k_gap_db = {fit.worst(gaps, lowest=False)[1]:.4g}")
+    print(f"cmrr1k_gap_db = {abs(rejection['cm'] - transistor_check['cm']):.4g}")
+    print(f"noise_uvrms = {noise * 1e6:.4g}")
+    print(f"noise_transistor_uvrms = {transistor_vn * 1e6:.4g}")
+    print(f"noise_gap_db = {abs(20.0 * math.log10(noise / transistor_vn)):.4g}")
 
 
 if __name__ == "__main__":

@@ -108,45 +108,35 @@ def write_curves(path, curves, heading):
                 handle.write(f"{name} {row[0]:.9e} {row[1]:.9e} {row[2]:.9e}\n")
 
 
-# output gates and the Miller capacitors
+# output gates
 
-def miller_response(freq, gm, gate_cap, gate_conductance, miller_cap, output_gm, load_res, load_cap):
-    """Open-loop gain of the model's two nodes: the gates, driven by gm, tied to OUT by miller_cap.
-
-    output_gm is the output stage's current against gate voltage, negative for THEDA (gates up, OUT
-    down); the ports' current into the gates falls as the input rises, so the gain comes out positive.
-    """
-    s = 2j * math.pi * np.asarray(freq, dtype=float)
-    a11 = (gate_cap + miller_cap) * s + gate_conductance
-    a12 = -miller_cap * s
-    a21 = -(miller_cap * s + output_gm)
-    a22 = (load_cap + miller_cap) * s + 1.0 / load_res
-    return gm * a21 / (a11 * a22 - a12 * a21)
+def gate_capacitance(records, freq):
+    """Capacitance of the output gates from 'gates HZ CAP CONDUCTANCE' records, at freq."""
+    if freq not in records:
+        raise FitError(f"no gate admittance at {freq:g} Hz")
+    cap = records[freq][0]
+    if not 0 < cap < 1e-9:
+        raise FitError(f"the gates' capacitance {cap:.4g} F is not a plausible positive value")
+    return cap
 
 
-def gate_capacitance(crossover_hz, at_gain, gm, gate_conductance, miller_cap, output_gm, load_res, load_cap,
-                     largest=20e-12):
-    """Gate capacitance that puts the model's open-loop crossover at at_gain on the transistors'.
-
-    Zero when the model without it already crosses lower, since a capacitance cannot be negative.
-    """
-    def excess(cap):
-        return abs(miller_response(crossover_hz, gm, cap, gate_conductance, miller_cap, output_gm, load_res,
-                                   load_cap)) - at_gain
-
-    if excess(0.0) <= 0:
-        return 0.0
-    if excess(largest) > 0:
-        raise FitError(f"even {largest * 1e12:.0f} pF on the gates leaves the crossover above "
-                       f"{crossover_hz:.4g} Hz")
-    low, high = 0.0, largest
-    for _ in range(60):
-        middle = 0.5 * (low + high)
-        if excess(middle) > 0:
-            low = middle
-        else:
-            high = middle
-    return 0.5 * (low + high)
+def lag_pole(freq, response, at_hz):
+    """Pole of one lag that matches a response's phase at at_hz; the lowest frequency gives the sign."""
+    freq = np.asarray(freq, dtype=float)
+    response = np.asarray(response, dtype=complex)
+    if freq.size < 2 or freq.size != response.size or not np.all(np.isfinite(response)):
+        raise FitError("the port response is empty, uneven or not finite")
+    if not freq[0] < at_hz <= freq[-1]:
+        raise FitError(f"{at_hz:.4g} Hz lies outside the port response")
+    lag = -np.unwrap(np.angle(response * math.copysign(1.0, response[0].real)))
+    # tan(lag) of one pole rises linearly with f, so it is interpolated in f
+    index = int(np.searchsorted(freq, at_hz))
+    near = lag[index - 1:index + 1]
+    if not np.all((near > 0) & (near < math.pi / 2)):
+        raise FitError(f"the port response lags {math.degrees(lag[index]):.3g} deg near {at_hz:.4g} Hz, "
+                       "not one pole's")
+    slope = float(np.interp(at_hz, freq[index - 1:index + 1], np.tan(near)))
+    return at_hz / slope
 
 
 # responses
@@ -180,13 +170,11 @@ def bandwidth(freq, magnitude, reference_hz):
 
 # rejection
 
-def fit_zero(f1, h1, f2, h2):
-    """Fit h(f) = gain (1 + j f / zero) to two complex responses; return (gain, zero_hz).
+def fit_rejection(f1, h1, f2, h2):
+    """Fit h(f) = gain + s1 s + s2 s^2, s = j 2 pi f, to two complex responses; return (gain, s1, s2).
 
-    gain is the real part at f1 and keeps its sign. The zero is placed so that the magnitude at f2
-    comes out right, and takes the sign of the imaginary part over gain at f1, so a negative zero
-    is one in the right half plane. A response that does not rise above gain at f2 has its zero at
-    infinity.
+    The real parts at both frequencies give gain and s2 exactly; s1 is the least-squares slope of the
+    imaginary parts against 2 pi f, which both frequencies share.
     """
     if not 0 < f1 < f2:
         raise FitError("the two frequencies must be positive and rising")
@@ -194,19 +182,17 @@ def fit_zero(f1, h1, f2, h2):
     for value in (h1, h2):
         if not (math.isfinite(value.real) and math.isfinite(value.imag)):
             raise FitError("a rejection response is not finite")
-    gain = h1.real
-    if gain == 0:
-        raise FitError("a rejection response has no real part at the lower frequency")
-    excess = abs(h2) ** 2 - gain * gain
-    if excess <= 0:
-        return gain, math.inf
-    zero = f2 * abs(gain) / math.sqrt(excess)
-    return gain, math.copysign(zero, h1.imag / gain)
+    w1, w2 = 2 * math.pi * f1, 2 * math.pi * f2
+    s2 = (h1.real - h2.real) / (w2 * w2 - w1 * w1)
+    gain = h1.real + s2 * w1 * w1
+    s1 = (h1.imag * w1 + h2.imag * w2) / (w1 * w1 + w2 * w2)
+    return gain, s1, s2
 
 
-def zero_response(gain, zero_hz, freq):
-    """gain (1 + j f / zero) at freq."""
-    return complex(gain, gain * freq / zero_hz if math.isfinite(zero_hz) else 0.0)
+def rejection_response(gain, s1, s2, freq):
+    """gain + s1 s + s2 s^2 at freq."""
+    s = 2j * math.pi * freq
+    return gain + s1 * s + s2 * s * s
 
 
 # noise
@@ -268,6 +254,61 @@ def thd(samples, cycles, harmonics=10):
     bins = [cycles * k for k in range(2, harmonics + 1) if cycles * k < spectrum.size]
     distortion = math.sqrt(sum(spectrum[b] ** 2 for b in bins))
     return 20 * math.log10(max(distortion, 1e-300) / fundamental)
+
+
+def band_noise(samples, sample_s, segment_s, low_hz, high_hz):
+    """rms of a record in a band, from its Welch spectrum.
+
+    Each sample is the mean over its interval, so the spectrum is divided by that average's sinc^2.
+    Segments of segment_s overlap by half, each with its mean and slope removed and a Hann window. The
+    band is integrated by the trapezoid rule over the lines from low_hz to high_hz inclusive, which
+    must fall on lines of the segment.
+    """
+    samples = np.asarray(samples, dtype=float)
+    if samples.ndim != 1 or not np.all(np.isfinite(samples)):
+        raise FitError("the noise record is not a finite list of samples")
+    if not (0 < sample_s and 0 < low_hz < high_hz < 0.5 / sample_s):
+        raise FitError("the band must lie between zero and half the sample rate")
+    size = round(segment_s / sample_s)
+    line_hz = 1.0 / (size * sample_s)
+    if samples.size < 2 * size:
+        raise FitError(f"the noise record of {samples.size} samples holds fewer than two {segment_s:g} s segments")
+    first, last = low_hz / line_hz, high_hz / line_hz
+    if abs(first - round(first)) > 1e-6 or abs(last - round(last)) > 1e-6:
+        raise FitError(f"the band edges do not fall on the {line_hz:g} Hz lines")
+    window = np.hanning(size)
+    ramp = np.arange(size) - (size - 1) / 2.0
+    power = np.zeros(size // 2 + 1)
+    starts = range(0, samples.size - size + 1, size // 2)
+    for start in starts:
+        segment = samples[start:start + size]
+        segment = segment - segment.mean() - ramp * np.dot(segment, ramp) / np.dot(ramp, ramp)
+        power += np.abs(np.fft.rfft(segment * window)) ** 2
+    freq = np.arange(power.size) * line_hz
+    density = 2.0 * sample_s * power / (len(starts) * np.sum(window ** 2))
+    density /= np.sinc(freq * sample_s) ** 2
+    band = slice(round(first), round(last) + 1)
+    return math.sqrt(np.trapezoid(density[band], freq[band]))
+
+
+def read_printed(path, name, count):
+    """The values printed as 'name = number' in a log, in order; there must be exactly count of them."""
+    try:
+        lines = open(path).read().splitlines()
+    except OSError as error:
+        raise FitError(f"cannot read {path}: {error.strerror}")
+    except UnicodeDecodeError:
+        raise FitError(f"cannot read {path}: it is not text")
+    values = []
+    for line in lines:
+        fields = line.split("=")
+        if len(fields) == 2 and fields[0].strip() == name:
+            if not re.fullmatch(NUMBER, fields[1].strip()):
+                raise FitError(f"{path}: garbled line {line!r}")
+            values.append(float(fields[1]))
+    if len(values) != count:
+        raise FitError(f"{path} prints {name} {len(values)} times, not {count}")
+    return values
 
 
 def worst(values, lowest=True):

@@ -1,7 +1,7 @@
 #!/usr/bin/env python3
 """Long records of the model that CI does not run: 10 s distortion at tt with 3.0 and 3.6 V, at
-ss_cold (3.0 V) and at ff_hot (3.6 V), and a 10 s gain-50 ECG record of the scenario's input with its
-50 Hz common mode and rail ripple at tt.
+ss_cold (3.0 V) and at ff_hot with 3.0 and 3.6 V, and a 10 s gain-50 ECG record of the scenario's
+input with its 50 Hz common mode and rail ripple at tt.
 
 Each record runs the model with the fit that the model bench makes at the record's own corner and
 supply, through `signoff sim`. Distortion runs with the noise sources at zero, as in the model bench,
@@ -30,7 +30,7 @@ import make_ecg  # noqa: E402
 # the drive is updated at the model's own 500 ns step, five times coarser than in the model bench
 UPDATE_NS = 500.0
 DISTORTION_HZ = 50.0
-DISTORTION_RECORDS = (("tt", 3.0), ("tt", 3.6), ("ss_cold", 3.0), ("ff_hot", 3.6))
+DISTORTION_RECORDS = (("tt", 3.0), ("tt", 3.6), ("ss_cold", 3.0), ("ff_hot", 3.0), ("ff_hot", 3.6))
 DISTORTION_PER_CYCLE = 400
 DISTORTION_SETTLE_S = 0.1
 # 1 Vpp at the output, at gain 50

@@ -20,6 +20,10 @@ module theda #(
   parameter real GATE_BIAS = 1.62829,
   parameter real GATE_CURRENT = -1.98e-9,
 
+  // lag of each port's current, from the mirrors
+  parameter real PORT1_POLE_HZ = 2.0e5,
+  parameter real PORT2_POLE_HZ = 2.0e5,
+
   // load seen by the output stage, divider included
   parameter real LOAD_RES = 4.412e4,
   parameter real LOAD_CAP = 1e-11,
@@ -28,16 +32,19 @@ module theda #(
   parameter real RATIO10 = 10.0001,
   parameter real RATIO50 = 50.0005,
 
-  // rejection, input-referred: gain (1 + s / 2 pi zero) on the deviation from nominal; a negative
-  // zero lies in the right half plane
+  // rejection, input-referred at gain 50: GAIN + S1 s + S2 s^2 on the deviation from nominal. CM is
+  // the nominal circuit's systematic part only; mismatch sets the real CMRR, far lower.
   parameter real CM_NOM = 1.2,
   parameter real CM_GAIN = -5.293e-8,
-  parameter real CM_ZERO_HZ = 170.1,
+  parameter real CM_S1 = 0.0,
+  parameter real CM_S2 = 0.0,
   parameter real VDD_NOM = 3.3,
   parameter real VDD_GAIN = -7.373e-5,
-  parameter real VDD_ZERO_HZ = -82.14,
+  parameter real VDD_S1 = 0.0,
+  parameter real VDD_S2 = 0.0,
   parameter real VSS_GAIN = 7.318e-5,
-  parameter real VSS_ZERO_HZ = 84.2,
+  parameter real VSS_S1 = 0.0,
+  parameter real VSS_S2 = 0.0,
 
   // input noise: white floor and flicker at 1 Hz, both in V/sqrt(Hz)
   parameter real NOISE_WHITE = 8.217e-8,
@@ -45,7 +52,7 @@ module theda #(
   parameter integer NOISE_SEED = 1,
   parameter real NOISE_STEP_NS = 10000.0,
 
-  // output swing
+  // output swing at VDD_NOM; the high end follows VDD and the low end VSS
   parameter real OUT_LOW = 0.01622,
   parameter real OUT_HIGH = 3.282
 ) (
@@ -61,8 +68,9 @@ module theda #(
 
   localparam real PI = 3.14159265358979;
   localparam real STEP = STEP_NS * 1.0e-9;
-  localparam real NOISE_STEP = NOISE_STEP_NS * 1.0e-9;
-  localparam integer NOISE_EVERY = (NOISE_STEP_NS / STEP_NS < 1.0) ? 1 : $rtoi(NOISE_STEP_NS / STEP_NS + 0.5);
+    localparam integer NOISE_EVERY = (NOISE_STEP_NS / STEP_NS < 1.0) ? 1 : $rtoi(NOISE_STEP_NS / STEP_NS + 0.5);
+  // a noise sample is held for whole model steps, so its level follows the hold, not NOISE_STEP_NS
+  localparam real NOISE_HOLD = NOISE_EVERY * STEP;
   localparam integer POINTS = 1024;
   localparam integer PORT1 = 0;
   localparam integer PORT2 = 1;
@@ -70,6 +78,9 @@ module theda #(
 
   // flicker: Ornstein-Uhlenbeck processes two a decade from 0.01 Hz to 100 kHz, each with the
   // variance flicker^2 ln(ratio), sum to flicker^2 / f between the outer corners
+  localparam real PORT1_LAG = 2.0 * PI * PORT1_POLE_HZ * STEP / (1.0 + 2.0 * PI * PORT1_POLE_HZ * STEP);
+  localparam real PORT2_LAG = 2.0 * PI * PORT2_POLE_HZ * STEP / (1.0 + 2.0 * PI * PORT2_POLE_HZ * STEP);
+
   localparam integer FLICKER_TERMS = 15;
   localparam real FLICKER_LOW_HZ = 0.01;
   localparam real FLICKER_RATIO = 3.16227766;
@@ -85,6 +96,7 @@ module theda #(
   real out_value;
   real gate, out_rel;
   real cm_last, vdd_last, vss_last;
+  real cm_slope, vdd_slope, vss_slope;
   real flicker_state [FLICKER_TERMS];
   real flicker_decay [FLICKER_TERMS];
   real flicker_drive [FLICKER_TERMS];
@@ -95,6 +107,9 @@ module theda #(
 
   // one step's working values, kept at module level since Icarus runs them several times faster there
   real cm, error, ratio, current, output_current, output_slope;
+  real cm_rate, vdd_rate, vss_rate;
+  real port1_current, port2_current;
+  bit lagging;
   real a11, a12, a21, a22, b1, b2, determinant, gate_step, out_step;
 
   assign OUT = out_value;
@@ -191,6 +206,7 @@ module theda #(
   function void reset_states();
     gate = 0.0;
     out_rel = 0.0;
+    lagging = 0;
     noise_count = 0;
     for (int k = 0; k < FLICKER_TERMS; k++) flicker_state[k] = $sqrt(FLICKER_VARIANCE) * normal();
   endfunction
@@ -199,10 +215,10 @@ module theda #(
     real fk;
     read_curves();
     seed = NOISE_SEED;
-    white_sigma = NOISE_WHITE * $sqrt(1.0 / (2.0 * NOISE_STEP));
+    white_sigma = NOISE_WHITE * $sqrt(1.0 / (2.0 * NOISE_HOLD));
     fk = FLICKER_LOW_HZ;
     for (int k = 0; k < FLICKER_TERMS; k++) begin
-      flicker_decay[k] = $exp(-2.0 * PI * fk * NOISE_STEP);
+      flicker_decay[k] = $exp(-2.0 * PI * fk * NOISE_HOLD);
       flicker_drive[k] = $sqrt(FLICKER_VARIANCE * (1.0 - flicker_decay[k] * flicker_decay[k]));
       fk *= FLICKER_RATIO;
     end
@@ -211,6 +227,9 @@ module theda #(
     cm_last = CM_NOM;
     vdd_last = VDD_NOM;
     vss_last = 0.0;
+    cm_slope = 0.0;
+    vdd_slope = 0.0;
+    vss_slope = 0.0;
     warned_supply = 0;
     warned_pin = 0;
     started = 0;
@@ -230,7 +249,11 @@ module theda #(
       started = 1;
     end
 
-    if (EN === 1'b1 && (VDD - VSS < 2.9 || VDD - VSS > 3.7) && !warned_supply) begin
+    cm_rate = (cm - cm_last) / STEP;
+    vdd_rate = (VDD - vdd_last) / STEP;
+    vss_rate = (VSS - vss_last) / STEP;
+
+    if (EN === 1'b1 && (VDD - VSS < 3.0 || VDD - VSS > 3.6) && !warned_supply) begin
       $warning("theda: VDD - VSS = %.3f V is outside 3.0 to 3.6 V; the model's fits do not hold there", VDD - VSS);
       warned_supply = 1;
     end
@@ -251,16 +274,21 @@ module theda #(
       held = 0;
 
       // input-referred ripple and noise on port 1
-      error = CM_GAIN * ((cm - CM_NOM) + (cm - cm_last) / (2.0 * PI * CM_ZERO_HZ * STEP))
-            + VDD_GAIN * ((VDD - VDD_NOM) + (VDD - vdd_last) / (2.0 * PI * VDD_ZERO_HZ * STEP))
-            + VSS_GAIN * (VSS + (VSS - vss_last) / (2.0 * PI * VSS_ZERO_HZ * STEP));
+      error = CM_GAIN * (cm - CM_NOM) + CM_S1 * cm_rate + CM_S2 * (cm_rate - cm_slope) / STEP
+            + VDD_GAIN * (VDD - VDD_NOM) + VDD_S1 * vdd_rate + VDD_S2 * (vdd_rate - vdd_slope) / STEP
+            + VSS_GAIN * VSS + VSS_S1 * vss_rate + VSS_S2 * (vss_rate - vss_slope) / STEP;
       if (noise_count == 0) noise_value = noise_step();
       noise_count = (noise_count + 1) % NOISE_EVERY;
       error += noise_value;
 
       // ports' current into the gates, beyond what the gates' own conductance takes at the bias
       ratio = (G50 === 1'b1) ? RATIO50 : RATIO10;
-      current = curve(PORT1, INP - INN + error) + curve(PORT2, out_rel / ratio) - GATE_CURRENT;
+      current = curve(PORT1, INP - INN + error);
+      port1_current = lagging ? port1_current + PORT1_LAG * (current - port1_current) : current;
+      current = curve(PORT2, out_rel / ratio);
+      port2_current = lagging ? port2_current + PORT2_LAG * (current - port2_current) : current;
+      lagging = 1;
+      current = port1_current + port2_current - GATE_CURRENT;
 
       // gate node and OUT, tied by the Miller capacitors, one backward-Euler step with the output
       // stage's curve taken about the present gate voltage
@@ -279,7 +307,7 @@ module theda #(
       out_rel += out_step;
 
       // the output saturates at its swing, and the gates at the rails
-      out_rel = limit(out_rel, OUT_LOW - REF, OUT_HIGH - REF);
+      out_rel = limit(out_rel, VSS + OUT_LOW - REF, VDD - VDD_NOM + OUT_HIGH - REF);
       gate = limit(gate, VSS - GATE_BIAS, VDD - GATE_BIAS);
       out_value = REF + out_rel;
     end
@@ -287,6 +315,9 @@ module theda #(
     cm_last = cm;
     vdd_last = VDD;
     vss_last = VSS;
+    cm_slope = cm_rate;
+    vdd_slope = vdd_rate;
+    vss_slope = vss_rate;
   end
 
 endmodule

@@ -1,7 +1,15 @@
-// Records of the fitted THEDA model for the model bench: tones for bandwidth and rejection, and a sine for
-// distortion; and for the long records, a recorded input with 50 Hz common mode and rail ripple
+// Records of the fitted THEDA model for the model bench: tones for bandwidth and rejection, a sine for
+// distortion and a quiet input for noise; and for the long records, a recorded input with 50 Hz common
+// mode and rail ripple
 `timescale 1ns / 1ps
 `include "theda_fit.svh"
+
+// another model step and noise step, from the compile line (-DTHEDA_STEP_NS=... -DTHEDA_NOISE_STEP_NS=...)
+`ifdef THEDA_STEP_NS
+`define THEDA_PARAMETERS `THEDA_FIT, .STEP_NS(`THEDA_STEP_NS), .NOISE_STEP_NS(`THEDA_NOISE_STEP_NS)
+`else
+`define THEDA_PARAMETERS `THEDA_FIT
+`endif
 
 module theda_char_tb;
 
@@ -13,6 +21,7 @@ module theda_char_tb;
   localparam int DM = 0;
   localparam int SUPPLY = 1;
   localparam int GROUND = 2;
+  localparam int COMMON = 3;
 
   real inp, inn, out;
   real vdd, vss;
@@ -20,14 +29,14 @@ module theda_char_tb;
   logic en = 1'b1;
   logic g50 = 1'b1;
 
-  theda #(`THEDA_FIT) amplifier (
+  theda #(`THEDA_PARAMETERS) amplifier (
     .INP(inp), .INN(inn), .REF(ref_v), .VDD(vdd), .VSS(vss),
     .EN(en), .G50(g50), .OUT(out)
   );
 
   string mode, path;
   real vdd_nominal;
-  integer file;
+  integer file, setting;
 
   // sine drive of one source, held between updates
   task automatic drive(input integer segment, input integer source, input real freq, input real amplitude,
@@ -50,8 +59,11 @@ module theda_char_tb;
         inn = CM - value / 2.0;
       end else if (source == SUPPLY) begin
         vdd = vdd_nominal + value;
-      end else begin
+      end else if (source == GROUND) begin
         vss = value;
+      end else begin
+        inp = CM + value;
+        inn = CM + value;
       end
       // samples fall on the nearest update, so a whole record holds exactly its cycles
       if ($realtime >= next_sample - UPDATE_NS / 2.0) begin
@@ -79,15 +91,43 @@ module theda_char_tb;
     end
   endtask
 
-  // rejection: the same frequency from the input, then on each rail
+  // rejection: the same frequency from the input, then on each rail and on the common mode
   task automatic run_rejection();
     real freq, amplitude, ripple;
+    integer settle_cycles;
     if (!$value$plusargs("freq=%f", freq)) $fatal(1, "theda_char_tb: no +freq");
     if (!$value$plusargs("amplitude=%f", amplitude)) $fatal(1, "theda_char_tb: no +amplitude");
     if (!$value$plusargs("ripple=%f", ripple)) $fatal(1, "theda_char_tb: no +ripple");
-    drive(0, DM, freq, amplitude, 40, 20, 64);
-    drive(1, SUPPLY, freq, ripple, 40, 20, 64);
-    drive(2, GROUND, freq, ripple, 40, 20, 64);
+    if (!$value$plusargs("settle_cycles=%d", settle_cycles)) $fatal(1, "theda_char_tb: no +settle_cycles");
+    drive(0, DM, freq, amplitude, settle_cycles, 20, 64);
+    drive(1, SUPPLY, freq, ripple, settle_cycles, 20, 64);
+    drive(2, GROUND, freq, ripple, settle_cycles, 20, 64);
+    drive(3, COMMON, freq, ripple, settle_cycles, 20, 64);
+  endtask
+
+  // noise: inputs at the common mode, OUT - REF averaged over each sample interval, which keeps
+  // the noise above half the sample rate out of the band
+  task automatic run_noise();
+    real settle_s, seconds, sample_s, sum;
+    integer samples, count;
+    if (!$value$plusargs("settle_s=%f", settle_s)) $fatal(1, "theda_char_tb: no +settle_s");
+    if (!$value$plusargs("seconds=%f", seconds)) $fatal(1, "theda_char_tb: no +seconds");
+    if (!$value$plusargs("sample_s=%f", sample_s)) $fatal(1, "theda_char_tb: no +sample_s");
+    inp = CM;
+    inn = CM;
+    #(settle_s * 1.0e9);
+    samples = $rtoi(seconds / sample_s + 0.5);
+    for (int k = 0; k < samples; k++) begin
+      sum = 0.0;
+      count = 0;
+      while ($realtime < (settle_s + (k + 1) * sample_s) * 1.0e9 - UPDATE_NS / 2.0) begin
+        #(UPDATE_NS);
+        sum += out - ref_v;
+        count++;
+      end
+      if (count == 0) $fatal(1, "theda_char_tb: +sample_s is shorter than +update_ns");
+      $fdisplay(file, "%0d %.9e %.12e %.12e %.12e", 0, 0.0, (k + 0.5) * sample_s, 0.0, sum / count);
+    end
   endtask
 
   // distortion: whole cycles after the settling time, evenly sampled
@@ -148,6 +188,8 @@ module theda_char_tb;
     if (!$value$plusargs("vdd=%f", vdd_nominal)) $fatal(1, "theda_char_tb: no +vdd");
     if ($value$plusargs("update_ns=%f", UPDATE_NS) && !(UPDATE_NS > 0.0))
       $fatal(1, "theda_char_tb: +update_ns must be above zero");
+    // gain 50 unless +g50=0
+    if ($value$plusargs("g50=%d", setting)) g50 = (setting != 0);
     vdd = vdd_nominal;
     file = $fopen(path, "w");
     if (file == 0) $fatal(1, "theda_char_tb: cannot write %s", path);
@@ -156,6 +198,7 @@ module theda_char_tb;
     if (mode == "bandwidth") run_bandwidth();
     else if (mode == "rejection") run_rejection();
     else if (mode == "distortion") run_distortion();
+    else if (mode == "noise") run_noise();
     else if (mode == "record") run_record();
     else $fatal(1, "theda_char_tb: no mode %s", mode);
 

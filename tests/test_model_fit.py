@@ -100,32 +100,41 @@ def test_curves_file_lines(tmp_path):
     assert name == "output" and [float(n) for n in numbers] == [-1.0, 1.0, -1.0]
 
 
-# gates and Miller capacitors
+# output gates
 
-STAGE = dict(gm=24e-6, gate_conductance=1.1e-10, miller_cap=6e-12, output_gm=-45e-6, load_res=44e3, load_cap=10e-12)
-
-
-def test_miller_response_at_dc_and_far_above_the_first_pole():
-    dc = fit.miller_response(1e-6, gate_cap=0.5e-12, **STAGE)
-    assert dc.real == pytest.approx(24e-6 * 45e-6 * 44e3 / 1.1e-10, rel=1e-6)
-    assert abs(dc.imag) < 1e-3 * dc.real
-    # where the Miller capacitors carry the gates' current the gain is gm over the charge that moves
-    # OUT by one volt: miller_cap (1 + 1 / A2) with A2 = 45 uS x 44 kOhm
-    freq = 1.0e3
-    expected = 24e-6 / (2 * math.pi * freq * (6e-12 * (1 + 1 / (45e-6 * 44e3)) + 0.5e-12 / (45e-6 * 44e3)))
-    assert abs(fit.miller_response(freq, gate_cap=0.5e-12, **STAGE)) == pytest.approx(expected, rel=0.01)
+def test_gate_capacitance_known_answer_and_refusals():
+    records = {1000.0: (0.70e-12, 3e-10), 10000.0: (0.62e-12, 4e-10)}
+    assert fit.gate_capacitance(records, 10000.0) == 0.62e-12
+    assert fit.gate_capacitance(records, 1000.0) == 0.70e-12
+    with pytest.raises(fit.FitError, match="no gate admittance"):
+        fit.gate_capacitance(records, 40000.0)
+    with pytest.raises(fit.FitError, match="plausible"):
+        fit.gate_capacitance({10000.0: (-0.62e-12, 4e-10)}, 10000.0)
 
 
-def test_gate_capacitance_known_answer():
-    freq = np.logspace(2, 6, 400)
-    magnitude = np.abs(fit.miller_response(freq, gate_cap=0.8e-12, **STAGE))
-    crossover = fit.crossing(freq, magnitude, 10.0)
-    assert fit.gate_capacitance(crossover, 10.0, **STAGE) == pytest.approx(0.8e-12, rel=0.02)
+def test_gate_records_garbled_fail(tmp_path):
+    path = tmp_path / "gates.txt"
+    path.write_text("gates 10000 6.2E-13\n")
+    with pytest.raises(fit.FitError, match="garbled"):
+        fit.read_records(path, "gates", 2)
 
 
-def test_gate_capacitance_is_never_negative():
-    magnitude = abs(fit.miller_response(4.0e4, gate_cap=0.0, **STAGE))
-    assert fit.gate_capacitance(4.0e4 * 1.2 * magnitude / 10.0, 10.0, **STAGE) == 0.0
+def test_lag_pole_known_answer():
+    freq = np.logspace(3, 6, 61)
+    response = 24e-6 / (1 + 1j * freq / 2.0e5)
+    assert fit.lag_pole(freq, response, 4.4e4) == pytest.approx(2.0e5, rel=1e-3)
+    # the sign of the port's gain does not matter
+    assert fit.lag_pole(freq, -response, 4.4e4) == pytest.approx(2.0e5, rel=1e-3)
+
+
+@pytest.mark.parametrize("freq, response, at_hz", [
+    (np.logspace(3, 6, 61), 24e-6 * (1 + 1j * np.logspace(3, 6, 61) / 2.0e5), 4.4e4),
+    (np.logspace(3, 6, 61), 24e-6 / (1 + 1j * np.logspace(3, 6, 61) / 2.0e5), 2.0e6),
+    (np.logspace(3, 6, 3), np.array([1.0, math.nan, 1.0]), 4.4e4),
+])
+def test_lag_pole_refuses_a_lead_or_bad_input(freq, response, at_hz):
+    with pytest.raises(fit.FitError):
+        fit.lag_pole(freq, response, at_hz)
 
 
 # responses
@@ -143,28 +152,31 @@ def test_crossing_refuses_no_fall():
 
 # rejection
 
-@pytest.mark.parametrize("gain, zero", [(1.0e-5, 20.0), (-1.5e-5, -18.0), (3.0e-7, 1.0e4), (-3.0e-7, 1.0e4)])
-def test_zero_fit_known_answer_and_sign(gain, zero):
-    response = [gain * (1 + 1j * f / zero) for f in (50.0, 1.0e4)]
-    fitted_gain, fitted_zero = fit.fit_zero(50.0, response[0], 1.0e4, response[1])
-    assert fitted_gain == pytest.approx(gain, rel=1e-6)
-    assert fitted_zero == pytest.approx(zero, rel=1e-6)
-    assert fit.zero_response(fitted_gain, fitted_zero, 1.0e4) == pytest.approx(response[1], rel=1e-6)
+@pytest.mark.parametrize("gain, s1, s2", [(-5.3e-8, -2.9e-11, -6.3e-16), (-7.4e-5, 1.4e-7, -1.2e-13),
+                                         (7.3e-5, -1.4e-7, 1.2e-13)])
+def test_rejection_fit_known_answer_and_sign(gain, s1, s2):
+    response = [fit.rejection_response(gain, s1, s2, f) for f in (50.0, 1.0e4)]
+    fitted = fit.fit_rejection(50.0, response[0], 1.0e4, response[1])
+    assert fitted == pytest.approx((gain, s1, s2), rel=1e-6)
+    # and at a frequency that the fit does not use
+    assert fit.rejection_response(*fitted, 1.0e3) == pytest.approx(fit.rejection_response(gain, s1, s2, 1.0e3),
+                                                                   rel=1e-6)
 
 
-def test_zero_fit_flat_response_has_no_zero():
-    gain, zero = fit.fit_zero(50.0, 2e-6 + 0j, 1.0e4, 1e-6 + 0j)
-    assert gain == 2e-6 and math.isinf(zero)
+def test_rejection_fit_swapped_sign_of_the_slope_is_seen():
+    response = [fit.rejection_response(1e-5, 2e-8, 0.0, f) for f in (50.0, 1.0e4)]
+    assert fit.fit_rejection(50.0, response[0].conjugate(), 1.0e4, response[1].conjugate())[1] == \
+        pytest.approx(-2e-8, rel=1e-6)
 
 
 @pytest.mark.parametrize("arguments", [
     (1.0e4, 1e-6, 50.0, 1e-5),
     (50.0, complex(math.nan, 0), 1.0e4, 1e-5),
-    (50.0, 1j * 1e-6, 1.0e4, 1e-5),
+    (0.0, 1e-6, 1.0e4, 1e-5),
 ])
-def test_zero_fit_refuses_bad_input(arguments):
+def test_rejection_fit_refuses_bad_input(arguments):
     with pytest.raises(fit.FitError):
-        fit.fit_zero(*arguments)
+        fit.fit_rejection(*arguments)
 
 
 # noise
@@ -211,6 +223,46 @@ def test_thd_known_answer():
 def test_thd_refuses_no_fundamental():
     with pytest.raises(fit.FitError):
         fit.thd(np.zeros(4000), 10)
+
+
+def test_band_noise_of_white_noise_and_of_tones():
+    rng = np.random.default_rng(3)
+    sample_s = 250e-6
+    sigma = 1e-3
+    white = rng.normal(0.0, sigma, round(16 / sample_s))
+    expected = math.sqrt(2 * sigma ** 2 * sample_s * 149.5)
+    assert fit.band_noise(white, sample_s, 4.0, 0.5, 150.0) == pytest.approx(expected, rel=0.05)
+    # a tone inside the band counts at its rms, one outside it not at all
+    time = np.arange(round(16 / sample_s)) * sample_s
+    tones = 1e-3 * np.sin(2 * math.pi * 40 * time) + 1e-3 * np.sin(2 * math.pi * 400 * time)
+    assert fit.band_noise(tones, sample_s, 4.0, 0.5, 150.0) == pytest.approx(1e-3 / math.sqrt(2), rel=0.01)
+    # a slow drift below the band is not counted either
+    drift = 1e-3 * time / time[-1] + 1e-3 * np.sin(2 * math.pi * 40 * time)
+    assert fit.band_noise(drift, sample_s, 4.0, 0.5, 150.0) == pytest.approx(1e-3 / math.sqrt(2), rel=0.01)
+
+
+@pytest.mark.parametrize("samples, segment_s, low_hz, high_hz", [
+    (np.zeros(1000), 4.0, 0.5, 150.0),
+    (np.append(np.zeros(64000), math.nan), 4.0, 0.5, 150.0),
+    (np.zeros(64000), 4.0, 0.6, 150.0),
+    (np.zeros(64000), 4.0, 0.5, 3000.0),
+])
+def test_band_noise_refuses_bad_input(samples, segment_s, low_hz, high_hz):
+    with pytest.raises(fit.FitError):
+        fit.band_noise(samples, 250e-6, segment_s, low_hz, high_hz)
+
+
+def test_printed_figures_in_order_and_refusals(tmp_path):
+    path = tmp_path / "run.log"
+    path.write_text("Circuit: x\npsrr_db = 60.94\nnoise\npsrr_db = 62.57\nother_db = 1\n")
+    assert fit.read_printed(path, "psrr_db", 2) == [60.94, 62.57]
+    with pytest.raises(fit.FitError, match="1 times, not 2"):
+        fit.read_printed(path, "other_db", 2)
+    path.write_text("psrr_db = 60.94\npsrr_db = nan\n")
+    with pytest.raises(fit.FitError, match="garbled"):
+        fit.read_printed(path, "psrr_db", 2)
+    with pytest.raises(fit.FitError, match="cannot read"):
+        fit.read_printed(tmp_path / "none.log", "psrr_db", 2)
 
 
 @pytest.mark.parametrize("values, lowest, expected", [
@@ -262,3 +314,21 @@ def test_miller_capacitors_read_from_theda_out(tmp_path):
         characterise.miller_capacitors(netlist)
     with pytest.raises(characterise.BenchError, match="cannot read"):
         characterise.miller_capacitors(tmp_path / "missing.spice")
+
+
+def test_bench_variant_narrows_the_deck_and_refuses_a_changed_one(tmp_path, monkeypatch):
+    sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "model"))
+    import characterise
+    monkeypatch.setenv("SIGNOFF_HEADER", "/corner/header.spice")
+    monkeypatch.setenv("SIGNOFF_NETLIST", "/corner/cells.spice")
+    text = characterise.bench_variant("psrr", "test", [("foreach setting 0 1", "foreach setting 1", 1),
+                                                       ("foreach hz 50 10k", "foreach hz 1000", 1)], curves=False)
+    lines = text.splitlines()
+    assert lines[1:3] == [".include /corner/header.spice", ".include /corner/cells.spice"]
+    assert "foreach setting 1" in text and "foreach hz 1000" in text
+    assert "wrdata" not in text and lines[-2:] == [".endc", ".end"]
+    with pytest.raises(characterise.BenchError, match="not 2"):
+        characterise.bench_variant("cmrr", "test", [("ac lin 1 50 50", "ac lin 1 1000 1000", 2),
+                                                    ("foreach level 0.8", "foreach level 0.9", 2)])
+    with pytest.raises(characterise.BenchError, match="cannot read"):
+        characterise.bench_variant("nobench", "test")

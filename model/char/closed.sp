@@ -15,7 +15,7 @@ alterparam g50_0=1
 alterparam g50_1=1
 reset
 op
-print v(xdut.gp) v(xdut.gn) v(out)-v(ref) > op.txt
+print v(xdut.gp) v(xdut.gn) v(out) v(out)-v(ref) > op.txt
 
 * output stage: output current against the gates' mean voltage under the load, at gain 50 from
 * 0.4 to 2.6 V at OUT; the REF pin returns all of the output current at DC
@@ -37,6 +37,18 @@ let gain_im = imag(gain)
 set wr_singlescale
 set wr_vecnames
 wrdata closed_ac.txt gain_re gain_im
+
+* closed-loop response at gain 10
+alterparam g50_0=0
+alterparam g50_1=0
+reset
+ac dec 40 10 1meg
+let gain = (v(out)-v(ref))/(v(inps)-v(inns))
+let gain_re = real(gain)
+let gain_im = imag(gain)
+set wr_singlescale
+set wr_vecnames
+wrdata closed10_ac.txt gain_re gain_im
 
 * divider at both settings, in the loop
 foreach setting 0 1
