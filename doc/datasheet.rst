@@ -330,11 +330,17 @@ Real-number model
 ``model/theda.sv`` models THEDA for the SoC's simulations. Each input port is its swept DC curve,
 the two port currents drive the output gates as one node tied to OUT by the Miller capacitors,
 and the output stage is its swept output current against the gates' mean voltage under the load,
-so its distortion comes from the same mechanism as the transistors'. The divider's ratio, CMRR
-and PSRR (each a gain with one zero), seeded white and flicker input noise and the output swing
-complete it. The curves are read from the file named by the parameter ``CURVES`` (default
-``model/theda_curves_tt.txt``), and the scalar defaults are the ``model`` bench's fits at tt
-(3.3 V, 27 C), rounded. The bench fits it again at each corner (``model/characterise.py``) and
-compares its closed-loop bandwidth at gain 50 (row ``model_bandwidth``) and its THD at 50 Hz and
-10 Hz (rows ``model_thd_50hz`` and ``model_thd_10hz``) with the transistors'. The model does not
-model the bias start-up after EN: its output follows EN at once.
+so its distortion comes from the same mechanism as the transistors'. Each port's current lags by
+one pole, read from the Gm stage's own AC response. The divider's ratio, CMRR and PSRR (each a
+gain plus first and second derivative terms, referred to the input at gain 50), seeded white and
+flicker input noise and the output swing complete it. The swing's high end follows VDD. The
+model's CMRR is the nominal circuit's systematic part only, while mismatch sets the part's real
+CMRR (row ``cmrr``). The curves are read from the file named by the parameter ``CURVES``
+(default ``model/theda_curves_tt.txt``), and the scalar defaults are the ``model`` bench's fits
+at tt (3.3 V, 27 C), rounded. The bench fits it again at each corner (``model/characterise.py``)
+and compares it with the transistors: the closed-loop bandwidth at gain 50 and 10 (rows
+``model_bandwidth`` and ``model_bandwidth_g10``), THD at 50 Hz and 10 Hz at 3.0 and 3.6 V (rows
+``model_thd_50hz`` and ``model_thd_10hz``), PSRR and CMRR at 1 kHz, which no fit uses (rows
+``model_psrr_1k`` and ``model_cmrr_1k``), and the in-band noise of a seeded record (row
+``model_noise``). The model does not model the bias start-up after EN: its output follows EN at
+once.

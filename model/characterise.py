@@ -45,10 +45,10 @@ DISTORTION_PER_CYCLE = 400
 DISTORTION_SETTLE_S = 0.1
 # a slow sine needs no finer drive than the model's own step
 DISTORTION_UPDATE_NS = 500.0
-# Noise record: the model with its noise on, at a 20 us step (at 50 us the port-2 feedback, one
-# step late, oscillates) and a 100 us noise step, OUT averaged over 250 us samples. The band's
-# lowest octave holds few spectral lines, so the record is long and the Welch segments are 4 s.
-NOISE_STEP_NS = 20000.0
+# Noise record: the model with its noise on at a 50 us step and a 100 us noise step, OUT averaged
+# over 250 us samples. The band's lowest octave holds few spectral lines, so the record is long and
+# the Welch segments are 4 s.
+NOISE_STEP_NS = 50000.0
 NOISE_HOLD_NS = 100000.0
 NOISE_SETTLE_S = 0.05
 NOISE_SECONDS = 16.0

@@ -108,7 +108,7 @@ module theda #(
   // one step's working values, kept at module level since Icarus runs them several times faster there
   real cm, error, ratio, current, output_current, output_slope;
   real cm_rate, vdd_rate, vss_rate;
-  real port1_current, port2_current;
+  real port1_current, port2_current, port2_slope;
   bit lagging;
   real a11, a12, a21, a22, b1, b2, determinant, gate_step, out_step;
 
@@ -286,16 +286,18 @@ module theda #(
       current = curve(PORT1, INP - INN + error);
       port1_current = lagging ? port1_current + PORT1_LAG * (current - port1_current) : current;
       current = curve(PORT2, out_rel / ratio);
+      port2_slope = (lagging ? PORT2_LAG : 1.0) * curve_slope_at / ratio;
       port2_current = lagging ? port2_current + PORT2_LAG * (current - port2_current) : current;
       lagging = 1;
       current = port1_current + port2_current - GATE_CURRENT;
 
       // gate node and OUT, tied by the Miller capacitors, one backward-Euler step with the output
-      // stage's curve taken about the present gate voltage
+      // stage's curve taken about the present gate voltage. Port 2's current is taken about the
+      // present OUT as well, since fed back one step late it rings at a model step near 50 us.
       output_current = curve(OUTPUT, GATE_BIAS + gate);
       output_slope = curve_slope_at;
       a11 = (GATE_CAP + MILLER_CAP) / STEP + GATE_CONDUCTANCE;
-      a12 = -MILLER_CAP / STEP;
+      a12 = -MILLER_CAP / STEP - port2_slope;
       a21 = -MILLER_CAP / STEP - output_slope;
       a22 = (LOAD_CAP + MILLER_CAP) / STEP + 1.0 / LOAD_RES;
       b1 = current - GATE_CONDUCTANCE * gate;

@@ -41,7 +41,7 @@ module theda_char_tb;
   // sine drive of one source, held between updates
   task automatic drive(input integer segment, input integer source, input real freq, input real amplitude,
                        input integer settle_cycles, input integer record_cycles, input integer per_cycle);
-    real start, period, next_sample, now, value;
+    real start, period, next_sample, now, value, wait_ns;
     integer written;
     start = $realtime;
     period = 1.0e9 / freq;
@@ -65,13 +65,15 @@ module theda_char_tb;
         inp = CM + value;
         inn = CM + value;
       end
-      // samples fall on the nearest update, so a whole record holds exactly its cycles
-      if ($realtime >= next_sample - UPDATE_NS / 2.0) begin
+      // The drive steps onto each sample's own time, so a whole record holds exactly its cycles even
+      // where a sample interval is not a whole number of updates.
+      if ($realtime >= next_sample - 0.001) begin
         $fdisplay(file, "%0d %.9e %.12e %.12e %.12e", segment, freq, now * 1.0e-9, value, out - ref_v);
         written++;
         next_sample = start + settle_cycles * period + written * period / per_cycle;
       end
-      #(UPDATE_NS);
+      wait_ns = next_sample - $realtime;
+      #((wait_ns > 0.0 && wait_ns < UPDATE_NS) ? wait_ns : UPDATE_NS);
     end
   endtask
 
