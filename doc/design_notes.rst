@@ -670,3 +670,152 @@ row fails as it should, and the model's THD stayed within 0.12 dB of the transis
 deck changed). On the clean tree the drift between the first and last analysed periods at ff_hot
 is 5.5 uV at 50 Hz and 1.4 uV at 10 Hz, under the deck's 10 uV bound (``signoff sim
 signoff/theda.toml thd --corner ff_hot``, same tree).
+
+Model checked where no fit looked
+---------------------------------
+
+Runs: ``signoff sim signoff/theda.toml model --corner CORNER`` at tt, ss_cold and ff_hot, each at
+the corner's own supply and at 3.0 and 3.6 V, on the tree of commit 45e441a, 2026-12-25, unless a
+paragraph names another. The first run, on commit f8fab2f, is the baseline.
+
+Several of the model's figures used to agree with the transistors only because they had been
+fitted to them. The model bench now reads the gates' capacitance from the netlist and compares the
+model at settings and frequencies that no fit uses. Every model row is met at every corner (the
+THD rows at 3.0 and 3.6 V, the others at the corner's supply):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Figure
+     - Worst
+     - Where
+     - Limit
+   * - ``model_bandwidth``
+     - gain-50 bandwidth error
+     - 0.53%
+     - tt
+     - 10%
+   * - ``model_bandwidth_g10``
+     - gain-10 bandwidth error
+     - 5.65%
+     - ff_hot
+     - 10%
+   * - ``model_bandwidth_g50_window``
+     - gain-50 bandwidth
+     - 9.25 to 9.55 kHz
+     - ff_hot, tt
+     - @WINDOWROW@
+   * - ``model_psrr_1k``
+     - PSRR gap at 1 kHz, worse rail
+     - 0.0095 dB
+     - ff_hot
+     - 2 dB
+   * - ``model_cmrr_1k``
+     - CMRR gap at 1 kHz
+     - 0.54 dB
+     - ff_hot
+     - 2 dB
+   * - ``model_noise``
+     - in-band noise gap
+     - 0.16 dB
+     - ff_hot
+     - 1.5 dB
+   * - ``model_thd_50hz``
+     - THD gap at 50 Hz
+     - 0.18 dB
+     - ff_hot, 3.0 V
+     - 3 dB
+   * - ``model_thd_10hz``
+     - THD gap at 10 Hz
+     - 2.32 dB
+     - ff_hot, 3.6 V
+     - 3 dB
+
+Gate capacitance
+~~~~~~~~~~~~~~~~
+
+``model/char/gates.sp`` holds the Gm stage and the output stage at the closed loop's operating
+point and moves GP, GN and OUT by the same AC volt at 10 kHz. The Miller capacitors then carry no
+current, and the gates' own admittance gives 0.624 pF at tt (0.620 pF at ss_cold, 0.627 pF at
+ff_hot), against the 1.276 pF that the baseline had fitted to the open loop's crossover. With
+OUT held instead, the same deck reads 7.416 pF at tt, of which the Miller capacitors are
+6.765 pF, so the output devices' gate-drain capacitance (about 27 fF) is the only part that the
+model leaves out.
+
+Gain-10 bandwidth 25% low
+~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Runs: the model bench at tt on the working tree before commit bcb7922, which had the measured
+gate capacitance but no port lag.
+
+With the measured capacitance the model's gain-10 closed-loop bandwidth was 47.5 kHz against
+the transistors' 63.6 kHz (25.3%). The model had no lag between a port's input and its current,
+so its loop kept nearly 90 deg of margin, while the transistors' loop has about 75 deg, and the
+closed-loop corner of a loop with less margin lies further above its crossover. The lag comes
+from the Gm stage's mirrors. Swept with the gates held, each port's current lags by 8.6 deg at
+31.6 kHz and 17.4 deg at 63.1 kHz at tt, close to one pole near 205 kHz. The ports deck now
+sweeps both ports in AC, and the model gives each port's current one pole, placed so that its
+phase matches at the open loop's gain-10 crossover (201 kHz and 206 kHz at tt). The gain-10 error
+is now 5.2 to 5.6% at the three corners, and the gain-50 error fell from 4.5% to 0.5%.
+
+Common-mode rejection off by 4 dB at 1 kHz
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Each rejection was a gain with one zero, fitted to the 50 Hz and 10 kHz magnitudes. At tt the
+baseline's common-mode fit (-5.293e-8 with its zero at 170.1 Hz) gives 130.0 dB at 1 kHz, while
+the ``cmrr`` deck at 1 kHz gives 134.4 dB. An AC sweep of the closed loop on the netlist of the
+baseline's run at tt shows why. The
+input-referred common-mode response rises by 24 dB a decade from 1 to 10 kHz and by 39 dB a
+decade from 10 to 100 kHz, which one zero cannot follow. Each rejection is now
+GAIN + S1 s + S2 s^2, fitted to the same two closed-loop points. The real parts at 50 Hz and
+10 kHz give GAIN and S2, and the imaginary parts give S1. The supply paths take the same form,
+although one zero had already matched them within 0.1 dB.
+
+The model's common-mode term is the nominal circuit's systematic part, and it is compared with the
+``cmrr`` deck on the nominal netlist at gain 50 and CM 1.2 V, where it is fitted. We chose that
+over a worst seed because the model is one instance for the SoC's simulations: a seed's common-mode
+gain has its own sign and phase, the model bench runs no mismatch, and the ``cmrr`` row already
+holds the worst of 20 seeds on the transistors. Note that the model gives the same input-referred
+CMRR at gain 10, while the transistors give about 9 dB less there (124.9 dB at 1 kHz at tt, from
+the ``cmrr`` deck run at 1 kHz on the netlist of the baseline's run at tt). Both lie far above the
+70 dB that mismatch has to meet.
+
+Noise record
+~~~~~~~~~~~~
+
+The row ``model_noise`` runs one 16 s record of the model at gain 50 with its noise on and seed 1,
+at a 50 us model step and a 100 us noise step, and takes the input-referred noise from 0.5 to
+150 Hz from its Welch spectrum (4 s segments). The record takes about 25 s of Icarus time at tt.
+Two faults were met on the way:
+
+- At a 50 us step the first record (Icarus on the tt fit, working tree before commit 45e441a)
+  rang between -0.18 and 0.48 V at OUT - REF. Port 2 read OUT one step late, which is harmless
+  at 500 ns but not when the step nears the loop's own time constants. Port 2's current is now
+  linearised about the present OUT inside the backward-Euler step, and records at 20 and 50 us
+  then gave 5.037 and 5.036 uVrms at tt.
+- The white noise was scaled by NOISE_STEP_NS, while each sample is held for NOISE_STEP_NS
+  rounded to whole model steps. The scale and the flicker terms' decay now follow the hold.
+
+Seeds 2 to 5 of the same record gave @SEEDS@ uVrms at tt (the seed-1 figure is 5.036 uVrms,
+against 4.953 uVrms from the ``noise`` deck), so the spread from one seed to the next is about
+@SPREAD@ dB, well inside the row's 1.5 dB.
+
+Output clamp and supply warning
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+OUT clamped at a fixed OUT_HIGH (3.282 V at tt) whatever VDD, and the supply warning fired outside
+2.9 to 3.7 V while its text said 3.0 to 3.6 V. The high end of the swing now keeps its headroom
+below VDD (VDD - VDD_NOM + OUT_HIGH), the low end follows VSS, and the warning fires outside 3.0
+to 3.6 V. ``tests/test_model_clamp.py`` runs the model in Icarus at 3.0 and 3.6 V and fails on
+either fault.
+
+Miller fault window
+~~~~~~~~~~~~~~~~~~~
+
+@MILLER@
+
+Time
+~~~~
+
+@TIME@
