@@ -1,12 +1,13 @@
 # THEDA output stage (theda_out): placement, taps and wiring, written to build/layout/theda_out.gds
 
 # sizes, as in cells/theda_out.spice
-set out_l 2
+set out_l 4
 set mp_finger_w 8
 set mfp_finger_w 4
 set mn_finger_w 2
 set mfn_finger_w 1
 set cascode_w 4
+set cascode_l 2
 set source_l 10
 set source_p_w 10
 set source_n_w 5
@@ -66,21 +67,24 @@ set mdn1 [list MDN1 $mn_finger_w $out_l na na VSS]
 set dfn [list dummy $mfn_finger_w $out_l VSS VSS VSS]
 set mfn [list MFN $mfn_finger_w $out_l fnd VFN GN]
 set mdn2 [list MDN2 $mfn_finger_w $out_l VFN VFN na]
-set mfnc [list MFNC $cascode_w $out_l GP VBP fnd]
+set mfnc [list MFNC $cascode_w $cascode_l GP VBP fnd]
 set msn0 [list MSN0 $source_n_w $source_l sn VBN VSS]
 set msn [list MSN $source_n_w $source_l VFP VBNC sn]
 set moffn [list MOFFN $switch_w $switch_l GN EN_HB VSS]
 set mofffn [list MOFFFN $switch_w $switch_l VFN EN_HB VSS]
 
 # rows, bottom to top
-# Each stack diode sits among the fingers that it sets, in the same row and orientation:
-# seven MP fingers around MDP1 and two MFP fingers around MDP2, and the same for NMOS.
+# Each stack diode has two fingers among those of the device that it sets, in the same row,
+# placed so that the row reads the same from either end: the diode's centroid falls on its
+# partner's.
+set mp_half [lrepeat 4 $mp]
+set mn_half [lrepeat 4 $mn]
 set rows [list \
     N3 n [list $moffn $mofffn $msn0 $msn] \
-    N1 n [list $dn $mn $mn $mn $mdn1 $mn $mn $mn $mn $dn] \
-    N2 n [list $dfn $mfn $mdn2 $mfn $dfn $mfnc] \
-    P2 p [list $dfp $mfp $mdp2 $mfp $dfp] \
-    P1 p [list $dp $mp $mp $mp $mdp1 $mp $mp $mp $mp $dp] \
+    N1 n [concat [list $dn $mn $mn $mn $mdn1] $mn_half $mn_half [list $mdn1 $mn $mn $mn $dn]] \
+    N2 n [list $dfn $mfn $mdn2 $mfn $mfn $mdn2 $mfn $dfn $mfnc] \
+    P2 p [list $dfp $mfp $mdp2 $mfp $mfp $mdp2 $mfp $dfp] \
+    P1 p [concat [list $dp $mp $mp $mp $mdp1] $mp_half $mp_half [list $mdp1 $mp $mp $mp $dp]] \
     P3 p [list $moffp $mofffp $msp0 $msp]]
 
 # nets with a Metal4 column west of the rings, from the rings outwards
