@@ -34,6 +34,8 @@ meas ac loop_10hz find tdb at=10
 echo "pm_deg = $&margin"
 echo "t10hz_db = $&loop_10hz"
 echo "fc_hz = $&crossover"
+let fc_khz = crossover/1000
+echo "fc_khz = $&fc_khz"
 * curve for the datasheet
 set wr_singlescale
 set wr_vecnames
