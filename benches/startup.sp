@@ -6,6 +6,12 @@ Vdm vdm 0 dc 0
 XDUT vdd vss vddd ibias inp inn ref out en g50 fb fb vddo theda_wired
 Vout_meter vdd vddo dc 0
 
+* breakpoints through the ramp and the wake-up after it
+* With a 5 us maximum step, mismatch seeds at ss_cold stopped with 'timestep too small' about
+* 7 us after the 10 us ramp, where VBN comes up. This pulse, which drives
+* nothing, puts a breakpoint every 1/50 of the ramp until five ramps have passed.
+Vtick tick 0 pulse(0 1 0 {t_ramp/50} {t_ramp/50} {t_ramp/50} {t_ramp*0.08} 63)
+
 .control
 save vout_meter#branch
 alterparam t_ramp=10u
