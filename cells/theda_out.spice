@@ -31,7 +31,7 @@ XMSP0 sp VBP VDD VDD sg13_hv_pmos w=10u l=10u ng=1
 * Miller compensation from OUT to both gates, 3.4 pF each, and 16 kOhm nulling resistors
 * With the wider output devices, 3.75 pF would hold the gain-10 crossover at 40 kHz, but the
 * ripple current that each capacitor draws through its gate costs 2 dB of PSRR at 10 kHz.
-* 3.4 pF puts the crossover near 44 kHz and keeps that PSRR above 40.5 dB.
+* 3.4 pF puts the crossover near 42 kHz and keeps that PSRR above 40.5 dB.
 XCC1 OUT c1 cap_cmim w=50u l=45u
 XRZ1 c1 GP VSS rppd w=1u l=60u
 XCC2 OUT c2 cap_cmim w=50u l=45u

@@ -252,6 +252,13 @@ lassign [tap_ring n $ring_left $well_bottom $ring_right $well_top] x1 y1 x2 y2
 paint_box nwell [expr {$x1 - $well_over}] [expr {$y1 - $well_over}] \
     [expr {$x2 + $well_over}] [expr {$y2 + $well_over}]
 
+# thick-oxide marker over both rings
+# Magic grows the marker from each finger and tap, and on the longer rows it left slivers
+# 0.13 um wide beside the ring sides (TGO.e, TGO.f). One hint box fills the whole area,
+# 0.27 um beyond the rings' diffusion as the generated marker is.
+mask_hint THKOX [expr {$ring_left - $tap_w / 2.0 - 0.27}] [expr {$sub_bottom - $tap_w / 2.0 - 0.27}] \
+    [expr {$ring_right + $tap_w / 2.0 + 0.27}] [expr {$well_top + $tap_w / 2.0 + 0.27}]
+
 # columns
 set column_x {}
 for {set i 0} {$i < [llength $west_columns]} {incr i} {
