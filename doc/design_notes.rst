@@ -670,3 +670,174 @@ row fails as it should, and the model's THD stayed within 0.12 dB of the transis
 deck changed). On the clean tree the drift between the first and last analysed periods at ff_hot
 is 5.5 uV at 50 Hz and 1.4 uV at 10 Hz, under the deck's 10 uV bound (``signoff sim
 signoff/theda.toml thd --corner ff_hot``, same tree).
+
+Output-stage Iq under mismatch
+------------------------------
+
+Runs: ``signoff sim signoff/theda_out.toml iq --corner CORNER --samples 20 --at vdd=V`` on a
+copy of the tree of commit 56222d9 with the output stage of commit f8fab2f (before), and
+``signoff run signoff/theda_out.toml`` on the tree of commit 4d45714 (after), 2026-12-25.
+
+The quiescent current is set by the two translinear loops, and their smallest devices were
+1/2 um to 2/2 um. With the kit's mismatch of 7 mV um (hv NMOS) and 4.5 mV um (hv PMOS), the
+NMOS loop's Vgs error came to about 7.1 mV and the PMOS loop's to 2.3 mV. The stack diodes
+also sat to one side of their partners (the MP row read dp mp mp mp mdp1 mp mp mp mp dp), so
+their centroids were 1.663 um apart.
+
+Every loop device is now at L = 4 um with twice its width, four times the gate area at the
+same W/L, so the operating points and the ratios that set Iq (MP = 7 x MDP1, MFP = 2 x MDP2,
+0.5 uA stacks) stay as they were. Each diode is two fingers, placed so that its row reads the
+same from either end, and ``layout/theda_out.tcl`` prints the same centroid for every diode and
+its partner.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner, VDD
+     - Stage
+     - Mean
+     - Sigma
+     - Least
+     - Greatest
+   * - ss_cold, 3.0 V
+     - before
+     - 3.519 uA
+     - 0.170 uA (4.8%)
+     - 3.279 uA
+     - 3.882 uA
+   * - ss_cold, 3.0 V
+     - after
+     - 3.488 uA
+     - 0.109 uA (3.1%)
+     - 3.309 uA
+     - 3.709 uA
+   * - ff_hot, 3.6 V
+     - before
+     - 3.744 uA
+     - 0.168 uA (4.5%)
+     - 3.498 uA
+     - 4.116 uA
+   * - ff_hot, 3.6 V
+     - after
+     - 3.622 uA
+     - 0.106 uA (2.9%)
+     - 3.447 uA
+     - 3.841 uA
+
+Mean minus three sigma is now 3.16 uA at ss_cold and 3.0 V against the 3.0 uA floor, and mean
+plus three sigma 3.94 uA at ff_hot and 3.6 V against 4.4 uA. The ``out_iq`` row holds both at
+every corner and both supplies. Its 120 runs took 229 s with two cores, about 3.8 s a run.
+
+The sigma fell by a third, not by half, because about half of the variance now comes from
+outside the stage. We reran the 20 ss_cold decks of the after case with the kit's mismatch
+switched off (``mm_ok=0``) on all devices except one group at a time. The output stage alone
+gave 0.081 uA (NMOS loop 0.054 uA, PMOS loop 0.031 uA, stack current sources 0.032 uA), and
+everything else 0.082 uA. Of that, theda_gm alone gave 0.062 uA, theda_bias 0.053 uA and the
+fixture's reference mirror, which stands for the SoC's IBIAS sink, 0.049 uA. With 20 samples
+each sigma is only good to about 16%.
+
+The larger devices moved the other rows little. Each figure below is the worst of tt, ss_cold
+and ff_hot from ``signoff sim signoff/theda.toml BENCH`` on the tree of commit 8979f9e, against
+the README's run of commit 5ac1d2f.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Before
+     - After
+   * - ``phase_margin``
+     - 74.83 deg
+     - 75.09 deg
+   * - ``loop_gain_10hz``
+     - 72.63 dB
+     - 72.15 dB
+   * - ``thd_transistor`` (ff_hot, 3.0 V)
+     - -73.40 dB
+     - -72.09 dB
+   * - ``psrr``
+     - 68.15 dB
+     - 68.14 dB
+   * - ``psrr_10k`` (stretch)
+     - 40.76 dB
+     - 40.72 dB
+   * - ``supply_current`` (tt)
+     - 11.84 uA
+     - 11.79 uA
+   * - ``branch_saturation``
+     - 0.0548 V
+     - 0.0548 V
+   * - ``core_saturation``
+     - 0.0358 V
+     - 0.0358 V
+
+Thick-oxide marker slivers on the longer rows
+---------------------------------------------
+
+Runs: ``signoff run signoff/theda_out.toml`` on the tree of commit 4d45714, 2026-12-25.
+
+With the longer rows the kit's DRC failed TGO.e and TGO.f four times each. Magic grows the
+ThickGateOx marker from every hv diffusion, and beside each ring side it left a strip 0.13 um
+wide with a 0.1 um gap to the ring's own marker. The script now sets one THKOX mask hint over
+both rings, 0.27 um beyond their diffusion like the generated marker, which gives one
+rectangle of marker.
+
+Start-up bench over seeds
+-------------------------
+
+Runs: ``signoff sim signoff/theda.toml startup --corner ss_cold --samples N``, N = 14 on a copy
+of the tree of commit 56222d9 with the output stage of commit f8fab2f, N = 20 on the tree of
+commit 032679f and on the tree of commit 4d45714; single decks of those runs rerun with ngspice
+as said below, 2026-12-25.
+
+With the bench's 5 us maximum step across its 10 us ramp, seed 14 at ss_cold stopped with
+'timestep too small' at node irefd at 16.8 us on the old stage. On the new stage all 20 seeds
+ran, but a first try of the fix below, whose pulse turned out to give no breakpoints, stopped
+seed 10 in the same way at 17.0 us, so whether a seed stops depends on little more than the
+step sequence. Both stop about 7 us after the ramp, where VBN swings up to about 1.8 V and back
+to 0.8 V within a few microseconds (seed 10's deck rerun with a 0.1 us maximum step). That step
+over the whole fast run lets seed 10 through, but the run then takes 114 s instead of about 20 s.
+
+The bench now has a pulse source that drives nothing and puts a breakpoint every 1/50 of the
+ramp (0.2 us on the fast ramp) until five ramps have passed. ngspice sets no breakpoints for a
+PULSE of zero width, so the pulse has equal rise, width and fall. Both decks that had stopped
+converge with it (about 25 s each), and all 20 seeds at ss_cold give a figure, from 2.1e-5% to
+1.1e-4% against the 5% limit of ``startup_iq_mismatch``. The 21 runs took 4 min 54 s with two
+cores, about 27 s a run. On the slow ramp the breakpoints fall every 0.2 ms, far apart beside
+its 5 us maximum step.
+
+Loop crossover window and the Miller fault
+------------------------------------------
+
+Runs: ``signoff sim signoff/theda.toml loop --corner tt,ss_cold,ff_hot`` on the tree of commit
+8979f9e and on two copies of it, one with both Miller capacitors halved (l = 22.5 um) and one
+with ``tests/faults/miller_caps_doubled.patch`` applied, each after ``make layout``, 2026-12-25.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Miller capacitors
+     - Crossover at gain 10
+     - Phase margin
+   * - halved
+     - 72.41 to 76.16 kHz
+     - 62.7 to 63.9 deg
+   * - as drawn
+     - 40.06 to 41.67 kHz
+     - 75.1 to 76.1 deg
+   * - doubled
+     - 21.04 to 21.79 kHz
+     - 82.1 to 82.8 deg
+
+The ``loop_crossover`` row holds the crossover between 30 and 55 kHz. Each edge sits near the
+geometric mean of the figures on either side of it, so both slips fall outside by more than
+a quarter and the design sits inside by more than a fifth. The planted fault
+``miller_caps_doubled`` is aimed at the model's gain-50 bandwidth window
+(``model_bandwidth_g50_window``), which is not yet in this tree, so that catch has not been run
+here.
+
+Nulling resistors in extraction
+-------------------------------
+
+Each rppd body of the two nulling resistors extracts as a net of its own, about 10 fF tied to
+the rest by 1e15 Ohm, which does not matter beside the 3.4 pF Miller capacitor in series with it.

@@ -7,7 +7,9 @@ E {}
 T {theda_out: class-AB output stage} -200 -900 0 0 0.4 0.4 {}
 T {translinear stacks, 0.5 uA each:
 MP = 7 x MDP1, MFP = 2 x MDP2,
-and the same for the NMOS side} -120 -800 0 0 0.25 0.25 {}
+and the same for the NMOS side.
+Loop devices at L = 4 um, four times
+the gate area, halve their mismatch.} -120 -800 0 0 0.25 0.25 {}
 T {floating class-AB pair, 1 uA each
 of the 2 uA that passes from GP to GN.
 MFNC on VBP: with its drain on GP,
@@ -24,7 +26,7 @@ gates, 3.4 pF each, and 16 kOhm nulling
 resistors. 3.75 pF would hold the gain-10
 crossover at 40 kHz but costs 2 dB of
 PSRR at 10 kHz, so 3.4 pF puts it near
-44 kHz.} 1440 -800 0 0 0.25 0.25 {}
+42 kHz.} 1440 -800 0 0 0.25 0.25 {}
 T {power-down: output devices
 and stacks off} 1960 -800 0 0 0.25 0.25 {}
 N -120 -600 2340 -600 {lab=VDD}
@@ -108,9 +110,9 @@ C {devices/opin.sym} 1840 -240 0 0 {name=l9 lab=OUT}
 C {devices/ipin.sym} -200 -240 0 0 {name=l10 lab=EN_H}
 C {devices/ipin.sym} -200 -200 0 0 {name=l11 lab=EN_HB}
 C {sg13g2_pr/sg13_hv_pmos.sym} 0 -480 0 0 {name=MDP1
-l=2u
-w=8u
-ng=1
+l=4u
+w=16u
+ng=2
 m=1
 model=sg13_hv_pmos
 spiceprefix=X
@@ -119,9 +121,9 @@ C {devices/lab_pin.sym} -20 -480 0 0 {name=l12 lab=pa}
 C {devices/lab_pin.sym} 100 -480 0 1 {name=l13 lab=VDD}
 C {devices/lab_pin.sym} 20 -410 0 0 {name=l14 lab=pa}
 C {sg13g2_pr/sg13_hv_pmos.sym} 0 -340 0 0 {name=MDP2
-l=2u
-w=4u
-ng=1
+l=4u
+w=8u
+ng=2
 m=1
 model=sg13_hv_pmos
 spiceprefix=X
@@ -173,9 +175,9 @@ C {devices/lab_pin.sym} 300 -340 0 0 {name=l26 lab=VBPC}
 C {devices/lab_pin.sym} 420 -340 0 1 {name=l27 lab=VDD}
 C {devices/lab_pin.sym} 340 -240 0 0 {name=l28 lab=VFN}
 C {sg13g2_pr/sg13_hv_nmos.sym} 320 -140 0 0 {name=MDN2
-l=2u
-w=1u
-ng=1
+l=4u
+w=2u
+ng=2
 m=1
 model=sg13_hv_nmos
 spiceprefix=X
@@ -184,9 +186,9 @@ C {devices/lab_pin.sym} 300 -140 0 0 {name=l29 lab=VFN}
 C {devices/lab_pin.sym} 420 -140 0 1 {name=l30 lab=VSS}
 C {devices/lab_pin.sym} 340 -70 0 0 {name=l31 lab=na}
 C {sg13g2_pr/sg13_hv_nmos.sym} 320 0 0 0 {name=MDN1
-l=2u
-w=2u
-ng=1
+l=4u
+w=4u
+ng=2
 m=1
 model=sg13_hv_nmos
 spiceprefix=X
@@ -194,9 +196,9 @@ spiceprefix=X
 C {devices/lab_pin.sym} 300 0 0 0 {name=l32 lab=na}
 C {devices/lab_pin.sym} 420 0 0 1 {name=l33 lab=VSS}
 C {sg13g2_pr/sg13_hv_pmos.sym} 700 -240 0 0 {name=MFP
-l=2u
-w=8u
-ng=2
+l=4u
+w=16u
+ng=4
 m=1
 model=sg13_hv_pmos
 spiceprefix=X
@@ -204,9 +206,9 @@ spiceprefix=X
 C {devices/lab_pin.sym} 680 -240 0 0 {name=l34 lab=VFP}
 C {devices/lab_pin.sym} 800 -240 0 1 {name=l35 lab=VDD}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1000 -240 0 0 {name=MFN
-l=2u
-w=2u
-ng=2
+l=4u
+w=4u
+ng=4
 m=1
 model=sg13_hv_nmos
 spiceprefix=X
@@ -214,18 +216,18 @@ spiceprefix=X
 C {devices/lab_pin.sym} 980 -240 0 0 {name=l36 lab=VFN}
 C {devices/lab_pin.sym} 1100 -240 0 1 {name=l37 lab=VSS}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1240 -480 0 0 {name=MP
-l=2u
-w=56u
-ng=7
+l=4u
+w=112u
+ng=14
 m=1
 model=sg13_hv_pmos
 spiceprefix=X
 }
 C {devices/lab_pin.sym} 1340 -480 0 1 {name=l38 lab=VDD}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1240 0 0 0 {name=MN
-l=2u
-w=14u
-ng=7
+l=4u
+w=28u
+ng=14
 m=1
 model=sg13_hv_nmos
 spiceprefix=X
