@@ -8,8 +8,9 @@ Vout_meter vdd vddo dc 0
 
 * breakpoints through the ramp and the wake-up after it
 * With a 5 us maximum step, mismatch seeds at ss_cold stopped with 'timestep too small' about
-* 7 us after the 10 us ramp, where VBN comes up. This pulse, which drives
-* nothing, puts a breakpoint every 1/50 of the ramp until five ramps have passed.
+* 7 us after the 10 us ramp, where VBN comes up. This pulse, which drives nothing, puts a
+* breakpoint every 1/50 of the ramp until five ramps have passed. It needs a nonzero width,
+* since ngspice sets no breakpoints for a pulse of zero width.
 Vtick tick 0 pulse(0 1 0 {t_ramp/50} {t_ramp/50} {t_ramp/50} {t_ramp*0.08} 63)
 
 .control

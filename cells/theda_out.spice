@@ -16,9 +16,9 @@ XMFN fnd VFN GN VSS sg13_hv_nmos w=4u l=4u ng=4
 XMFNC GP VBP fnd VSS sg13_hv_nmos w=4u l=2u ng=1
 
 * translinear stacks, 0.5 uA each: MP = 7 x MDP1, MFP = 2 x MDP2 (and the same for NMOS)
-* Every loop device is at L = 4 um and twice its old width, four times the gate area, which
-* halves the Vt mismatch that sets Iq. Each diode is two fingers, placed symmetrically in
-* its partner's row.
+* Loop devices are 4 um long at the W/L that 2 um ones would have, so each has four times
+* the gate area and half the Vt mismatch that sets Iq. Each diode is two fingers, placed
+* symmetrically in its partner's row.
 XMDP1 pa pa VDD VDD sg13_hv_pmos w=16u l=4u ng=2
 XMDP2 VFP VFP pa VDD sg13_hv_pmos w=8u l=4u ng=2
 XMSN VFP VBNC sn VSS sg13_hv_nmos w=5u l=10u ng=1
