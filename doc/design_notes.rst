@@ -698,18 +698,6 @@ the asynchronous inputs now covers that path, and it is the worst setup path at 
 at the slow corner, against 4.65 ns in the CI run of commit 5ac1d2f. Hold slack is 0.148 ns and
 the route has no violation.
 
-Model checked where no fit looked
----------------------------------
-
-Runs: ``signoff sim signoff/theda.toml model --corner CORNER`` at tt, ss_cold and ff_hot, each at
-the corner's own supply and at 3.0 and 3.6 V, on the tree of commit 45e441a, 2026-12-25, unless a
-paragraph names another. The first run, on commit f8fab2f, is the baseline.
-
-Several of the model's figures used to agree with the transistors only because they had been
-fitted to them. The model bench now reads the gates' capacitance from the netlist and compares the
-model at settings and frequencies that no fit uses. Every model row is met at every corner (the
-THD rows at 3.0 and 3.6 V, the others at the corner's supply):
-
 Output-stage Iq under mismatch
 ------------------------------
 
@@ -778,6 +766,120 @@ each sigma is only good to about 16%.
 The larger devices moved the other rows little. Each figure below is the worst of tt, ss_cold
 and ff_hot from ``signoff sim signoff/theda.toml BENCH`` on the tree of commit 8979f9e, against
 the README's run of commit 5ac1d2f.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Before
+     - After
+   * - ``phase_margin``
+     - 74.83 deg
+     - 75.09 deg
+   * - ``loop_gain_10hz``
+     - 72.63 dB
+     - 72.15 dB
+   * - ``thd_transistor`` (ff_hot, 3.0 V)
+     - -73.40 dB
+     - -72.09 dB
+   * - ``psrr``
+     - 68.15 dB
+     - 68.14 dB
+   * - ``psrr_10k`` (stretch)
+     - 40.76 dB
+     - 40.72 dB
+   * - ``supply_current`` (tt)
+     - 11.84 uA
+     - 11.79 uA
+   * - ``branch_saturation``
+     - 0.0548 V
+     - 0.0548 V
+   * - ``core_saturation``
+     - 0.0358 V
+     - 0.0358 V
+
+Thick-oxide marker slivers on the longer rows
+---------------------------------------------
+
+Runs: ``signoff run signoff/theda_out.toml`` on the tree of commit 4d45714, 2026-12-25.
+
+With the longer rows the kit's DRC failed TGO.e and TGO.f four times each. Magic grows the
+ThickGateOx marker from every hv diffusion, and beside each ring side it left a strip 0.13 um
+wide with a 0.1 um gap to the ring's own marker. The script now sets one THKOX mask hint over
+both rings, 0.27 um beyond their diffusion like the generated marker, which gives one
+rectangle of marker.
+
+Start-up bench over seeds
+-------------------------
+
+Runs: ``signoff sim signoff/theda.toml startup --corner ss_cold --samples N``, N = 14 on a copy
+of the tree of commit 56222d9 with the output stage of commit f8fab2f, N = 20 on the tree of
+commit 032679f and on the tree of commit 4d45714; single decks of those runs rerun with ngspice
+as said below, 2026-12-25.
+
+With the bench's 5 us maximum step across its 10 us ramp, seed 14 at ss_cold stopped with
+'timestep too small' at node irefd at 16.8 us on the old stage. On the new stage all 20 seeds
+ran, but a first try of the fix below, whose pulse turned out to give no breakpoints, stopped
+seed 10 in the same way at 17.0 us, so whether a seed stops depends on little more than the
+step sequence. Both stop about 7 us after the ramp, where VBN swings up to about 1.8 V and back
+to 0.8 V within a few microseconds (seed 10's deck rerun with a 0.1 us maximum step). That step
+over the whole fast run lets seed 10 through, but the run then takes 114 s instead of about 20 s.
+
+The bench now has a pulse source that drives nothing and puts a breakpoint every 1/50 of the
+ramp (0.2 us on the fast ramp) until five ramps have passed. ngspice sets no breakpoints for a
+PULSE of zero width, so the pulse has equal rise, width and fall. Both decks that had stopped
+converge with it (about 25 s each), and all 20 seeds at ss_cold give a figure, from 2.1e-5% to
+1.1e-4% against the 5% limit of ``startup_iq_mismatch``. The 21 runs took 4 min 54 s with two
+cores, about 27 s a run. On the slow ramp the breakpoints fall every 0.2 ms, far apart beside
+its 5 us maximum step.
+
+Loop crossover window and the Miller fault
+------------------------------------------
+
+Runs: ``signoff sim signoff/theda.toml loop --corner tt,ss_cold,ff_hot`` on the tree of commit
+8979f9e and on two copies of it, one with both Miller capacitors halved (l = 22.5 um) and one
+with ``tests/faults/miller_caps_doubled.patch`` applied, each after ``make layout``, 2026-12-25.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Miller capacitors
+     - Crossover at gain 10
+     - Phase margin
+   * - halved
+     - 72.41 to 76.16 kHz
+     - 62.7 to 63.9 deg
+   * - as drawn
+     - 40.06 to 41.67 kHz
+     - 75.1 to 76.1 deg
+   * - doubled
+     - 21.04 to 21.79 kHz
+     - 82.1 to 82.8 deg
+
+The ``loop_crossover`` row holds the crossover between 30 and 55 kHz. Each edge sits near the
+geometric mean of the figures on either side of it, so both slips fall outside by more than
+a quarter and the design sits inside by more than a fifth. The planted fault
+``miller_caps_doubled`` is aimed at the model's gain-50 bandwidth window
+(``model_bandwidth_g50_window``), which is not yet in this tree, so that catch has not been run
+here.
+
+Nulling resistors in extraction
+-------------------------------
+
+Each rppd body of the two nulling resistors extracts as a net of its own, about 10 fF tied to
+the rest by 1e15 Ohm, which does not matter beside the 3.4 pF Miller capacitor in series with it.
+
+Model checked where no fit looked
+---------------------------------
+
+Runs: ``signoff sim signoff/theda.toml model --corner CORNER`` at tt, ss_cold and ff_hot, each at
+the corner's own supply and at 3.0 and 3.6 V, on the tree of commit 45e441a, 2026-12-25, unless a
+paragraph names another. The first run, on commit f8fab2f, is the baseline.
+
+Several of the model's figures used to agree with the transistors only because they had been
+fitted to them. The model bench now reads the gates' capacitance from the netlist and compares the
+model at settings and frequencies that no fit uses. Every model row is met at every corner (the
+THD rows at 3.0 and 3.6 V, the others at the corner's supply):
 
 .. list-table::
    :header-rows: 1
@@ -915,101 +1017,3 @@ Time
 ~~~~
 
 @TIME@
-
-     - Before
-     - After
-   * - ``phase_margin``
-     - 74.83 deg
-     - 75.09 deg
-   * - ``loop_gain_10hz``
-     - 72.63 dB
-     - 72.15 dB
-   * - ``thd_transistor`` (ff_hot, 3.0 V)
-     - -73.40 dB
-     - -72.09 dB
-   * - ``psrr``
-     - 68.15 dB
-     - 68.14 dB
-   * - ``psrr_10k`` (stretch)
-     - 40.76 dB
-     - 40.72 dB
-   * - ``supply_current`` (tt)
-     - 11.84 uA
-     - 11.79 uA
-   * - ``branch_saturation``
-     - 0.0548 V
-     - 0.0548 V
-   * - ``core_saturation``
-     - 0.0358 V
-     - 0.0358 V
-
-Thick-oxide marker slivers on the longer rows
----------------------------------------------
-
-Runs: ``signoff run signoff/theda_out.toml`` on the tree of commit 4d45714, 2026-12-25.
-
-With the longer rows the kit's DRC failed TGO.e and TGO.f four times each. Magic grows the
-ThickGateOx marker from every hv diffusion, and beside each ring side it left a strip 0.13 um
-wide with a 0.1 um gap to the ring's own marker. The script now sets one THKOX mask hint over
-both rings, 0.27 um beyond their diffusion like the generated marker, which gives one
-rectangle of marker.
-
-Start-up bench over seeds
--------------------------
-
-Runs: ``signoff sim signoff/theda.toml startup --corner ss_cold --samples N``, N = 14 on a copy
-of the tree of commit 56222d9 with the output stage of commit f8fab2f, N = 20 on the tree of
-commit 032679f and on the tree of commit 4d45714; single decks of those runs rerun with ngspice
-as said below, 2026-12-25.
-
-With the bench's 5 us maximum step across its 10 us ramp, seed 14 at ss_cold stopped with
-'timestep too small' at node irefd at 16.8 us on the old stage. On the new stage all 20 seeds
-ran, but a first try of the fix below, whose pulse turned out to give no breakpoints, stopped
-seed 10 in the same way at 17.0 us, so whether a seed stops depends on little more than the
-step sequence. Both stop about 7 us after the ramp, where VBN swings up to about 1.8 V and back
-to 0.8 V within a few microseconds (seed 10's deck rerun with a 0.1 us maximum step). That step
-over the whole fast run lets seed 10 through, but the run then takes 114 s instead of about 20 s.
-
-The bench now has a pulse source that drives nothing and puts a breakpoint every 1/50 of the
-ramp (0.2 us on the fast ramp) until five ramps have passed. ngspice sets no breakpoints for a
-PULSE of zero width, so the pulse has equal rise, width and fall. Both decks that had stopped
-converge with it (about 25 s each), and all 20 seeds at ss_cold give a figure, from 2.1e-5% to
-1.1e-4% against the 5% limit of ``startup_iq_mismatch``. The 21 runs took 4 min 54 s with two
-cores, about 27 s a run. On the slow ramp the breakpoints fall every 0.2 ms, far apart beside
-its 5 us maximum step.
-
-Loop crossover window and the Miller fault
-------------------------------------------
-
-Runs: ``signoff sim signoff/theda.toml loop --corner tt,ss_cold,ff_hot`` on the tree of commit
-8979f9e and on two copies of it, one with both Miller capacitors halved (l = 22.5 um) and one
-with ``tests/faults/miller_caps_doubled.patch`` applied, each after ``make layout``, 2026-12-25.
-
-.. list-table::
-   :header-rows: 1
-
-   * - Miller capacitors
-     - Crossover at gain 10
-     - Phase margin
-   * - halved
-     - 72.41 to 76.16 kHz
-     - 62.7 to 63.9 deg
-   * - as drawn
-     - 40.06 to 41.67 kHz
-     - 75.1 to 76.1 deg
-   * - doubled
-     - 21.04 to 21.79 kHz
-     - 82.1 to 82.8 deg
-
-The ``loop_crossover`` row holds the crossover between 30 and 55 kHz. Each edge sits near the
-geometric mean of the figures on either side of it, so both slips fall outside by more than
-a quarter and the design sits inside by more than a fifth. The planted fault
-``miller_caps_doubled`` is aimed at the model's gain-50 bandwidth window
-(``model_bandwidth_g50_window``), which is not yet in this tree, so that catch has not been run
-here.
-
-Nulling resistors in extraction
--------------------------------
-
-Each rppd body of the two nulling resistors extracts as a net of its own, about 10 fF tied to
-the rest by 1e15 Ohm, which does not matter beside the 3.4 pF Miller capacitor in series with it.
