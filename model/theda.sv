@@ -6,7 +6,7 @@
 // curve and the same Miller current as in the transistors. Common-mode and supply ripple and the input
 // noise are added to port 1 as input-referred sources. The curves and the other parameters come from
 // the model bench at one corner; the scalar defaults are its fits at tt (3.3 V, 27 C), rounded, from
-// signoff sim signoff/theda.toml model --corner tt on commit 45e441a.
+// signoff sim signoff/theda.toml model --corner tt on commit 1c70309.
 module theda #(
   parameter real STEP_NS = 500.0,
 
@@ -16,14 +16,14 @@ module theda #(
   // output gates, as one node: total Miller capacitance to OUT, own capacitance and conductance,
   // bias voltage and the ports' current into it at the operating point
   parameter real MILLER_CAP = 6.765e-12,
-  parameter real GATE_CAP = 6.239e-13,
-  parameter real GATE_CONDUCTANCE = 3.088e-10,
-  parameter real GATE_BIAS = 1.62829,
-  parameter real GATE_CURRENT = -1.98e-9,
+  parameter real GATE_CAP = 1.989e-12,
+  parameter real GATE_CONDUCTANCE = 3.347e-10,
+  parameter real GATE_BIAS = 1.6214,
+  parameter real GATE_CURRENT = -1.955e-9,
 
   // lag of each port's current, from the mirrors
-  parameter real PORT1_POLE_HZ = 2.007e5,
-  parameter real PORT2_POLE_HZ = 2.062e5,
+  parameter real PORT1_POLE_HZ = 2.009e5,
+  parameter real PORT2_POLE_HZ = 2.064e5,
 
   // load seen by the output stage, divider included
   parameter real LOAD_RES = 4.412e4,
@@ -36,16 +36,16 @@ module theda #(
   // rejection, input-referred at gain 50: GAIN + S1 s + S2 s^2 on the deviation from nominal. CM
   // carries the nominal circuit's systematic part only, since mismatch sets the part's real CMRR.
   parameter real CM_NOM = 1.2,
-  parameter real CM_GAIN = -5.287e-8,
-  parameter real CM_S1 = -2.913e-11,
-  parameter real CM_S2 = 6.243e-16,
+  parameter real CM_GAIN = -5.296e-8,
+  parameter real CM_S1 = -2.937e-11,
+  parameter real CM_S2 = 6.572e-16,
   parameter real VDD_NOM = 3.3,
-  parameter real VDD_GAIN = -7.372e-5,
-  parameter real VDD_S1 = 1.426e-7,
-  parameter real VDD_S2 = 1.19e-13,
-  parameter real VSS_GAIN = 7.32e-5,
-  parameter real VSS_S1 = 1.382e-7,
-  parameter real VSS_S2 = 1.115e-13,
+  parameter real VDD_GAIN = -7.345e-5,
+  parameter real VDD_S1 = 1.432e-7,
+  parameter real VDD_S2 = 1.204e-13,
+  parameter real VSS_GAIN = 7.349e-5,
+  parameter real VSS_S1 = 1.384e-7,
+  parameter real VSS_S2 = 1.16e-13,
 
   // input noise: white floor and flicker at 1 Hz, both in V/sqrt(Hz)
   parameter real NOISE_WHITE = 8.217e-8,
@@ -54,7 +54,7 @@ module theda #(
   parameter real NOISE_STEP_NS = 10000.0,
 
   // output swing at VDD_NOM; the high end follows VDD and the low end VSS
-  parameter real OUT_LOW = 0.01622,
+  parameter real OUT_LOW = 0.01624,
   parameter real OUT_HIGH = 3.282
 ) (
   input  real  INP,
