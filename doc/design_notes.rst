@@ -860,8 +860,7 @@ The ``loop_crossover`` row holds the crossover between 30 and 55 kHz. Each edge 
 geometric mean of the figures on either side of it, so both slips fall outside by more than
 a quarter and the design sits inside by more than a fifth. The planted fault
 ``miller_caps_doubled`` is aimed at the model's gain-50 bandwidth window
-(``model_bandwidth_g50_window``), which is not yet in this tree, so that catch has not been run
-here.
+(``model_bandwidth_g50_window``); its run is under "Miller fault window" below.
 
 Nulling resistors in extraction
 -------------------------------
@@ -872,14 +871,16 @@ the rest by 1e15 Ohm, which does not matter beside the 3.4 pF Miller capacitor i
 Model checked where no fit looked
 ---------------------------------
 
-Runs: ``signoff sim signoff/theda.toml model --corner CORNER`` at tt, ss_cold and ff_hot, each at
-the corner's own supply and at 3.0 and 3.6 V, on the tree of commit 45e441a, 2026-12-25, unless a
-paragraph names another. The first run, on commit f8fab2f, is the baseline.
+Runs: ``signoff sim signoff/theda.toml model --corner tt,ss_cold,ff_hot -j 3``, each corner at
+its own supply and at 3.0 and 3.6 V, on the tree of commit 45e441a, with the output stage of
+commit f8fab2f, and on the tree of commit 1c70309, with the output stage redrawn, 2026-12-25,
+unless a paragraph names another. The first run, on commit f8fab2f, is the baseline.
 
 Several of the model's figures used to agree with the transistors only because they had been
 fitted to them. The model bench now reads the gates' capacitance from the netlist and compares the
 model at settings and frequencies that no fit uses. Every model row is met at every corner (the
-THD rows at 3.0 and 3.6 V, the others at the corner's supply):
+THD rows at 3.0 and 3.6 V, the others at the corner's supply). The table is the run on commit
+1c70309:
 
 .. list-table::
    :header-rows: 1
@@ -891,27 +892,27 @@ THD rows at 3.0 and 3.6 V, the others at the corner's supply):
      - Limit
    * - ``model_bandwidth``
      - gain-50 bandwidth error
-     - 0.53%
-     - tt
+     - 0.82%
+     - ff_hot
      - 10%
    * - ``model_bandwidth_g10``
      - gain-10 bandwidth error
-     - 5.65%
-     - ff_hot
+     - 5.14%
+     - tt
      - 10%
    * - ``model_bandwidth_g50_window``
      - gain-50 bandwidth
-     - 9.25 to 9.55 kHz
+     - 8.80 to 9.14 kHz
      - ff_hot, tt
-     - @WINDOWROW@
+     - 6.5 to 12.5 kHz
    * - ``model_psrr_1k``
      - PSRR gap at 1 kHz, worse rail
-     - 0.0095 dB
+     - 0.0097 dB
      - ff_hot
      - 2 dB
    * - ``model_cmrr_1k``
      - CMRR gap at 1 kHz
-     - 0.54 dB
+     - 0.56 dB
      - ff_hot
      - 2 dB
    * - ``model_noise``
@@ -921,12 +922,12 @@ THD rows at 3.0 and 3.6 V, the others at the corner's supply):
      - 1.5 dB
    * - ``model_thd_50hz``
      - THD gap at 50 Hz
-     - 0.18 dB
+     - 0.11 dB
      - ff_hot, 3.0 V
      - 3 dB
    * - ``model_thd_10hz``
      - THD gap at 10 Hz
-     - 2.32 dB
+     - 1.66 dB
      - ff_hot, 3.6 V
      - 3 dB
 
@@ -940,6 +941,10 @@ ff_hot), against the 1.276 pF that the baseline had fitted to the open loop's cr
 OUT held instead, the same deck reads 7.416 pF at tt, of which the Miller capacitors are
 6.765 pF, so the output devices' gate-drain capacitance (about 27 fF) is the only part that the
 model leaves out.
+
+Those figures are the tree of commit 45e441a. With the output stage redrawn, its output devices'
+gates have four times the area, and the same deck reads 1.989 pF at tt (1.969 pF at ss_cold,
+2.004 pF at ff_hot) on commit 1c70309. The model's defaults follow that tt fit.
 
 Gain-10 bandwidth 25% low
 ~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -995,9 +1000,12 @@ Two faults were met on the way:
 - The white noise was scaled by NOISE_STEP_NS, while each sample is held for NOISE_STEP_NS
   rounded to whole model steps. The scale and the flicker terms' decay now follow the hold.
 
-Seeds 2 to 5 of the same record gave @SEEDS@ uVrms at tt (the seed-1 figure is 5.036 uVrms,
-against 4.953 uVrms from the ``noise`` deck), so the spread from one seed to the next is about
-@SPREAD@ dB, well inside the row's 1.5 dB.
+The row runs seed 1 only. The tt record of the run on commit 1c70309, compiled again with
+NOISE_SEED 2 to 5 added to its fit and run with the same arguments, gave 5.088, 5.333, 5.010 and
+4.687 uVrms (seed 1 again gave 5.036 uVrms), against 4.953 uVrms from the ``noise`` deck. A 16 s
+record thus lands anywhere from 0.48 dB under to 0.64 dB over the deck, mostly through its few
+flicker segments, which leaves about 0.9 dB of the row's 1.5 dB for a fault in the noise
+parameters.
 
 Output clamp and supply warning
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -1011,9 +1019,21 @@ either fault.
 Miller fault window
 ~~~~~~~~~~~~~~~~~~~
 
-@MILLER@
+The Miller capacitors enter the model only through the MILLER_CAP that the bench reads from the
+netlist, so ``model_bandwidth_g50_window`` holds the model's gain-50 bandwidth between 6.5 and
+12.5 kHz. On commit 1c70309 the three corners give 8.80 to 9.14 kHz. Half the capacitors would
+give about twice that and double about half, and each edge sits near the geometric mean of the
+design's figure and the slip's. The planted fault ``miller_caps_doubled`` (both capacitors at
+l = 90 um in the schematic and the layout script) was run on a copy of that tree after
+``make layout``, with the same command. It gives 4.42 to 4.58 kHz, outside the window at every
+corner by 1.9 kHz, and the transistors follow within 0.7% (4.39 to 4.55 kHz). The other model
+rows still pass on that copy, since both sides of each comparison move together.
 
 Time
 ~~~~
 
-@TIME@
+The bench now also runs the gain-10 bandwidth, the 1 kHz rejections and the 16 s noise record,
+and the THD rows add runs at 3.0 and 3.6 V. One command runs the bench nine times (each corner at
+its own supply, at 3.0 V and at 3.6 V, so ss_cold at 3.0 V and ff_hot at 3.6 V run twice). On
+commit 1c70309 that took 13 min 34 s with three runs side by side and 39 min 47 s of processor
+time, about 4.4 min a run. The fault's run took 15 min 51 s in the same way.
