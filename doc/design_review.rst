@@ -402,3 +402,161 @@ that made them.
      - The README says under its table that the ``thd`` row is the model's, with the
        transistors' figure beside it.
      - README results, from the CI run that they name.
+
+Review of the output stage, the model's fit and the controller
+--------------------------------------------------------------
+
+This review reran benches on the landing with the output stage drawn, ran mutants of its own
+against the benches, and read the stage's layout script, the model's fit and the controller with
+its bench. Every row was met; the findings are figures that a review does not accept as they
+stand. Numbers follow the review's own table. Figures named "the review" are the reviewers' runs;
+the others name the run that made them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 21
+     - The output stage's quiescent current had no mismatch check. 20 seeds of ``out_iq`` gave
+       a sigma of 0.170 uA (4.8%) at ss_cold and 3.0 V around 3.51 uA, so three sigma reached
+       the 3.0 uA floor (the review). The translinear loops' devices were 1 to 4 um wide at
+       L = 2 um, and the stack diodes sat to one side of their partners (1.663 um apart).
+     - high
+     - Every loop device at L = 4 um and twice its width, four times the gate area, with the
+       ratios that set Iq unchanged. Each diode is two fingers at its partner's centroid.
+       20 seeds then give 3.488 uA and 0.109 uA at ss_cold and 3.0 V, and 3.622 uA and
+       0.106 uA at ff_hot and 3.6 V (``signoff run signoff/theda_out.toml`` on commit
+       4d45714).
+     - Row ``out_iq`` in ``signoff/theda_out.toml``: 20 fixed seeds, statistic 3sigma, every
+       corner at 3.0 and 3.6 V, on the extracted stage. Phase margin, loop gain, THD and PSRR
+       rerun after the change (``doc/design_notes.rst``, "Output-stage Iq under mismatch").
+   * - 44
+     - Seed 14 of the start-up bench at ss_cold stopped with 'timestep too small' at node irefd
+       on the fast ramp at the bench's 5 us maximum step (the review). The bench failed, not the
+       circuit.
+     - medium
+     - A pulse source that drives nothing puts a breakpoint every 1/50 of the ramp for five
+       ramps. All 20 seeds at ss_cold then give a figure, 2.1e-5% to 1.1e-4% (``signoff sim
+       signoff/theda.toml startup --corner ss_cold --samples 20`` on commit 4d45714).
+     - Row ``startup_iq_mismatch``: 20 fixed seeds at tt, ss_cold and ff_hot, the slow ramp's
+       Iq within 5% of the fast ramp's for each seed.
+   * - 22
+     - ``miller_caps_ten_times`` moved the model's gain-50 bandwidth to 0.935 to 0.961 kHz
+       against a 1 kHz floor, so eight times the capacitors passed and a doubled one was not
+       seen (the review).
+     - high
+     - The fault is ``miller_caps_doubled``, both capacitors at twice their length in the
+       schematic and the layout script. Two two-sided rows set so that half and double the
+       capacitors both fall outside: the model's gain-50 bandwidth from 6.5 to 12.5 kHz
+       (8.80 to 9.14 kHz as drawn, 4.42 to 4.58 kHz with the fault), and the transistor loop's
+       crossover at gain 10 from 30 to 55 kHz (40.06 to 41.67 kHz as drawn, 21.04 to
+       21.79 kHz doubled, 72.41 to 76.16 kHz halved).
+     - Rows ``model_bandwidth_g50_window`` and ``loop_crossover`` at every corner; the fault
+       fails the first at all three corners (``signoff sim signoff/theda.toml model`` on a
+       patched copy of commit 1c70309) and is run by the ``faults`` check in every CI run.
+   * - 23
+     - The centroid test read the layout script's planned finger lists with constant counts,
+       and the output stage's groups were not checked.
+     - medium
+     - ``scripts/layout_centroids.py`` reads each device's gate from Magic's extraction of the
+       built GDS and the finger counts from the cell's subcircuit, and covers the output
+       stage's four diode-and-partner groups; each group left out is named with its reason.
+     - ``tests/test_layout_centroids.py`` holds every group within 1 um on the drawing. The
+       planted ``tests/faults/quad_fingers_swapped.patch``, applied to a copy, puts the quad's
+       halves 10.64 um apart and fails it while LVS of that copy still passes.
+   * - 24
+     - Each nulling resistor's rppd body extracts as a net of its own, about 10 fF tied by
+       1e15 Ohm.
+     - low
+     - None needed beside the 3.4 pF Miller capacitor in series.
+     - ``doc/design_notes.rst``, "Nulling resistors in extraction".
+   * - 25
+     - GATE_CAP was fitted so that the model's gain-10 crossover matched the transistors', so a
+       Miller capacitor read 20 to 40% low still passed the gain-50 row (the review).
+     - high
+     - ``model/char/gates.sp`` reads the gates' own capacitance from the netlist with the
+       Miller capacitors carrying no current (1.989 pF at tt on commit 1c70309), and the
+       model gives each port's current the lag of the Gm stage's mirrors from an AC sweep.
+     - Row ``model_bandwidth_g10``, the model's gain-10 closed-loop bandwidth within 10% of
+       the transistors' at every corner; at most 5.14% on commit 1c70309.
+   * - 26
+     - The model's rejection zero was fitted to the 10 kHz magnitude of the same run it was then
+       compared with, and no row held it.
+     - high
+     - Each rejection is GAIN + S1 s + S2 s^2 from 50 Hz and 10 kHz, and is compared at 1 kHz
+       with the ``psrr`` and ``cmrr`` decks run on the corner's netlist. The model carries the
+       nominal circuit's systematic common-mode part only, and says so.
+     - Rows ``model_psrr_1k`` (worse rail) and ``model_cmrr_1k``, each within 2 dB at every
+       corner; at most 0.0097 and 0.56 dB on commit 1c70309.
+   * - 27
+     - The model's THD rows ran at the corner's supply only, and the long records left out
+       ff_hot at 3.0 V, the worst THD corner.
+     - medium
+     - ``at = {vdd = [3.0, 3.6]}`` on both rows; ``model/long_records.py`` adds ff_hot at 3.0 V.
+     - Rows ``model_thd_50hz`` and ``model_thd_10hz``; ``make long-records``, whose run is in
+       the README.
+   * - 28
+     - OUT clamped at 3.282 V whatever VDD, and the supply warning fired outside 2.9 to 3.7 V
+       while its text said 3.0 to 3.6 V.
+     - low
+     - The high clamp keeps its headroom below VDD, the low one follows VSS, and the warning
+       fires outside 3.0 to 3.6 V.
+     - ``tests/test_model_clamp.py`` runs the model in Icarus at 3.0 and 3.6 V.
+   * - 29
+     - Noise was zeroed in every model run and no row held it; CM_GAIN came from one nominal
+       run.
+     - medium
+     - One seeded 16 s model record at gain 50 with its noise on gives the noise from 0.5 to
+       150 Hz; the model states that its common-mode term is the systematic part only.
+     - Row ``model_noise``, within 1.5 dB of the ``noise`` deck at every corner; at most
+       0.16 dB on commit 1c70309. Seeds 1 to 5 at tt lie 0.48 dB under to 0.64 dB over it
+       (``doc/design_notes.rst``, "Noise record").
+   * - 30
+     - The logic bench failed OUT only when its error lay outside the window, so an OUT of NaN
+       gave ``bench_fail = 0``.
+     - high
+     - The bench tests that the error lies inside the window and counts a checked cycle only
+       when it passed.
+     - Planted fault ``model_out_nan``, which fails ``logic_bench`` (``bench_fail = 83`` from
+       ``bash scripts/run_logic.sh`` on a patched copy of commit 4c1aa8c).
+   * - 31
+     - An unknown on ``en_req`` or ``g50_req`` reached an ``if`` as false, so ``ready`` came back
+       to 1 without the count; an unknown on ``rst_n`` kept it at 1.
+     - high
+     - The count is loaded by a conditional expression, ``rst_n`` is ANDed into the core
+       reset, and an unknown core reset counts as a change.
+     - ``tests/logic/theda_ctrl_unknown_tb.sv`` with row ``logic_unknown_inputs`` (153 failures
+       on the old RTL, 0 now); planted fault ``ready_count_by_if`` fails that row.
+   * - 43
+     - Driving x on ``en_req`` inside the reset test would make ``en`` unknown two edges later
+       whatever the design does, so ``logic_reset`` would break its locked maximum of 0.
+     - high
+     - The x and z phase is its own Icarus check with its own row, which fails only when
+       ``ready`` reads 1; the reset test is unchanged.
+     - Rows ``logic_reset`` and ``logic_unknown_inputs``.
+   * - 32
+     - "Wait four clock periods" trusts a stale ``ready`` when clk has stopped.
+     - low
+     - The datasheet states the host rule in rising clk edges and says that ``ready`` means
+       nothing while clk is stopped.
+     - Datasheet, controller section.
+   * - 33
+     - ``ready_wake_us``, ``ready_down_us`` and ``ready_up_us`` were printed with no row, and the
+       1% settling rows could not see an early ``ready``.
+     - medium
+     - Rows on the transistors, 16 clock periods (488.28 us) within 3 us.
+     - Rows ``ready_wake_time``, ``ready_gain_down_time`` and ``ready_gain_up_time``
+       (485.28 to 491.28 us) at every corner.
+   * - 49
+     - "Every configuration PASS" could not hold beside the rule that a limit missed after three
+       recorded attempts stays pending, which ends a configuration OPEN.
+     - medium
+     - A configuration is done when it ends PASS, or OPEN only on rows of ``signoff/pending``
+       with a 'tool:' reason or with three recorded attempts and the best figure.
+     - ``signoff/pending``, which CI prints; today it holds the two 'tool:' rows of theda_gm
+       only.
