@@ -235,21 +235,27 @@ output gates as one node, tied to OUT by the Miller capacitors. The output stage
 output current against the gates' mean voltage under the load. At 50 Hz the Miller capacitors
 carry the gate swing, so the harmonics of that curve come out divided by the loop gain at their
 own frequency, as in the transistors. OUT is limited at its measured swing and fed back through
-the divider's ratio, and CMRR, PSRR (each a gain with one zero) and seeded white and flicker noise
-are added at the input. The curves are read from a text file named by the parameter `CURVES`
+the divider's ratio, and CMRR, PSRR (each GAIN + S1 s + S2 s^2) and seeded white and flicker noise
+are added at the input. Each port's current lags its input by one pole, the lag of the Gm stage's
+mirrors. The common-mode term is the nominal circuit's systematic part only; mismatch sets the
+part's real CMRR. OUT's swing follows VDD, and the model warns when VDD - VSS leaves 3.0 to 3.6 V. The curves are read from a text file named by the parameter `CURVES`
 (default `model/theda_curves_tt.txt`, written by the model bench at tt and committed with it);
 the scalar defaults are the fits at tt, rounded.
 
 The `model` bench (`model/characterise.py`, a command bench of `signoff/theda.toml`) characterises
 the blocks at the corner that signoff sets through `$SIGNOFF_HEADER` and `$SIGNOFF_NETLIST`
-(`model/char/`: closed loop with the output stage's DC sweep, each port's DC sweep, open loop,
-rejection, .noise, swing, and the Miller capacitors read from theda_out in the netlist). It fits
-the parameters (`model/fit.py`, tested by `tests/test_model_fit.py`), runs the fitted model in
-Icarus (`model/theda_char_tb.sv`), and runs the transistor deck `benches/thd.sp` on the same
-netlist. It prints `bw_err_pct` (closed-loop bandwidth at gain 50, model against transistors),
-`bw_khz`, `thd_db` and `thd10_db` (1 Vpp at 50 Hz and 10 Hz, gain 50, model), the transistors'
-figures beside them and the gaps (`thd_gap_db`, `thd10_gap_db`), and the model's PSRR at 10 kHz
-beside the transistors'. It exits non-zero when a simulation or a fit fails.
+(`model/char/`: closed loop with the output stage's DC sweep, each port's DC and AC sweep, open
+loop, rejection, .noise, swing, the gates' own capacitance with the Miller capacitors carrying no
+current, and the Miller capacitors read from theda_out in the netlist). It fits the parameters
+(`model/fit.py`, tested by `tests/test_model_fit.py`), runs the fitted model in Icarus
+(`model/theda_char_tb.sv`), and runs the transistor decks `benches/thd.sp`, `psrr.sp`, `cmrr.sp`
+and `noise.sp` on the same netlist. It compares the two where no fit looked: the closed-loop
+bandwidth at gain 50 and at gain 10 (`bw_err_pct`, `bw10_err_pct`, and `bw_khz` against a window
+that half and double the Miller capacitors both leave), THD of 1 Vpp at 50 Hz and 10 Hz at gain 50
+(`thd_gap_db`, `thd10_gap_db`), PSRR from either rail and CMRR at 1 kHz (`psrr1k_gap_db`,
+`cmrr1k_gap_db`), and the noise from 0.5 to 150 Hz of a seeded 16 s model record
+(`noise_gap_db`). It prints `gate_cap_pf` and the figures of both sides, and exits non-zero when a
+simulation or a fit fails.
 
 `make long-records` runs the records that CI does not (`model/long_records.py`, into
 `build/long/results.txt`). Each record uses the fit that the `model` bench makes at the record's own
