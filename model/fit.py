@@ -16,12 +16,7 @@ class FitError(Exception):
 
 def read_table(path, columns):
     """Read an ngspice wrdata table with a header line; return {name: array}."""
-    try:
-        lines = [line.split() for line in open(path) if line.strip()]
-    except OSError as error:
-        raise FitError(f"cannot read {path}: {error.strerror}")
-    except UnicodeDecodeError:
-        raise FitError(f"cannot read {path}: it is not text")
+    lines = [line.split() for line in read_lines(path) if line.strip()]
     if len(lines) < 3:
         raise FitError(f"{path} has {len(lines)} lines, too few for a table")
     header = lines[0]
@@ -39,14 +34,19 @@ def read_table(path, columns):
     return {name: data[:, header.index(name)] for name in header}
 
 
-def read_records(path, tag, fields):
-    """Read 'tag key value...' lines written by echo; return {key: tuple of floats}."""
+def read_lines(path):
+    """The lines of a text file, or a FitError that says why it cannot be read."""
     try:
-        lines = open(path).read().splitlines()
+        return open(path).read().splitlines()
     except OSError as error:
         raise FitError(f"cannot read {path}: {error.strerror}")
     except UnicodeDecodeError:
         raise FitError(f"cannot read {path}: it is not text")
+
+
+def read_records(path, tag, fields):
+    """Read 'tag key value...' lines written by echo; return {key: tuple of floats}."""
+    lines = read_lines(path)
     records = {}
     for line in lines:
         parts = line.split()
@@ -293,12 +293,7 @@ def band_noise(samples, sample_s, segment_s, low_hz, high_hz):
 
 def read_printed(path, name, count):
     """The values printed as 'name = number' in a log, in order; there must be exactly count of them."""
-    try:
-        lines = open(path).read().splitlines()
-    except OSError as error:
-        raise FitError(f"cannot read {path}: {error.strerror}")
-    except UnicodeDecodeError:
-        raise FitError(f"cannot read {path}: it is not text")
+    lines = read_lines(path)
     values = []
     for line in lines:
         fields = line.split("=")
