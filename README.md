@@ -260,16 +260,20 @@ simulation or a fit fails.
 `make long-records` runs the records that CI does not (`model/long_records.py`, into
 `build/long/results.txt`). Each record uses the fit that the `model` bench makes at the record's own
 corner and supply, run through `signoff sim`, so a 3.6 V record never borrows the 3.3 V fit. Its
-run of 2026-12-25 on the tree of commit 9ae56fb took about 27 minutes with three records side by side
-and had no failure:
+run of 2026-12-25 on the tree of commit 4c1aa8c took 36 min 22 s with three fits or records side by
+side and had no failure:
 
 | Record | Fit | Figure |
 |---|---|---|
-| 10 s, 1 Vpp at 50 Hz output, gain 50, noise off | tt, 3.0 V | THD -74.55 dB |
-| 10 s, the same | tt, 3.6 V | THD -75.40 dB |
-| 10 s, the same | ss_cold, 3.0 V | THD -74.99 dB |
-| 10 s, the same | ff_hot, 3.6 V | THD -74.13 dB |
-| 10 s gain-50 ECG record of the scenario's input, noise on, window 0.2 s to the end | tt, 3.3 V | gain 49.973, error 0.054% |
+| 10 s, 1 Vpp at 50 Hz output, gain 50, noise off | tt, 3.0 V | THD -73.53 dB |
+| 10 s, the same | tt, 3.6 V | THD -74.18 dB |
+| 10 s, the same | ss_cold, 3.0 V | THD -74.11 dB |
+| 10 s, the same | ff_hot, 3.0 V | THD -72.20 dB |
+| 10 s, the same | ff_hot, 3.6 V | THD -72.75 dB |
+| 10 s gain-50 ECG record of the scenario's input, noise on, window 0.2 s to the end | tt, 3.3 V | gain 49.971, error 0.057% |
+
+Each 10 s distortion record gives the same THD as the model bench's short record at its corner and
+supply, to the 0.01 dB printed (the model bench's run on commit 1c70309).
 
 ## Controller
 
