@@ -204,19 +204,25 @@ SIGNOFF OPEN on the two 'tool:' rows, and the sign-off measured the cell at 30,4
 
 ![Output stage layout](doc/theda_out_layout.png)
 
-`layout/theda_out.tcl` draws the class-AB stage in 105.67 um by 94.00 um (9,933 um2, the
+`layout/theda_out.tcl` draws the class-AB stage in 164.95 um by 94.00 um (15,505 um2, the
 `out_area` figure of the CI run under "Results"). The NMOS rows sit in a p-tap ring at VSS and
-the PMOS rows in an n-tap ring at VDD. Each translinear diode lies among the fingers that it sets, in the same orientation and of the same finger size: MDP1 among the seven
-MP fingers, MDN1 among the seven MN fingers, and each floating device's diode between its two
-fingers, with dummies at the row ends. The two Miller capacitors are equal 50 by 45 um cap_cmim
-blocks stacked on the east side with their nulling rppd resistors beside them, and their top
-plates reach OUT on the east edge. GP and GN enter on the west edge, 1.2 um apart, facing the Gm
-stage's pins. Magic writes no EXTBlock for rppd, so each resistor is a cell of its own that
-carries it as a mask hint (`doc/design_notes.rst`). The row `out_iq` of
+the PMOS rows in an n-tap ring at VDD. Every device of the translinear loops is at L = 4 um, four
+times the gate area of the first drawing, so that mismatch moves Iq less. Each stack diode is two
+fingers among those of the device that it sets, in the same orientation and of the same finger
+size, placed so that the row reads the same from either end: MDP1 among the fourteen MP fingers
+(dummy, 3 MP, MDP1, 8 MP, MDP1, 3 MP, dummy), MDN1 among the fourteen MN fingers in the same way,
+and MDP2 and MDN2 each as the second and fifth of six fingers with the floating device's four. The
+script prints each diode's centroid beside its partner's, and `tests/test_layout_centroids.py`
+reads them again from Magic's extraction of the built GDS. The two Miller capacitors are equal 50
+by 45 um cap_cmim blocks stacked on the east side with their nulling rppd resistors beside them,
+and their top plates reach OUT on the east edge. GP and GN enter on the west edge, 1.2 um apart,
+facing the Gm stage's pins. Magic writes no EXTBlock for rppd, so each resistor is a cell of its
+own that carries it as a mask hint (`doc/design_notes.rst`). The row `out_iq` of
 `signoff/theda_out.toml` holds the output devices' quiescent current within its design window,
-3.0 to 4.4 uA (3.7 uA within 20%), at every corner and at 3.0 and 3.6 V, with the stage biased by
-theda_bias and driven by theda_gm. The planted circuit fault `miller_caps_ten_times` patches
-both the schematic and this script and rebuilds the layout, so the extraction carries it.
+3.0 to 4.4 uA (3.7 uA within 20%) at 3 sigma of 20 fixed-seed mismatch samples, at every corner
+and at 3.0 and 3.6 V, with the stage biased by theda_bias and driven by theda_gm. The planted
+circuit fault `miller_caps_doubled` patches both the schematic and this script and rebuilds the
+layout, so the extraction carries it.
 
 ## Schematic views
 
