@@ -24,6 +24,14 @@ Rg50 g50s g50 1k
 Rready readys ready 1k
 Cready ready 0 10f
 
+* breakpoints through the bias start-up after EN
+* EN reaches its pin at 391.47 us (the third clock edge after the request at 300 us, plus the
+* 10 us output delay). With the 2 us largest step, ss_cold stopped with 'timestep too small' at
+* the SoC mirror node 12 us later, while the bias started. This pulse, which drives nothing, puts
+* a breakpoint every 0.2 us from 381 us for 50 us. Its width is not zero, since ngspice sets no
+* breakpoints for a pulse of zero width.
+Vtick tick 0 pulse(0 1 381u 0.2u 0.2u 0.2u 0.8u 63)
+
 .control
 save out ref en g50 ready vddd
 * d_cosim opens the .vvp when tran starts, from the working folder: a path in sim_args would

@@ -5,6 +5,13 @@ THEDA wake-up and gain-change settling with a known differential input
 Vdm vdm 0 dc {vdiff}
 XDUT vdd vss vddd ibias inp inn ref out en g50 theda
 
+* breakpoints through the bias start-up after the pin moves
+* With the 2 us largest step, the wake-up at gain 10 at ss_cold and CM 0.8 V stopped with
+* 'timestep too small' at the SoC mirror node 11 us after EN, while the bias started. This
+* pulse, which drives nothing, puts a breakpoint every 0.2 us for 50 us from the pin's move at
+* 1 ms. Its width is not zero, since ngspice sets no breakpoints for a pulse of zero width.
+Vtick tick 0 pulse(0 1 1m 0.2u 0.2u 0.2u 0.8u 63)
+
 .control
 save out ref
 

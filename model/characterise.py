@@ -1,5 +1,9 @@
 #!/usr/bin/env python3
-"""Model bench: characterise THEDA's blocks at the corner, fit the model, and run it in Icarus."""
+"""Model bench: characterise THEDA's blocks at the corner, fit the model, and run it in Icarus.
+
+With --part bandwidth it compares only the closed-loop bandwidth at gain 50, and with --part
+distortion only the THD at 50 and 10 Hz; both make the same fit first. They serve the rows that
+need no more, such as the THD rows at 3.0 and 3.6 V and the planted Miller fault."""
 
 import argparse
 import glob
@@ -444,9 +448,27 @@ def transistor_noise(work):
     return run_variant(work, "noise_check", bench_variant("noise", "whole"), {"vn_uvrms": 1})["vn_uvrms"][0] * 1e-6
 
 
+def print_bandwidth(setting, model, transistor):
+    """The closed-loop bandwidth at a gain setting, model and transistors, and the model's error."""
+    name = "bw" if setting == 50 else f"bw{setting}"
+    print(f"{name}_err_pct = {100.0 * abs(model - transistor) / transistor:.4g}")
+    print(f"{name}_khz = {model / 1e3:.5g}")
+    print(f"{name}_transistor_khz = {transistor / 1e3:.5g}")
+
+
+def print_distortion(model, transistor):
+    """THD of 1 Vpp at 50 and 10 Hz, model and transistors, and the gaps."""
+    for freq, name in ((50.0, "thd"), (10.0, "thd10")):
+        print(f"{name}_db = {model[freq]:.4g}")
+        print(f"{name}_transistor_db = {transistor[freq]:.4g}")
+        print(f"{name}_gap_db = {abs(model[freq] - transistor[freq]):.4g}")
+
+
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--work", help="run folder (default: $SIGNOFF_DIR)")
+    parser.add_argument("--part", choices=("all", "bandwidth", "distortion"), default="all",
+                        help="compare everything (default), or only the gain-50 bandwidth or only the THD")
     arguments = parser.parse_args()
 
     needed = ["SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_VDD", "SIGNOFF_CORNER", "PDK_ROOT"]
@@ -464,6 +486,17 @@ def main():
     write_model_curves(work / "theda_curves.txt", curves, corner, vdd)
     write_parameters(work / "theda_fit.svh", parameters, work / "theda_curves.txt", corner)
     compile_model(work)
+    print(f"model bench: gate capacitance {parameters['GATE_CAP'] * 1e12:.4g} pF from the admittance of GP and GN "
+          f"at {GATES_HZ:g} Hz with OUT moved alike (model/char/gates.sp on the corner's netlist)")
+    if arguments.part == "bandwidth":
+        print_bandwidth(50, model_bandwidth(work, transistor_bandwidth[50], vdd, 50), transistor_bandwidth[50])
+        print(f"gate_cap_pf = {parameters['GATE_CAP'] * 1e12:.4g}")
+        return
+    if arguments.part == "distortion":
+        print_distortion({freq: model_distortion(work, gain50, freq, vdd) for freq in DISTORTION_HZ},
+                         transistor_distortion(work))
+        print(f"gate_cap_pf = {parameters['GATE_CAP'] * 1e12:.4g}")
+        return
     compile_model(work, "theda_char_tb_fine.vvp", BANDWIDTH10_STEP_NS)
 
     bandwidth = {setting: model_bandwidth(work, transistor_bandwidth[setting], vdd, setting) for setting in (50, 10)}
@@ -479,20 +512,9 @@ def main():
         for name, value in parameters.items():
             handle.write(f"{name} {value:.9g}\n")
 
-    print(f"model bench: gate capacitance {parameters['GATE_CAP'] * 1e12:.4g} pF from the admittance of GP and GN "
-          f"at {GATES_HZ:g} Hz with OUT moved alike (model/char/gates.sp on the corner's netlist)")
-    print(f"bw_err_pct = {100.0 * abs(bandwidth[50] - transistor_bandwidth[50]) / transistor_bandwidth[50]:.4g}")
-    print(f"bw_khz = {bandwidth[50] / 1e3:.5g}")
-    print(f"bw_transistor_khz = {transistor_bandwidth[50] / 1e3:.5g}")
-    print(f"bw10_err_pct = {100.0 * abs(bandwidth[10] - transistor_bandwidth[10]) / transistor_bandwidth[10]:.4g}")
-    print(f"bw10_khz = {bandwidth[10] / 1e3:.5g}")
-    print(f"bw10_transistor_khz = {transistor_bandwidth[10] / 1e3:.5g}")
-    print(f"thd_db = {distortion[50.0]:.4g}")
-    print(f"thd_transistor_db = {transistor[50.0]:.4g}")
-    print(f"thd_gap_db = {abs(distortion[50.0] - transistor[50.0]):.4g}")
-    print(f"thd10_db = {distortion[10.0]:.4g}")
-    print(f"thd10_transistor_db = {transistor[10.0]:.4g}")
-    print(f"thd10_gap_db = {abs(distortion[10.0] - transistor[10.0]):.4g}")
+    for setting in (50, 10):
+        print_bandwidth(setting, bandwidth[setting], transistor_bandwidth[setting])
+    print_distortion(distortion, transistor)
     print(f"gate_cap_pf = {parameters['GATE_CAP'] * 1e12:.4g}")
     print(f"psrr10k_model_db = {fit.worst({rail: psrr[rail] for rail in ('vdd', 'vss')})[1]:.4g}")
     print(f"psrr10k_transistor_db = {fit.worst(transistor_psrr)[1]:.4g}")
