@@ -1037,3 +1037,45 @@ and the THD rows add runs at 3.0 and 3.6 V. One command runs the bench nine time
 its own supply, at 3.0 V and at 3.6 V, so ss_cold at 3.0 V and ff_hot at 3.6 V run twice). On
 commit 1c70309 that took 13 min 34 s with three runs side by side and 39 min 47 s of processor
 time, about 4.4 min a run. The fault's run took 15 min 51 s in the same way.
+
+Settle and ready benches stopped at ss_cold after the redraw
+------------------------------------------------------------
+
+Runs: ``.ci/run`` on a fresh clone of commit 115e04c with an empty HOME, 2026-12-25, which failed;
+``signoff sim signoff/theda.toml settle --corner ss_cold`` on a clone of the same tree, and
+``signoff sim signoff/theda.toml settle ready --corner CORNER`` at ss_cold, tt and ff_hot on a
+clone with the fix below.
+
+With the output stage redrawn, two transient decks that had run in every CI run stopped at ss_cold
+with 'timestep too small' at the SoC mirror node irefd: the wake-up at gain 10 at CM 0.8 V in
+``settle`` (11 us after EN) and the enable in ``ready`` (12 us after EN). The output-stage runs
+of the redraw had covered loop, THD, PSRR, supply, saturation and start-up, not these two decks.
+The node itself holds still at 0.772 V. A rerun of the failing deck with the fix, with the bias
+nodes saved, shows what happens there: VBP comes down from VDD at about 70 mV/us while the SoC's
+0.5 uA discharges it, then VBN rises from 0 to 2.10 V within 6 us (at 1.0159 ms) against its final
+0.775 V, GN sits at VDD from 1.0174 to 1.0263 ms, and OUT - REF stays below -1 V from 1.0169 to
+1.0335 ms. OUT is within 1% of its final value 52.6 us after EN. The simulator's steps fell to 10 ps there. The rest of the start-up is as
+before; ``ready`` stays low throughout.
+
+As in the start-up bench, a pulse source that drives nothing now puts a breakpoint every 0.2 us
+for 50 us from the pin's move (1 ms in ``settle``, 381 us in ``ready``, where EN reaches its pin at
+391.47 us). All runs then converge at the three corners. The wake-up at gain 10 and ss_cold, CM
+0.8 V reads 52.59 us, and the gain-10 to gain-50 figure moved from 11.91 to 12.51 us at ss_cold,
+CM 1.6 V, because the finer steps at the pin's move place the last crossing of the 1% band more
+closely.
+
+Model bench cut for the rows that need less
+-------------------------------------------
+
+Runs: the same failing CI run, and ``signoff sim signoff/theda.toml model_bw model_thd --corner
+tt`` on a clone of commit 4038bb7.
+
+In that CI run the nine full model runs took 252 to 303 s each, and the planted fault
+``miller_caps_doubled`` took 1010 s, since the sign-off reruns a fault's row one corner at a time.
+Its row needs only the gain-50 bandwidth, and the THD rows at 3.0 and 3.6 V only the THD. The
+bench now takes ``--part bandwidth`` and ``--part distortion``, which make the same fit and then
+run only that comparison, and ``signoff/theda.toml`` lists them as the benches ``model_bw`` and
+``model_thd``. The full bench runs at each corner's own supply. At tt the cut benches gave the
+same figures as the full one to every printed digit (9.1398 kHz; 0.07265 and 0.9617 dB at 3.0 V;
+0.03591 and 1.376 dB at 3.6 V), and ``model_bw`` took 75 s against 252 to 303 s for the full
+bench under CI's load.

@@ -261,7 +261,10 @@ that half and double the Miller capacitors both leave), THD of 1 Vpp at 50 Hz an
 (`thd_gap_db`, `thd10_gap_db`), PSRR from either rail and CMRR at 1 kHz (`psrr1k_gap_db`,
 `cmrr1k_gap_db`), and the noise from 0.5 to 150 Hz of a seeded 16 s model record
 (`noise_gap_db`). It prints `gate_cap_pf` and the figures of both sides, and exits non-zero when a
-simulation or a fit fails.
+simulation or a fit fails. The rows that need only the gain-50 bandwidth or only the THD (the
+Miller fault's window, and the THD rows at 3.0 and 3.6 V) run the same command with `--part
+bandwidth` or `--part distortion`, as the benches `model_bw` and `model_thd`, which make the same
+fit and then run only that comparison.
 
 `make long-records` runs the records that CI does not (`model/long_records.py`, into
 `build/long/results.txt`). Each record uses the fit that the `model` bench makes at the record's own
