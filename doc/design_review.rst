@@ -466,9 +466,11 @@ the others name the run that made them.
      - ``scripts/layout_centroids.py`` reads each device's gate from Magic's extraction of the
        built GDS and the finger counts from the cell's subcircuit, and covers the output
        stage's four diode-and-partner groups; each group left out is named with its reason.
-     - ``tests/test_layout_centroids.py`` holds every group within 1 um on the drawing. The
-       planted ``tests/faults/quad_fingers_swapped.patch``, applied to a copy, puts the quad's
-       halves 10.64 um apart and fails it while LVS of that copy still passes.
+     - ``tests/test_layout_centroids.py`` holds every group within 1 um on the drawing, and
+       applies the planted ``tests/faults/quad_fingers_swapped.patch`` to a copy, which must put
+       the quad's halves more than 5 um apart. They land 10.64 um apart, and LVS of that copy
+       still matches (``scripts/layout_centroids.py`` and ``signoff run
+       signoff/theda_gm.toml --only lvs`` on a patched copy of commit 4e552c8).
    * - 24
      - Each nulling resistor's rppd body extracts as a net of its own, about 10 fF tied by
        1e15 Ohm.

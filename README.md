@@ -54,12 +54,15 @@ Drive EN low before VDDD is removed: the control latches hold their state withou
 
 ## Results
 
-Every row of the three configurations, from `.ci/run` on a fresh clone of commit 5ac1d2f with an
-empty HOME, 2026-12-25. CI runs the unit tests (17 s), then `signoff run` on each configuration
-in `signoff/`, the three side by side; the whole run took 25 min 37 s on 8 cores, of which
-`signoff/theda.toml` took 25 min 16 s (938 s of rows and 578 s of planted faults, which ran
-after them),
-`signoff/theda_gm.toml` 62 s and `signoff/theda_out.toml` 17 s.
+Every row of the three configurations, from `.ci/run` on a fresh clone of commit 8256e73 with an
+empty HOME, 2026-12-25. CI runs the unit tests (30 s), then `signoff run` on each configuration
+in `signoff/`, the three side by side; the whole run took 38 min 3 s on 8 cores, of which
+`signoff/theda.toml` took 37 min 30 s (1866 s of rows and 383 s of planted faults, which ran
+after them), `signoff/theda_gm.toml` 85 s and `signoff/theda_out.toml` 161 s. That is above the
+30 minutes that CI aims at. Added up over their runs, the rows' largest costs were the CMRR
+mismatch runs (60 runs, 3378 s), the start-up runs with 20 seeds at each corner (63 runs,
+2715 s), the model benches (15 runs, 3704 s) and the gain-spread mismatch runs (180 runs,
+1434 s), each run timed while the others shared the cores.
 `signoff run signoff/theda.toml` and `signoff run signoff/theda_out.toml` ended SIGNOFF PASS;
 `signoff run signoff/theda_gm.toml` ended SIGNOFF OPEN, open only on the two rows that
 `signoff/pending` holds with a reason starting 'tool:' (below). Only SIGNOFF PASS is signed off,
@@ -78,35 +81,40 @@ says.
 | Row | Limit | Worst | Where | Least | tt | Greatest | Unit | Values | Status | Source |
 |---|---|---|---|---|---|---|---|---|---|---|
 | gain | at least 9.9, at most 10.1 | 9.999 | ss_cold | 9.999 | 9.999 to 10 | 9.9999 | V/V | 9 | met on the schematic | theda_gm, theda_out extracted, other cells schematic |
-| cmrr | at least 70 | 125 | ff_hot sample 18 | 125 | 126.1 to 174 | 174.01 | dB | 360 | met on the schematic | theda_gm, theda_out extracted, other cells schematic |
-| psrr | at least 60 | 68.145 | ff_hot | 68.145 | 81.28 to 81.72 | 88.4 | dB | 12 | met on the schematic | theda_gm, theda_out extracted, other cells schematic |
+| cmrr | at least 70 | 124.99 | ff_hot sample 18 | 124.99 | 126.1 to 174.8 | 174.76 | dB | 360 | met on the schematic | theda_gm, theda_out extracted, other cells schematic |
+| psrr | at least 60 | 68.136 | ff_hot | 68.136 | 81.29 to 81.69 | 88.37 | dB | 12 | met on the schematic | theda_gm, theda_out extracted, other cells schematic |
 | noise | at most 10 | 5.4049 | ff_hot | 4.6999 | 4.953 | 5.4049 | uVrms | 3 | met on the schematic | theda_gm, theda_out extracted, other cells schematic |
-| phase_margin | at least 55 | 74.827 | ff_hot | 74.827 | 75.32 | 76.001 | deg | 3 | met on the schematic | theda_gm, theda_out extracted, other cells schematic |
-| supply_current | at most 15 | 11.84 | tt | 11.84 | 11.84 | 11.84 | uA | 1 | met on the schematic | theda_gm, theda_out extracted, other cells schematic |
-| thd | at most -60 | -73.4 | ff_hot vdd=3.0 | -74.99 | -74.55 | -73.4 | dB | 3 | met on the schematic (stretch) | real-number model fitted at the corner to the transistors (theda_gm, theda_out extracted) |
-| psrr_10k | at least 40 | 40.76 | ff_hot | 40.76 | 40.94 to 42.61 | 42.609 | dB | 12 | met on the schematic (stretch) | theda_gm, theda_out extracted, other cells schematic |
-| cmrr_divider_mismatch | at most 1 | 0.069909 | ff_hot sample 4 | 8.2269e-05 | 0.000399 to 0.06759 | 0.069909 | dB | 45 | met on the schematic | theda_gm, theda_out extracted, other cells schematic |
-| startup_iq | at most 5 | 0.00010718 | tt | 4.416e-05 | 0.0001072 | 0.00010718 | % | 3 | met on the schematic | theda_gm, theda_out extracted, other cells schematic |
-| function_typical | at most 1 | 0.013588 | tt | 0.0057126 | 0.005713 to 0.01359 | 0.013588 | % | 2 | met on the schematic | theda_gm, theda_out extracted, other cells schematic |
-| function | at most 1 | 0.014708 | ff_hot | 0.010321 | 0.01147 | 0.014708 | % | 3 | met on the schematic | theda_gm, theda_out extracted, other cells schematic |
-| model_bandwidth | at most 10 | 4.838 | ff_hot | 4.163 | 4.537 | 4.838 | % | 3 | met on the schematic | real-number model fitted at the corner to the transistors (theda_gm, theda_out extracted) |
+| phase_margin | at least 55 | 75.088 | ff_hot | 75.088 | 75.48 | 76.082 | deg | 3 | met on the schematic | theda_gm, theda_out extracted, other cells schematic |
+| supply_current | at most 15 | 11.791 | tt | 11.791 | 11.79 | 11.791 | uA | 1 | met on the schematic | theda_gm, theda_out extracted, other cells schematic |
+| thd | at most -60 | -72.2 | ff_hot vdd=3.0 | -74.11 | -73.53 | -72.2 | dB | 3 | met on the schematic (stretch) | real-number model fitted at the corner to the transistors (theda_gm, theda_out extracted) |
+| psrr_10k | at least 40 | 40.718 | ff_hot | 40.718 | 40.9 to 42.59 | 42.593 | dB | 12 | met on the schematic (stretch) | theda_gm, theda_out extracted, other cells schematic |
+| cmrr_divider_mismatch | at most 1 | 0.069374 | ff_hot sample 4 | 0.00018789 | 0.0004771 to 0.06764 | 0.069374 | dB | 45 | met on the schematic | theda_gm, theda_out extracted, other cells schematic |
+| startup_iq | at most 5 | 0.00010688 | ff_hot | 6.4993e-05 | 6.499e-05 | 0.00010688 | % | 3 | met on the schematic | theda_gm, theda_out extracted, other cells schematic |
+| function_typical | at most 1 | 0.015336 | tt | 0.0060567 | 0.006057 to 0.01534 | 0.015336 | % | 2 | met on the schematic | theda_gm, theda_out extracted, other cells schematic |
+| function | at most 1 | 0.016923 | ff_hot | 0.011248 | 0.01268 | 0.016923 | % | 3 | met on the schematic | theda_gm, theda_out extracted, other cells schematic |
+| model_bandwidth | at most 10 | 0.8167 | ff_hot | 0.563 | 0.6826 | 0.8167 | % | 3 | met on the schematic | real-number model fitted at the corner to the transistors (theda_gm, theda_out extracted) |
 | logic_bench | at most 0 | 0 | tt | 0 | 0 | 0 | failures | 1 | met | controller RTL with the real-number model, Icarus |
 | logic_reset | at most 0 | 0 | tt | 0 | 0 | 0 | failures | 1 | met | controller RTL with the real-number model, Icarus |
-| flow_setup | at least 0 | 4.6505 | tt | 4.6505 | 4.651 | 4.6505 | ns | 1 | met | routed controller, OpenROAD |
-| flow_hold | at least 0 | 0.1557 | tt | 0.1557 | 0.1557 | 0.1557 | ns | 1 | met | routed controller, OpenROAD |
+| flow_setup | at least 0 | 3.7985 | tt | 3.7985 | 3.799 | 3.7985 | ns | 1 | met | routed controller, OpenROAD |
+| flow_hold | at least 0 | 0.1482 | tt | 0.1482 | 0.1482 | 0.1482 | ns | 1 | met | routed controller, OpenROAD |
 | flow_route | at most 0 | 0 | tt | 0 | 0 | 0 | violations | 1 | met | routed controller, OpenROAD |
-| gain_spread | at least 9.9, at most 10.1 | 9.9502 | ss_cold cm=0.8, 3sigma of 20 samples | 9.9502 | 9.952 to 10.04 | 10.043 | V/V | 18 | met on the schematic | theda_gm, theda_out extracted, other cells schematic |
-| loop_gain_10hz | at least 60 | 72.634 | ff_hot | 72.634 | 72.96 | 72.962 | dB | 3 | met on the schematic | theda_gm, theda_out extracted, other cells schematic |
-| wake_up | at most 244.1 | 50.578 | ss_cold cm=1.6 | 45.092 | 48.15 to 48.47 | 50.578 | us | 6 | met on the schematic | theda_gm, theda_out extracted, other cells schematic |
-| wake_up_g50 | at most 244.1 | 161.16 | ff_hot cm=1.6 | 157.82 | 157.8 to 159 | 161.16 | us | 6 | met on the schematic | theda_gm, theda_out extracted, other cells schematic |
-| gain_settle | at most 244.1 | 79.385 | ff_hot cm=0.8 | 76.97 | 76.97 to 76.98 | 79.385 | us | 6 | met on the schematic | theda_gm, theda_out extracted, other cells schematic |
-| gain_settle_down | at most 244.1 | 11.375 | ss_cold cm=1.6 | 11 | 11 to 11 | 11.375 | us | 6 | met on the schematic | theda_gm, theda_out extracted, other cells schematic |
-| ready_wake | at most 1 | 3.9148e-07 | ff_hot | 1.8716e-07 | 3.75e-07 | 3.9148e-07 | % | 3 | met on the schematic | theda_gm, theda_out extracted, other cells schematic |
-| ready_gain_down | at most 1 | 6.6854e-07 | ff_hot | 1.0013e-07 | 2.942e-07 | 6.6854e-07 | % | 3 | met on the schematic | theda_gm, theda_out extracted, other cells schematic |
-| ready_gain_up | at most 1 | 2.8699e-07 | ff_hot | 1.9645e-07 | 1.965e-07 | 2.8699e-07 | % | 3 | met on the schematic | theda_gm, theda_out extracted, other cells schematic |
-| powerdown_current | at most 0.1 | 0.0029432 | ff_hot | 0.0017732 | 0.00197 | 0.0029432 | uA | 3 | met on the schematic | theda_gm, theda_out extracted, other cells schematic |
+| gain_spread | at least 9.9, at most 10.1 | 9.9486 | ss_cold cm=0.8, 3sigma of 20 samples | 9.9486 | 9.95 to 10.04 | 10.044 | V/V | 18 | met on the schematic | theda_gm, theda_out extracted, other cells schematic |
+| loop_gain_10hz | at least 60 | 72.153 | ff_hot | 72.153 | 72.57 | 72.569 | dB | 3 | met on the schematic | theda_gm, theda_out extracted, other cells schematic |
+| loop_crossover | at least 30, at most 55 | 40.062 | ff_hot | 40.062 | 41.67 | 41.673 | kHz | 3 | met on the schematic | theda_gm, theda_out extracted, other cells schematic |
+| startup_iq_mismatch | at most 5 | 0.00011193 | ss_cold sample 5 | 0 | 0 to 0.0001098 | 0.00011193 | % | 60 | met on the schematic | theda_gm, theda_out extracted, other cells schematic |
+| wake_up | at most 244.1 | 53.095 | ss_cold cm=1.6 | 48.157 | 50.78 to 51.29 | 53.095 | us | 6 | met on the schematic | theda_gm, theda_out extracted, other cells schematic |
+| wake_up_g50 | at most 244.1 | 169.95 | ff_hot cm=1.6 | 164.93 | 164.9 to 166.3 | 169.95 | us | 6 | met on the schematic | theda_gm, theda_out extracted, other cells schematic |
+| gain_settle | at most 244.1 | 84.249 | ff_hot cm=0.8 | 80.979 | 80.98 to 80.99 | 84.249 | us | 6 | met on the schematic | theda_gm, theda_out extracted, other cells schematic |
+| gain_settle_down | at most 244.1 | 12.57 | ff_hot cm=1.6 | 12.209 | 12.21 to 12.21 | 12.57 | us | 6 | met on the schematic | theda_gm, theda_out extracted, other cells schematic |
+| ready_wake | at most 1 | 4.4229e-07 | tt | 6.3636e-08 | 4.423e-07 | 4.4229e-07 | % | 3 | met on the schematic | theda_gm, theda_out extracted, other cells schematic |
+| ready_gain_down | at most 1 | 7.3086e-07 | tt | 2.9267e-07 | 7.309e-07 | 7.3086e-07 | % | 3 | met on the schematic | theda_gm, theda_out extracted, other cells schematic |
+| ready_gain_up | at most 1 | 6.8535e-07 | tt | 1.7205e-07 | 6.853e-07 | 6.8535e-07 | % | 3 | met on the schematic | theda_gm, theda_out extracted, other cells schematic |
+| ready_wake_time | at least 485.28, at most 491.28 | 488.28 | tt | 488.28 | 488.3 | 488.28 | us | 3 | met on the schematic | theda_gm, theda_out extracted, other cells schematic |
+| ready_gain_down_time | at least 485.28, at most 491.28 | 488.28 | tt | 488.28 | 488.3 | 488.28 | us | 3 | met on the schematic | theda_gm, theda_out extracted, other cells schematic |
+| ready_gain_up_time | at least 485.28, at most 491.28 | 488.28 | tt | 488.28 | 488.3 | 488.28 | us | 3 | met on the schematic | theda_gm, theda_out extracted, other cells schematic |
+| powerdown_current | at most 0.1 | 0.0031698 | ff_hot | 0.0019381 | 0.002152 | 0.0031698 | uA | 3 | met on the schematic | theda_gm, theda_out extracted, other cells schematic |
 | powerdown_park | at most 10 | 0.005 | tt | 0.004 | 0.005 | 0.005 | mV | 3 | met on the schematic | theda_gm, theda_out extracted, other cells schematic |
-| powerdown_enable_held | at most 0.5 | 0.11892 | ss_cold | 0.00017924 | 0.02522 | 0.11892 | V | 3 | met on the schematic | theda_gm, theda_out extracted, other cells schematic |
+| powerdown_enable_held | at most 0.5 | 0.12119 | ss_cold | 8.4586e-05 | 0.02533 | 0.12119 | V | 3 | met on the schematic | theda_gm, theda_out extracted, other cells schematic |
 | level_shift_delay | at most 1000 | 21.999 | ss_cold | 1.7877 | 3.106 to 17.76 | 21.999 | ns | 6 | met on the schematic | schematic |
 | level_shift_weak_crossing | at most 1000 | 18.584 | ss_cold vdd=3.6 vddd=1.08 | 4.7128 | - | 18.584 | ns | 2 | met on the schematic | schematic |
 | level_shift_static | at most 10 | 0.31991 | ff_hot | 0.079603 | 0.09003 to 0.09118 | 0.31991 | nA | 6 | met on the schematic | schematic |
@@ -115,23 +123,36 @@ says.
 | divider_ratio10 | at least 9.99, at most 10.01 | 10 | tt | 10 | 10 | 10 | V/V | 3 | met on the schematic | schematic |
 | divider_ratio50 | at least 49.95, at most 50.05 | 50.001 | tt | 50 | 50 | 50.001 | V/V | 3 | met on the schematic | schematic |
 | divider_lag | at most 5 | 3.1456 | ss_cold | 2.5963 | 2.862 | 3.1456 | deg | 3 | met on the schematic | schematic |
-| branch_saturation | at least 0.03 | 0.054798 | ss_cold | 0.054798 | 0.0563 to 0.4122 | 0.51018 | V | 24 | met on the schematic | theda_gm, theda_out extracted, other cells schematic |
+| branch_saturation | at least 0.03 | 0.0548 | ss_cold | 0.0548 | 0.0563 to 0.4193 | 0.51746 | V | 24 | met on the schematic | theda_gm, theda_out extracted, other cells schematic |
 | core_saturation | at least 0.03 | 0.035817 | ff_hot | 0.035817 | 0.04102 to 1.431 | 1.7987 | V | 36 | met on the schematic | theda_gm, theda_out extracted, other cells schematic |
-| model_closed_loop_bandwidth | at least 1 | 8.7626 | ff_hot | 8.7626 | 9.065 | 9.0652 | kHz | 3 | met on the schematic | real-number model fitted at the corner to the transistors (theda_gm, theda_out extracted) |
-| thd_transistor | at most -66 | -73.936 | ff_hot vdd=3.0 | -76.51 | -76.07 to -75.06 | -73.936 | dB | 6 | met on the schematic | theda_gm, theda_out extracted, other cells schematic |
-| model_thd_50hz | at most 3 | 0.6687 | ff_hot | 0.4876 | 0.5469 | 0.6687 | dB | 3 | met on the schematic | real-number model fitted at the corner to the transistors (theda_gm, theda_out extracted) |
-| model_thd_10hz | at most 3 | 1.706 | ff_hot | 0.6944 | 0.9801 | 1.706 | dB | 3 | met on the schematic | real-number model fitted at the corner to the transistors (theda_gm, theda_out extracted) |
+| model_closed_loop_bandwidth | at least 1 | 8.8018 | ff_hot | 8.8018 | 9.14 | 9.1398 | kHz | 3 | met on the schematic | real-number model fitted at the corner to the transistors (theda_gm, theda_out extracted) |
+| thd_transistor | at most -66 | -72.091 | ff_hot vdd=3.0 | -74.821 | -74.15 to -73.46 | -72.091 | dB | 6 | met on the schematic | theda_gm, theda_out extracted, other cells schematic |
+| model_thd_50hz | at most 3 | 0.1066 | ff_hot vdd=3.0 | 0.01256 | 0.03591 to 0.07265 | 0.1066 | dB | 6 | met on the schematic | real-number model fitted at the corner to the transistors (theda_gm, theda_out extracted) |
+| model_thd_10hz | at most 3 | 1.664 | ff_hot vdd=3.6 | 0.7453 | 0.9617 to 1.376 | 1.664 | dB | 6 | met on the schematic | real-number model fitted at the corner to the transistors (theda_gm, theda_out extracted) |
+| model_bandwidth_g10 | at most 10 | 5.136 | tt | 4.971 | 5.136 | 5.136 | % | 3 | met on the schematic | real-number model fitted at the corner to the transistors (theda_gm, theda_out extracted) |
+| model_bandwidth_g50_window | at least 6.5, at most 12.5 | 8.8018 | ff_hot | 8.8018 | 9.14 | 9.1398 | kHz | 3 | met on the schematic | real-number model fitted at the corner to the transistors (theda_gm, theda_out extracted) |
+| model_psrr_1k | at most 2 | 0.00969 | ff_hot | 0.009231 | 0.009231 | 0.00969 | dB | 3 | met on the schematic | real-number model fitted at the corner to the transistors (theda_gm, theda_out extracted) |
+| model_cmrr_1k | at most 2 | 0.5639 | ff_hot | 0.2682 | 0.3631 | 0.5639 | dB | 3 | met on the schematic | real-number model fitted at the corner to the transistors (theda_gm, theda_out extracted) |
+| model_noise | at most 1.5 | 0.1603 | ff_hot | 0.1319 | 0.145 | 0.1603 | dB | 3 | met on the schematic | real-number model fitted at the corner to the transistors (theda_gm, theda_out extracted) |
+| logic_unknown_inputs | at most 0 | 0 | tt | 0 | 0 | 0 | failures | 1 | met | controller RTL with the real-number model, Icarus |
 
 The row `thd` is the specification's stretch row, and its figure is the real-number model's
 (1 Vpp at 50 Hz, gain 50, 3.0 V), fitted at each corner. The same distortion on the transistors
 is the row `thd_transistor` (at 3.0 and 3.6 V at every corner), and the rows `model_thd_50hz` and
 `model_thd_10hz` hold the model within 3 dB of the transistors at 50 Hz and 10 Hz.
+`model_bandwidth_g10`, `model_psrr_1k`, `model_cmrr_1k` and `model_noise` compare the model with
+the transistors where no fit looked: the closed-loop bandwidth at gain 10, the rejections at
+1 kHz, and the in-band noise of a seeded model record. `loop_crossover` and
+`model_bandwidth_g50_window` are windows that half and double the Miller capacitors both leave.
+`startup_iq_mismatch` is `startup_iq` for each of 20 mismatch seeds at every corner, and the three
+`ready_*_time` rows hold READY's rise to 16 clock periods (488.28 us) after each pin change, on
+the transistors.
 
 `signoff/theda_gm.toml` (SIGNOFF OPEN):
 
 | Row | Limit | Worst | Where | Least | tt | Greatest | Unit | Values | Status | Source |
 |---|---|---|---|---|---|---|---|---|---|---|
-| gm_ratio | at least 0.995, at most 1.005 | 0.99991 | ss_cold | 0.99991 | 0.9999 to 1 | 1 | V/V | 8 | met | theda_gm extracted, other cells schematic |
+| gm_ratio | at least 0.995, at most 1.005 | 0.99992 | ss_cold | 0.99992 | 0.9999 to 1 | 1 | V/V | 9 | met | theda_gm extracted, other cells schematic |
 | latch_up_ties | at most 0 | no value | - | - | - | - | violations | 0 | not measured | drawn layout |
 | wide_metal_spacing | at most 0 | no value | - | - | - | - | violations | 0 | not measured | drawn layout |
 | gm_area | at most 40000 | 30498 | the bounding box of theda_gm | 30498 | - | 30498 | um2 | 1 | met | drawn layout |
@@ -140,8 +161,8 @@ is the row `thd_transistor` (at 3.0 and 3.6 V at every corner), and the rows `mo
 
 | Row | Limit | Worst | Where | Least | tt | Greatest | Unit | Values | Status | Source |
 |---|---|---|---|---|---|---|---|---|---|---|
-| out_iq | at least 3, at most 4.4 | 3.5113 | ss_cold vdd=3.0 | 3.5113 | 3.585 to 3.694 | 3.7394 | uA | 6 | met | theda_out extracted, other cells schematic |
-| out_area | at most 30000 | 9933 | the bounding box of theda_out | 9933 | - | 9933 | um2 | 1 | met | drawn layout |
+| out_iq | at least 3, at most 4.4 | 3.1611 | ss_cold vdd=3.0, 3sigma of 20 samples | 3.1611 | 3.206 to 3.925 | 3.9403 | uA | 12 | met | theda_out extracted, other cells schematic |
+| out_area | at most 30000 | 15505 | the bounding box of theda_out | 15505 | - | 15505 | um2 | 1 | met | drawn layout |
 
 `latch_up_ties` and `wide_metal_spacing` of the Gm stage have no value in the sign-off: it
 refuses the figures of a command bench that does not read `$SIGNOFF_NETLIST`, and the rule
@@ -153,12 +174,22 @@ Planted faults in that run, each a patch in `tests/faults/` that the sign-off ap
 
 | Fault | Row that must fail | What the run gave | Verdict |
 |---|---|---|---|
-| `divider_tap_off_by_one` (the gain-10 tap switches wired one unit above T10) | `gain` | 8.33255 V/V (at least 9.9, at most 10.1) at ss_cold; 9 values from 8.3325 to 8.3333, 9 outside | caught |
-| `miller_caps_ten_times` (both Miller capacitors ten times their area, in the schematic and the layout script) | `model_closed_loop_bandwidth` | 0.93507 kHz (at least 1) at ff_hot; 3 values from 0.93507 to 0.96072, 3 outside | caught |
+| `divider_tap_off_by_one` (the gain-10 tap switches wired one unit above T10) | `gain` | 8.33254 V/V (at least 9.9, at most 10.1) at ss_cold; 9 values from 8.3325 to 8.3333, 9 outside | caught |
+| `miller_caps_doubled` (both Miller capacitors twice their length, in the schematic and the layout script) | `model_bandwidth_g50_window` | 4.4231 kHz (at least 6.5, at most 12.5) at ff_hot; 3 values from 4.4231 to 4.5755, 3 outside | caught |
+| `model_out_nan` (the model's OUT is NaN while enabled) | `logic_bench` | 83 failures (at most 0) at tt | caught |
+| `ready_count_by_if` (the settle count loaded by an `if`, which reads an unknown change as false) | `logic_unknown_inputs` | 138 failures (at most 0) at tt | caught |
 | `ready_ignores_gain_change` (ready does not fall on a gain change) | `logic_bench` | 67 failures (at most 0) at tt | caught |
 | `ready_one_clock_early` (ready rises one clock before the settle count ends) | `logic_bench` | 9 failures (at most 0) at tt | caught |
 | `quad_well_on_wrong_tail` (the tap of one quad-half well joined to the other tail's column) | LVS of `theda_gm` | device and net mismatch (22 PMOS in the layout against 20) | caught |
 | `pair_wells_to_vdd` (the schematic ties the pairs' wells to VDD, the layout to their tails) | LVS of `theda_gm` | port VDD lacks 4 bodies | caught |
+
+One more planted case is a test's, not the sign-off's: `tests/test_layout_centroids.py` applies
+`tests/faults/quad_fingers_swapped.patch` (two fingers of the quad's halves swapped in the layout
+script) to a copy, rebuilds its GDS, and passes only if the quad's halves then lie more than 5 um
+apart, five times the check's 1 um. In the unit tests of that CI run it did. The halves land
+10.64 um apart, and LVS of the patched copy still matches, since the swapped fingers are the same
+size (`scripts/layout_centroids.py` and `signoff run signoff/theda_gm.toml --only lvs` on a patched
+copy of commit 4e552c8).
 
 The inputs of the `function` and `scenario` transients carry supply ripple: a 217 Hz sine of
 60 mVpp on VDD (the burst rate of a radio) and a 1 kHz sine of 60 mVpp on VSS, both off the test
