@@ -4,7 +4,7 @@ THEDA datasheet
 Differential-difference instrumentation amplifier for ECG, IHP SG13G2, 3.0 to 3.6 V
 
 The electrical characteristics, the mismatch table and the curves come from one sign-off run: the
-CI run of commit 5ac1d2f, 2026-12-25 (``.ci/run`` on a fresh clone with an empty HOME, all three
+CI run of commit 8256e73, 2026-12-25 (``.ci/run`` on a fresh clone with an empty HOME, all three
 configurations), and other figures name their own runs. The characteristics and the mismatch
 table are printed from that run's ``spec/values.csv`` and sample
 logs by ``scripts/results_table.py`` and ``scripts/datasheet_plots.py``, and the curves are drawn
@@ -222,9 +222,7 @@ unknown clk is a clock that may or may not have ticked, which is the stopped-clo
 The wait is twice the worst settling. The ``settle`` bench feeds a known differential DC input
 (5 mV at gain 10, 2 mV wherever gain 50 is involved) and takes the last time OUT - REF leaves 1%
 of its step. Each of its rows allows half the wait, 244.1 us, at every corner and at CM 0.8 and
-1.6 V. These figures are from ``signoff sim signoff/theda.toml settle --corner CORNER`` on the tree
-of commit 7507deb, newer than the run of the tables above, whose ``wake_up`` and ``gain_settle``
-rows still carry the old 2 ms limit:
+1.6 V. These figures are from the CI run of the tables above:
 
 .. list-table::
    :header-rows: 1
@@ -236,27 +234,28 @@ rows still carry the old 2 ms limit:
      - Limit
    * - ``wake_up``
      - EN rise at gain 10
-     - 49.2 us
+     - 53.1 us
      - ss_cold, CM 1.6 V
      - 244.1 us
    * - ``wake_up_g50``
      - EN rise at gain 50
-     - 160.4 us
+     - 170.0 us
      - ff_hot, CM 1.6 V
      - 244.1 us
    * - ``gain_settle``
      - gain 10 to 50
-     - 83.0 us
+     - 84.2 us
      - ff_hot, CM 0.8 V
      - 244.1 us
    * - ``gain_settle_down``
      - gain 50 to 10
-     - 11.8 us
-     - ss_cold and ff_hot
+     - 12.6 us
+     - ff_hot, CM 1.6 V
      - 244.1 us
 
-Outside the sign-off corners, the wake-up at gain 50 takes 199.1 us at ss, 70 C and 3.0 V
-(``signoff sim crossings/theda_crossings.toml settle --corner ss_hot_low``, same tree).
+Outside the sign-off corners, the wake-up at gain 50 takes 207.0 us at ss, 70 C and 3.0 V, CM
+1.6 V (``signoff sim crossings/theda_crossings.toml settle --corner ss_hot_low`` on the tree of
+that CI run).
 
 The ``ready`` bench runs the controller by d_cosim on the transistors with READY brought out. It
 enables the amplifier at gain 50 with 5 mV in, changes to gain 10 and back to gain 50, and takes
@@ -264,9 +263,8 @@ OUT - REF at each rise of READY. OUT - REF is then within 1% of its step from it
 (rows ``ready_wake``, ``ready_gain_down`` and ``ready_gain_up``). Because the settling is half the
 wait, those rows would also pass a ready one clock early, so the time from each pin change to
 READY is held on its own to the settle count, 488.28 us, within 3 us either way. The figures
-below are from ``signoff sim signoff/theda.toml ready --corner CORNER`` on the tree of commit
-9eaa089 (ff_hot on that of 86caa41, which changed only a note and a test comment), with the Gm
-and output stages extracted by Magic as each run's ``cells.spice`` says:
+below are from the CI run of the tables above, with the Gm and output stages extracted by Magic
+as each run's ``cells.spice`` says:
 
 .. list-table::
    :header-rows: 1
@@ -296,8 +294,8 @@ and output stages extracted by Magic as each run's ``cells.spice`` says:
      - 488.282 us
      - 485.28 to 491.28 us
 
-In the same runs OUT - REF was at most 6.7e-7 % of its step away from its settled value at a rise
-of READY (ff_hot, change to gain 10). With the count loaded one short
+In the same run OUT - REF was at most 7.3e-7 % of its step away from its settled value at a rise
+of READY (tt, change to gain 10). With the count loaded one short
 (``tests/faults/ready_one_clock_early.patch`` on a copy of the tree of commit 86caa41), READY
 rose after 457.764 us at tt, so the three time rows missed while the three settling rows still
 passed.
