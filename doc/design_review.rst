@@ -410,7 +410,8 @@ This review reran benches on the landing with the output stage drawn, ran mutant
 against the benches, and read the stage's layout script, the model's fit and the controller with
 its bench. Every row was met; the findings are figures that a review does not accept as they
 stand. Numbers follow the review's own table. Figures named "the review" are the reviewers' runs;
-the others name the run that made them.
+the others name the run that made them. Every row and test named below was met and every planted
+fault caught in the CI run of commit 8256e73 (README, "Results").
 
 .. list-table::
    :header-rows: 1
