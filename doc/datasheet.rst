@@ -160,9 +160,9 @@ Output stage as drawn:
 
 The sign-off gives ``latch_up_ties`` and ``wide_metal_spacing`` no value: it refuses the figures of
 a bench that does not read its netlist, and the rule script (``layout/own_rules.py``) measures the
-drawn GDS. Both rows of each drawn cell stay open on ``signoff/pending`` for that reason. In the
-same CI run, ``tests/test_layout_rules.py`` drew both stages, ran that script on them and held
-all four counts at 0.
+drawn GDS. Both rows of the Gm stage stay open on ``signoff/pending`` for that reason, and the
+output stage's configuration has no such rows. In the same CI run, ``tests/test_layout_rules.py``
+drew both stages, ran that script on them and held all four counts at 0.
 
 Mismatch
 --------

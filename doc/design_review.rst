@@ -561,5 +561,6 @@ fault caught in the CI run of commit 8256e73 (README, "Results").
      - medium
      - A configuration is done when it ends PASS, or OPEN only on rows of ``signoff/pending``
        with a 'tool:' reason or with three recorded attempts and the best figure.
-     - ``signoff/pending``, which CI prints; today it holds the two 'tool:' rows of theda_gm
-       only.
+     - ``signoff/pending``, which ``.ci/run`` prints. Its only rows that judge a configuration
+       are the two 'tool:' rows of theda_gm; the others, under keys with no colon, list the
+       plan's parts not built yet.

@@ -66,7 +66,9 @@ mismatch runs (60 runs, 3378 s), the start-up runs with 20 seeds at each corner 
 `signoff run signoff/theda.toml` and `signoff run signoff/theda_out.toml` ended SIGNOFF PASS;
 `signoff run signoff/theda_gm.toml` ended SIGNOFF OPEN, open only on the two rows that
 `signoff/pending` holds with a reason starting 'tool:' (below). Only SIGNOFF PASS is signed off,
-so the Gm-stage configuration is not signed off. The tables are printed by
+so the Gm-stage configuration is not signed off. The rest of `signoff/pending`, under keys
+with no colon, lists the parts of the plan not built yet (the other cells' layouts, the macro and
+the chopped mode); `.ci/run` prints the whole list before it runs the checks. The tables are printed by
 `scripts/results_table.py VALUES --every --config CONFIG` from each run's `spec/values.csv` and
 the sign-off's own `spec/table.md` beside it. Limit, Worst, Where (corner, with common mode,
 supply or mismatch sample), Least, Greatest and Status are copied from the sign-off's table; the
