@@ -867,6 +867,8 @@ Nulling resistors in extraction
 
 Each rppd body of the two nulling resistors extracts as a net of its own, about 10 fF tied to
 the rest by 1e15 Ohm, which does not matter beside the 3.4 pF Miller capacitor in series with it.
+In the CI run of commit 8256e73 the sign-off's netlist of theda_out gives the two nets 10.23 and
+10.28 fF to VSS and at most 0.31 fF to GP, GN or OUT.
 
 Model checked where no fit looked
 ---------------------------------

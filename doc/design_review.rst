@@ -454,12 +454,13 @@ fault caught in the CI run of commit 8256e73 (README, "Results").
      - The fault is ``miller_caps_doubled``, both capacitors at twice their length in the
        schematic and the layout script. Two two-sided rows set so that half and double the
        capacitors both fall outside: the model's gain-50 bandwidth from 6.5 to 12.5 kHz
-       (8.80 to 9.14 kHz as drawn, 4.42 to 4.58 kHz with the fault), and the transistor loop's
-       crossover at gain 10 from 30 to 55 kHz (40.06 to 41.67 kHz as drawn, 21.04 to
-       21.79 kHz doubled, 72.41 to 76.16 kHz halved).
-     - Rows ``model_bandwidth_g50_window`` and ``loop_crossover`` at every corner; the fault
-       fails the first at all three corners (``signoff sim signoff/theda.toml model`` on a
-       patched copy of commit 1c70309) and is run by the ``faults`` check in every CI run.
+       (8.80 to 9.14 kHz as drawn, 4.42 to 4.58 kHz with the fault, in the CI run of commit
+       8256e73), and the transistor loop's crossover at gain 10 from 30 to 55 kHz (40.06 to
+       41.67 kHz as drawn, 21.04 to 21.79 kHz doubled and 72.41 to 76.16 kHz halved, from
+       ``signoff sim signoff/theda.toml loop`` on the tree of commit 8979f9e and on copies of
+       it).
+     - Rows ``model_bandwidth_g50_window`` and ``loop_crossover`` at every corner. The fault
+       fails the first at all three corners in the ``faults`` check of every CI run.
    * - 23
      - The centroid test read the layout script's planned finger lists with constant counts,
        and the output stage's groups were not checked.
@@ -474,7 +475,7 @@ fault caught in the CI run of commit 8256e73 (README, "Results").
        signoff/theda_gm.toml --only lvs`` on a patched copy of commit 4e552c8).
    * - 24
      - Each nulling resistor's rppd body extracts as a net of its own, about 10 fF tied by
-       1e15 Ohm.
+       1e15 Ohm (10.23 and 10.28 fF to VSS in the CI run of commit 8256e73).
      - low
      - None needed beside the 3.4 pF Miller capacitor in series.
      - ``doc/design_notes.rst``, "Nulling resistors in extraction".
@@ -483,10 +484,12 @@ fault caught in the CI run of commit 8256e73 (README, "Results").
        Miller capacitor read 20 to 40% low still passed the gain-50 row (the review).
      - high
      - ``model/char/gates.sp`` reads the gates' own capacitance from the netlist with the
-       Miller capacitors carrying no current (1.989 pF at tt on commit 1c70309), and the
+       Miller capacitors carrying no current (1.989 pF at tt in the model bench on commit
+       1c70309), and the
        model gives each port's current the lag of the Gm stage's mirrors from an AC sweep.
      - Row ``model_bandwidth_g10``, the model's gain-10 closed-loop bandwidth within 10% of
-       the transistors' at every corner; at most 5.14% on commit 1c70309.
+       the transistors' at every corner; at most 5.14% in the CI run of commit
+       8256e73.
    * - 26
      - The model's rejection zero was fitted to the 10 kHz magnitude of the same run it was then
        compared with, and no row held it.
@@ -495,7 +498,7 @@ fault caught in the CI run of commit 8256e73 (README, "Results").
        with the ``psrr`` and ``cmrr`` decks run on the corner's netlist. The model carries the
        nominal circuit's systematic common-mode part only, and says so.
      - Rows ``model_psrr_1k`` (worse rail) and ``model_cmrr_1k``, each within 2 dB at every
-       corner; at most 0.0097 and 0.56 dB on commit 1c70309.
+       corner; at most 0.0097 and 0.56 dB in the CI run of commit 8256e73.
    * - 27
      - The model's THD rows ran at the corner's supply only, and the long records left out
        ff_hot at 3.0 V, the worst THD corner.
@@ -517,7 +520,7 @@ fault caught in the CI run of commit 8256e73 (README, "Results").
      - One seeded 16 s model record at gain 50 with its noise on gives the noise from 0.5 to
        150 Hz; the model states that its common-mode term is the systematic part only.
      - Row ``model_noise``, within 1.5 dB of the ``noise`` deck at every corner; at most
-       0.16 dB on commit 1c70309. Seeds 1 to 5 at tt lie 0.48 dB under to 0.64 dB over it
+       0.16 dB in the CI run of commit 8256e73. Seeds 1 to 5 at tt lie 0.48 dB under to 0.64 dB over it
        (``doc/design_notes.rst``, "Noise record").
    * - 30
      - The logic bench failed OUT only when its error lay outside the window, so an OUT of NaN
