@@ -536,8 +536,10 @@ fault caught in the CI run of commit 8256e73 (README, "Results").
      - high
      - The count is loaded by a conditional expression, ``rst_n`` is ANDed into the core
        reset, and an unknown core reset counts as a change.
-     - ``tests/logic/theda_ctrl_unknown_tb.sv`` with row ``logic_unknown_inputs`` (153 failures
-       on the old RTL, 0 now); planted fault ``ready_count_by_if`` fails that row.
+     - ``tests/logic/theda_ctrl_unknown_tb.sv`` with row ``logic_unknown_inputs``: 153 failures
+       on the RTL of commit f8fab2f (``bash scripts/run_logic.sh`` on a copy), 0 in the CI run of
+       commit 8256e73. The planted fault ``ready_count_by_if`` fails that row (138 failures in
+       the same CI run).
    * - 43
      - Driving x on ``en_req`` inside the reset test would make ``en`` unknown two edges later
        whatever the design does, so ``logic_reset`` would break its locked maximum of 0.
