@@ -1,9 +1,9 @@
 #!/usr/bin/env python3
 """Model bench: characterise THEDA's blocks at the corner, fit the model, and run it in Icarus.
 
-With --part bandwidth it compares only the closed-loop bandwidth at gain 50, and with --part
-distortion only the THD at 50 and 10 Hz; both make the same fit first. They serve the rows that
-need no more, such as the THD rows at 3.0 and 3.6 V and the planted Miller fault."""
+Each part makes the same fit. The main part compares the closed-loop bandwidth at gain 50 and the
+THD at 50 and 10 Hz with the transistors. --part checks compares where no fit looked (bandwidth at
+gain 10, rejection at 10 kHz and 1 kHz, noise), and --part bandwidth the gain-50 bandwidth alone."""
 
 import argparse
 import glob
@@ -218,13 +218,13 @@ def fit_blocks(work, vdd):
     miller = fit.read_records(work / "miller.txt", "miller", 0)
     miller_cap = next(iter(miller))
     open_loop = fit.read_table(work / "open_ac.txt", ["gain_re", "gain_im"])
-    a0 = np.hypot(open_loop["gain_re"], open_loop["gain_im"])[0]
-    gate_conductance = gm1 * -output_gm * load_res / a0
+    open_magnitude = np.hypot(open_loop["gain_re"], open_loop["gain_im"])
+    gate_conductance = gm1 * -output_gm * load_res / open_magnitude[0]
     gate_cap = fit.gate_capacitance(fit.read_records(work / "gates.txt", "gates", 2), GATES_HZ)
 
     # The mirrors lag each port's current; one pole each, matched at the open loop's gain-10 crossover,
     # where that lag sets the margin.
-    crossover = fit.crossing(open_loop["frequency"], np.hypot(open_loop["gain_re"], open_loop["gain_im"]), 10.0)
+    crossover = fit.crossing(open_loop["frequency"], open_magnitude, 10.0)
     for port in ("port1", "port2"):
         response = fit.read_table(work / f"{port}_ac.txt", ["current_re", "current_im"])
         parameters[f"{port.upper()}_POLE_HZ"] = fit.lag_pole(response["frequency"], response["current_re"] +
@@ -467,8 +467,9 @@ def print_distortion(model, transistor):
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--work", help="run folder (default: $SIGNOFF_DIR)")
-    parser.add_argument("--part", choices=("all", "bandwidth", "distortion"), default="all",
-                        help="compare everything (default), or only the gain-50 bandwidth or only the THD")
+    parser.add_argument("--part", choices=("main", "checks", "bandwidth"), default="main",
+                        help="gain-50 bandwidth and THD (default), the checks where no fit looked, or the "
+                             "gain-50 bandwidth alone")
     arguments = parser.parse_args()
 
     needed = ["SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_VDD", "SIGNOFF_CORNER", "PDK_ROOT"]
@@ -486,47 +487,37 @@ def main():
     write_model_curves(work / "theda_curves.txt", curves, corner, vdd)
     write_parameters(work / "theda_fit.svh", parameters, work / "theda_curves.txt", corner)
     compile_model(work)
-    print(f"model bench: gate capacitance {parameters['GATE_CAP'] * 1e12:.4g} pF from the admittance of GP and GN "
-          f"at {GATES_HZ:g} Hz with OUT moved alike (model/char/gates.sp on the corner's netlist)")
-    if arguments.part == "bandwidth":
-        print_bandwidth(50, model_bandwidth(work, transistor_bandwidth[50], vdd, 50), transistor_bandwidth[50])
-        print(f"gate_cap_pf = {parameters['GATE_CAP'] * 1e12:.4g}")
-        return
-    if arguments.part == "distortion":
-        print_distortion({freq: model_distortion(work, gain50, freq, vdd) for freq in DISTORTION_HZ},
-                         transistor_distortion(work))
-        print(f"gate_cap_pf = {parameters['GATE_CAP'] * 1e12:.4g}")
-        return
-    compile_model(work, "theda_char_tb_fine.vvp", BANDWIDTH10_STEP_NS)
-
-    bandwidth = {setting: model_bandwidth(work, transistor_bandwidth[setting], vdd, setting) for setting in (50, 10)}
-    psrr = model_rejection(work, REJECTION_HZ[1], vdd)
-    rejection = model_rejection(work, CHECK_HZ, vdd, CHECK_SETTLE_CYCLES, CHECK_UPDATE_NS)
-    distortion = {freq: model_distortion(work, gain50, freq, vdd) for freq in DISTORTION_HZ}
-    noise = model_noise(work, parameters, work / "theda_curves.txt", corner, gain50, vdd)
-    transistor = transistor_distortion(work)
-    transistor_check = transistor_rejection(work)
-    transistor_vn = transistor_noise(work)
-
     with open(work / "parameters.txt", "w") as handle:
         for name, value in parameters.items():
             handle.write(f"{name} {value:.9g}\n")
-
-    for setting in (50, 10):
-        print_bandwidth(setting, bandwidth[setting], transistor_bandwidth[setting])
-    print_distortion(distortion, transistor)
+    print(f"model bench: gate capacitance {parameters['GATE_CAP'] * 1e12:.4g} pF from the admittance of GP and GN "
+          f"at {GATES_HZ:g} Hz with OUT moved alike (model/char/gates.sp on the corner's netlist)")
     print(f"gate_cap_pf = {parameters['GATE_CAP'] * 1e12:.4g}")
-    print(f"psrr10k_model_db = {fit.worst({rail: psrr[rail] for rail in ('vdd', 'vss')})[1]:.4g}")
-    print(f"psrr10k_transistor_db = {fit.worst(transistor_psrr)[1]:.4g}")
-    for rail in ("vdd", "vss", "cm"):
-        print(f"{rail}1k_model_db = {rejection[rail]:.5g}")
-        print(f"{rail}1k_transistor_db = {transistor_check[rail]:.5g}")
-    gaps = {rail: abs(rejection[rail] - transistor_check[rail]) for rail in ("vdd", "vss")}
-    print(f"psrr1k_gap_db = {fit.worst(gaps, lowest=False)[1]:.4g}")
-    print(f"cmrr1k_gap_db = {abs(rejection['cm'] - transistor_check['cm']):.4g}")
-    print(f"noise_uvrms = {noise * 1e6:.4g}")
-    print(f"noise_transistor_uvrms = {transistor_vn * 1e6:.4g}")
-    print(f"noise_gap_db = {abs(20.0 * math.log10(noise / transistor_vn)):.4g}")
+
+    if arguments.part in ("main", "bandwidth"):
+        print_bandwidth(50, model_bandwidth(work, transistor_bandwidth[50], vdd, 50), transistor_bandwidth[50])
+    if arguments.part == "main":
+        print_distortion({freq: model_distortion(work, gain50, freq, vdd) for freq in DISTORTION_HZ},
+                         transistor_distortion(work))
+    if arguments.part == "checks":
+        compile_model(work, "theda_char_tb_fine.vvp", BANDWIDTH10_STEP_NS)
+        print_bandwidth(10, model_bandwidth(work, transistor_bandwidth[10], vdd, 10), transistor_bandwidth[10])
+        psrr = model_rejection(work, REJECTION_HZ[1], vdd)
+        print(f"psrr10k_model_db = {fit.worst({rail: psrr[rail] for rail in ('vdd', 'vss')})[1]:.4g}")
+        print(f"psrr10k_transistor_db = {fit.worst(transistor_psrr)[1]:.4g}")
+        rejection = model_rejection(work, CHECK_HZ, vdd, CHECK_SETTLE_CYCLES, CHECK_UPDATE_NS)
+        transistor_check = transistor_rejection(work)
+        for rail in ("vdd", "vss", "cm"):
+            print(f"{rail}1k_model_db = {rejection[rail]:.5g}")
+            print(f"{rail}1k_transistor_db = {transistor_check[rail]:.5g}")
+        gaps = {rail: abs(rejection[rail] - transistor_check[rail]) for rail in ("vdd", "vss")}
+        print(f"psrr1k_gap_db = {fit.worst(gaps, lowest=False)[1]:.4g}")
+        print(f"cmrr1k_gap_db = {abs(rejection['cm'] - transistor_check['cm']):.4g}")
+        noise = model_noise(work, parameters, work / "theda_curves.txt", corner, gain50, vdd)
+        transistor_vn = transistor_noise(work)
+        print(f"noise_uvrms = {noise * 1e6:.4g}")
+        print(f"noise_transistor_uvrms = {transistor_vn * 1e6:.4g}")
+        print(f"noise_gap_db = {abs(20.0 * math.log10(noise / transistor_vn)):.4g}")
 
 
 if __name__ == "__main__":

@@ -69,7 +69,7 @@ module theda #(
 
   localparam real PI = 3.14159265358979;
   localparam real STEP = STEP_NS * 1.0e-9;
-    localparam integer NOISE_EVERY = (NOISE_STEP_NS / STEP_NS < 1.0) ? 1 : $rtoi(NOISE_STEP_NS / STEP_NS + 0.5);
+  localparam integer NOISE_EVERY = (NOISE_STEP_NS / STEP_NS < 1.0) ? 1 : $rtoi(NOISE_STEP_NS / STEP_NS + 0.5);
   // a noise sample is held for whole model steps, so its level follows the hold, not NOISE_STEP_NS
   localparam real NOISE_HOLD = NOISE_EVERY * STEP;
   localparam integer POINTS = 1024;
