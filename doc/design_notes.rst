@@ -1052,12 +1052,12 @@ With the output stage redrawn, two transient decks that had run in every CI run 
 with 'timestep too small' at the SoC mirror node irefd: the wake-up at gain 10 at CM 0.8 V in
 ``settle`` (11 us after EN) and the enable in ``ready`` (12 us after EN). The output-stage runs
 of the redraw had covered loop, THD, PSRR, supply, saturation and start-up, not these two decks.
-The node itself holds still at 0.772 V. A rerun of the failing deck with the fix, with the bias
-nodes saved, shows what happens there: VBP comes down from VDD at about 70 mV/us while the SoC's
+The node itself holds still at 0.772 V. The fixed run's deck at ss_cold and CM 0.8 V, cut to
+its first transient and run again in ngspice with the bias nodes saved, shows what happens there: VBP comes down from VDD at about 70 mV/us while the SoC's
 0.5 uA discharges it, then VBN rises from 0 to 2.10 V within 6 us (at 1.0159 ms) against its final
 0.775 V, GN sits at VDD from 1.0174 to 1.0263 ms, and OUT - REF stays below -1 V from 1.0169 to
-1.0335 ms. OUT is within 1% of its final value 52.6 us after EN. The simulator's steps fell to 10 ps there. The rest of the start-up is as
-before; ``ready`` stays low throughout.
+1.0335 ms. OUT is within 1% of its final value 52.6 us after EN. The simulator's steps fell to
+10 ps there. The rest of the start-up is as before, and ``ready`` stays low throughout.
 
 As in the start-up bench, a pulse source that drives nothing now puts a breakpoint every 0.2 us
 for 50 us from the pin's move (1 ms in ``settle``, 381 us in ``ready``, where EN reaches its pin at
@@ -1081,3 +1081,14 @@ run only that comparison, and ``signoff/theda.toml`` lists them as the benches `
 same figures as the full one to every printed digit (9.1398 kHz; 0.07265 and 0.9617 dB at 3.0 V;
 0.03591 and 1.376 dB at 3.6 V), and ``model_bw`` took 75 s against 252 to 303 s for the full
 bench under CI's load.
+
+That split still ran the THD twice at 3.0 V. The CI run of commit 8256e73 showed why: the
+specification's stretch row ``thd`` reads the full bench at 3.0 V, so the full bench ran there
+as well as ``model_thd``, six full runs and six THD runs in all. The parts are now cut the other
+way. The bench ``model`` compares the gain-50 bandwidth and the THD and runs at every supply its
+rows name, ``model_check`` (``--part checks``) runs the gain-10 bandwidth, the rejections and the
+noise record at each corner's own supply, and ``model_bw`` stays for the Miller fault. In
+``signoff sim signoff/theda.toml model model_check model_bw --corner tt -j 5`` on a clone of
+commit 6788f31 every figure matched the earlier runs to the printed digit, and the runs took 145
+to 160 s for ``model``, 147 s for ``model_check`` and 81 s for ``model_bw``, with five side by
+side.

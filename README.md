@@ -68,8 +68,8 @@ mismatch runs (60 runs, 3378 s), the start-up runs with 20 seeds at each corner 
 `signoff/pending` holds with a reason starting 'tool:' (below). Only SIGNOFF PASS is signed off,
 so the Gm-stage configuration is not signed off. The rest of `signoff/pending`, under keys
 with no colon, lists the parts of the plan not built yet (the other cells' layouts, the macro and
-the chopped mode); `.ci/run` prints the whole list before it runs the checks. The tables are printed by
-`scripts/results_table.py VALUES --every --config CONFIG` from each run's `spec/values.csv` and
+the chopped mode); `.ci/run` prints the whole list before it runs the checks. The tables are
+printed by `scripts/results_table.py VALUES --every --config CONFIG` from each run's `spec/values.csv` and
 the sign-off's own `spec/table.md` beside it. Limit, Worst, Where (corner, with common mode,
 supply or mismatch sample), Least, Greatest and Status are copied from the sign-off's table; the
 script adds tt (the value or range at the typical corner, 3.3 V and 27 C), the number of values
@@ -277,9 +277,10 @@ own frequency, as in the transistors. OUT is limited at its measured swing and f
 the divider's ratio, and CMRR, PSRR (each GAIN + S1 s + S2 s^2) and seeded white and flicker noise
 are added at the input. Each port's current lags its input by one pole, the lag of the Gm stage's
 mirrors. The common-mode term is the nominal circuit's systematic part only; mismatch sets the
-part's real CMRR. OUT's swing follows VDD, and the model warns when VDD - VSS leaves 3.0 to 3.6 V. The curves are read from a text file named by the parameter `CURVES`
-(default `model/theda_curves_tt.txt`, written by the model bench at tt and committed with it);
-the scalar defaults are the fits at tt, rounded.
+part's real CMRR. OUT's swing follows VDD, and the model warns when VDD - VSS leaves 3.0 to
+3.6 V. The curves are read from a text file named by the parameter `CURVES` (default
+`model/theda_curves_tt.txt`, written by the model bench at tt and committed with it); the scalar
+defaults are the fits at tt, rounded.
 
 The `model` bench (`model/characterise.py`, a command bench of `signoff/theda.toml`) characterises
 the blocks at the corner that signoff sets through `$SIGNOFF_HEADER` and `$SIGNOFF_NETLIST`
@@ -288,16 +289,16 @@ loop, rejection, .noise, swing, the gates' own capacitance with the Miller capac
 current, and the Miller capacitors read from theda_out in the netlist). It fits the parameters
 (`model/fit.py`, tested by `tests/test_model_fit.py`), runs the fitted model in Icarus
 (`model/theda_char_tb.sv`), and runs the transistor decks `benches/thd.sp`, `psrr.sp`, `cmrr.sp`
-and `noise.sp` on the same netlist. It compares the two where no fit looked: the closed-loop
-bandwidth at gain 50 and at gain 10 (`bw_err_pct`, `bw10_err_pct`, and `bw_khz` against a window
-that half and double the Miller capacitors both leave), THD of 1 Vpp at 50 Hz and 10 Hz at gain 50
-(`thd_gap_db`, `thd10_gap_db`), PSRR from either rail and CMRR at 1 kHz (`psrr1k_gap_db`,
-`cmrr1k_gap_db`), and the noise from 0.5 to 150 Hz of a seeded 16 s model record
-(`noise_gap_db`). It prints `gate_cap_pf` and the figures of both sides, and exits non-zero when a
-simulation or a fit fails. The rows that need only the gain-50 bandwidth or only the THD (the
-Miller fault's window, and the THD rows at 3.0 and 3.6 V) run the same command with `--part
-bandwidth` or `--part distortion`, as the benches `model_bw` and `model_thd`, which make the same
-fit and then run only that comparison.
+and `noise.sp` on the same netlist. Each of its three parts makes the same fit first. The main
+part, the bench `model`, compares the closed-loop bandwidth at gain 50 (`bw_err_pct`, `bw_khz`)
+and the THD of 1 Vpp at 50 Hz and 10 Hz at gain 50 (`thd_gap_db`, `thd10_gap_db`), and runs at
+every supply that its rows name. The bench `model_check` (`--part checks`) compares where no fit
+looked, at each corner's own supply: the bandwidth at gain 10 (`bw10_err_pct`), PSRR from either
+rail and CMRR at 1 kHz (`psrr1k_gap_db`, `cmrr1k_gap_db`), and the noise from 0.5 to 150 Hz of a
+seeded 16 s model record (`noise_gap_db`). The bench `model_bw` (`--part bandwidth`) gives the
+gain-50 bandwidth alone, for the window that half and double the Miller capacitors both leave, so
+the Miller fault reruns no more than that. Each part prints `gate_cap_pf` and the figures of both
+sides, and exits non-zero when a simulation or a fit fails.
 
 `make long-records` runs the records that CI does not (`model/long_records.py`, into
 `build/long/results.txt`). Each record uses the fit that the `model` bench makes at the record's own
