@@ -4,7 +4,7 @@ THEDA datasheet
 Differential-difference instrumentation amplifier for ECG, IHP SG13G2, 3.0 to 3.6 V
 
 The electrical characteristics, the mismatch table and the curves come from one sign-off run: the
-CI run of commit 8256e73, 2026-12-25 (``.ci/run`` on a fresh clone with an empty HOME, all three
+CI run of commit ed12b61, 2026-12-25 (``.ci/run`` on a fresh clone with an empty HOME, all three
 configurations), and other figures name their own runs. The characteristics and the mismatch
 table are printed from that run's ``spec/values.csv`` and sample
 logs by ``scripts/results_table.py`` and ``scripts/datasheet_plots.py``, and the curves are drawn
@@ -255,7 +255,7 @@ of its step. Each of its rows allows half the wait, 244.1 us, at every corner an
 
 Outside the sign-off corners, the wake-up at gain 50 takes 207.0 us at ss, 70 C and 3.0 V, CM
 1.6 V (``signoff sim crossings/theda_crossings.toml settle --corner ss_hot_low`` on the tree of
-that CI run).
+commit 8256e73, whose circuits and benches that CI run shares).
 
 The ``ready`` bench runs the controller by d_cosim on the transistors with READY brought out. It
 enables the amplifier at gain 50 with 5 mV in, changes to gain 10 and back to gain 50, and takes

@@ -54,15 +54,16 @@ Drive EN low before VDDD is removed: the control latches hold their state withou
 
 ## Results
 
-Every row of the three configurations, from `.ci/run` on a fresh clone of commit 8256e73 with an
-empty HOME, 2026-12-25. CI runs the unit tests (30 s), then `signoff run` on each configuration
-in `signoff/`, the three side by side; the whole run took 38 min 3 s on 8 cores, of which
-`signoff/theda.toml` took 37 min 30 s (1866 s of rows and 383 s of planted faults, which ran
-after them), `signoff/theda_gm.toml` 85 s and `signoff/theda_out.toml` 161 s. That is above the
-30 minutes that CI aims at. Added up over their runs, the rows' largest costs were the CMRR
-mismatch runs (60 runs, 3378 s), the start-up runs with 20 seeds at each corner (63 runs,
-2715 s), the model benches (15 runs, 3704 s) and the gain-spread mismatch runs (180 runs,
-1434 s), each run timed while the others shared the cores.
+Every row of the three configurations, from `.ci/run` on a fresh clone of commit ed12b61 with an
+empty HOME, 2026-12-25. CI prints `signoff/pending`, runs the unit tests (28 s), then `signoff run`
+on each configuration in `signoff/`, the three side by side; the whole run took 26 min 58 s on 8
+cores, of which `signoff/theda.toml` took 26 min 26 s (1282 s of rows and 303 s of planted faults,
+which ran after them), `signoff/theda_gm.toml` 80 s and `signoff/theda_out.toml` 138 s. Added up
+over their runs, the rows' largest costs were the CMRR mismatch runs (60 runs, 2756 s), the
+model benches (15 runs, 2128 s) and the start-up runs with 20 seeds at each corner (63 runs,
+1549 s), each run timed while the others shared the cores. The CI run of commit 8256e73 gave the
+same figures in 38 min 3 s, before the model bench stopped running its THD comparison twice
+(`doc/design_notes.rst`).
 `signoff run signoff/theda.toml` and `signoff run signoff/theda_out.toml` ended SIGNOFF PASS;
 `signoff run signoff/theda_gm.toml` ended SIGNOFF OPEN, open only on the two rows that
 `signoff/pending` holds with a reason starting 'tool:' (below). Only SIGNOFF PASS is signed off,
