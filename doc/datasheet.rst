@@ -22,7 +22,8 @@ PMOS pairs, one on the electrodes (port 1) and one on a tap of the feedback divi
 (port 2), sum their currents at one node; a class-AB output stage closes the loop. The loop holds
 v(FB) - v(REF) at (gm1/gm2)(v(INP) - v(INN)), so the gain is the divider's ratio times the ratio of
 the two ports' transconductances, and each pair sits in n-wells tied to its own tail so that ratio
-does not move with the common mode. It draws about 12 uA, and a power-down pin parks OUT at REF
+does not move with the common mode. It draws about 12 uA (row ``supply_current`` under
+"Electrical characteristics", CI run of commit ed12b61), and a power-down pin parks OUT at REF
 and cuts the bias, including the SoC's reference current.
 
 A controller, ``theda_ctrl`` (32.768 kHz), synchronises the SoC's enable and gain requests onto
